@@ -1,0 +1,794 @@
+# Renkit: Magic layout generators for matched SKY130 primitives.
+#
+# The planning half of this file (rules, argument checks, the common-centroid planner and the
+# netlist of a group) is plain Tcl, so the schematic writer sources it in tclsh. The drawing half
+# needs Magic and is only called from there.
+
+namespace eval renkit {
+    variable kit sky130A
+
+    # Rule values in nm, named as in the SKY130 periodic table
+    variable rule
+    array set rule {
+        difftap.1  150
+        difftap.3  270
+        difftap.8  180
+        difftap.10 180
+        poly.1a    150
+        poly.2     210
+        poly.7     250
+        poly.8     130
+        licon.1    170
+        licon.2    170
+        licon.5a    40
+        licon.5c    60
+        licon.7    120
+        licon.8     50
+        licon.8a    80
+        licon.11    55
+        licon.14   190
+        li.1       170
+        li.3       170
+        li.5        80
+        ct.1       170
+        ct.2       190
+        m1.1       140
+        m1.2       140
+        m1.4        30
+        m1.5        60
+        via.1a     150
+        via.2      170
+        via.4a      55
+        via.5a      85
+        m2.1       140
+        m2.2       140
+        via2.1a    200
+        via2.4      40
+        via2.5      65
+        m3.1       300
+        m3.2       300
+        nwell.1    840
+        nwell.2a  1270
+    }
+
+    # Devices the generators draw: Magic type, well, tap, least L and W in nm
+    variable devices
+    array set devices {
+        nfet_01v8     {magic nfet    diff ndiff contact ndc well {} tap psd tapcontact psc lmin 150 wmin 420}
+        nfet_01v8_lvt {magic nfetlvt diff ndiff contact ndc well {} tap psd tapcontact psc lmin 150 wmin 420}
+        pfet_01v8     {magic pfet    diff pdiff contact pdc well nwell tap nsd tapcontact nsc lmin 150 wmin 420}
+        pfet_01v8_lvt {magic pfetlvt diff pdiff contact pdc well nwell tap nsd tapcontact nsc lmin 350 wmin 420}
+    }
+}
+
+# ---------------------------------------------------------------------------------------------
+# Argument checks
+
+# Parse "-name value" pairs against a spec of {name kind ?default?}. Kinds: length (um, on the
+# 5 nm grid, returned in nm), count (a whole number of at least one), device, kit, name, path.
+proc renkit::args {generator spec arglist} {
+    variable devices
+    variable kit
+    if {[llength $arglist] % 2} {
+        error "$generator: arguments come in -name value pairs, got \"$arglist\""
+    }
+    set given [dict create]
+    foreach {key value} $arglist {
+        if {[string index $key 0] ne "-"} {
+            error "$generator: expected an option name, got \"$key\""
+        }
+        dict set given [string range $key 1 end] $value
+    }
+    set known {}
+    set result [dict create]
+    foreach item $spec {
+        lassign $item name kind default
+        lappend known $name
+        if {[dict exists $given $name]} {
+            set value [dict get $given $name]
+        } elseif {[llength $item] > 2} {
+            set value $default
+        } else {
+            error "$generator: missing argument -$name"
+        }
+        dict set result $name [renkit::check_value $generator $name $kind $value]
+    }
+    foreach name [dict keys $given] {
+        if {$name ni $known} {
+            error "$generator: unknown argument -$name (known: [join $known {, }])"
+        }
+    }
+    return $result
+}
+
+proc renkit::check_value {generator name kind value} {
+    variable devices
+    variable kit
+    switch -- $kind {
+        length {
+            if {![string is double -strict $value]} {
+                error "$generator: -$name must be a number in um, got \"$value\""
+            }
+            set nm [expr {$value * 1000.0}]
+            set steps [expr {round($nm / 5.0)}]
+            if {abs($nm - 5.0 * $steps) > 1e-6} {
+                error "$generator: -$name = $value um is off the 5 nm grid"
+            }
+            if {$steps <= 0} {
+                error "$generator: -$name must be positive, got $value"
+            }
+            return [expr {5 * $steps}]
+        }
+        count {
+            if {![string is double -strict $value]} {
+                error "$generator: -$name must be a whole number, got \"$value\""
+            }
+            if {![string is integer -strict $value] || $value != int($value)} {
+                error "$generator: -$name must be a whole number of fingers, got $value"
+            }
+            if {$value < 1} {
+                error "$generator: -$name must be at least 1, got $value"
+            }
+            return [expr {int($value)}]
+        }
+        device {
+            if {![info exists devices($value)]} {
+                error "$generator: unknown device type \"$value\" (known: [join [lsort [array names devices]] {, }])"
+            }
+            return $value
+        }
+        kit {
+            if {$value ne $kit} {
+                error "$generator: unknown kit \"$value\"; Renkit draws for $kit only"
+            }
+            return $value
+        }
+        path {
+            if {$value eq "" || [regexp {[\s;\[\]$]} $value]} {
+                error "$generator: -$name must be a folder path without spaces, got \"$value\""
+            }
+            return $value
+        }
+        name {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                error "$generator: -$name must be a cell name of letters, digits and underscores, got \"$value\""
+            }
+            return $value
+        }
+        default {
+            error "$generator: internal error, unknown argument kind $kind"
+        }
+    }
+}
+
+# W and L of a unit finger against the kit's least sizes for the device
+proc renkit::check_unit {generator device w l} {
+    variable devices
+    set limits $devices($device)
+    if {$l < [dict get $limits lmin]} {
+        error "$generator: L = [renkit::um $l] um is under the least L of $device ([renkit::um [dict get $limits lmin]] um)"
+    }
+    if {$w < [dict get $limits wmin]} {
+        error "$generator: W = [renkit::um $w] um is under the least W of $device ([renkit::um [dict get $limits wmin]] um)"
+    }
+}
+
+proc renkit::um {nm} {
+    return [format %g [expr {$nm / 1000.0}]]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Common-centroid planner
+#
+# Slots are addressed by doubled coordinates about the array centre, so that every slot of an
+# R x C grid has integer (x, y). Each group gets point-symmetric pairs of slots. A group with an
+# odd count takes the centre, and when two groups are odd they take a zero-sum triple and its
+# mirror image instead, which keeps both centroids exactly on the centre. Slots left over are
+# dummies.
+
+proc renkit::slot_xy {row col rows cols} {
+    return [list [expr {2 * $col - ($cols - 1)}] [expr {2 * $row - ($rows - 1)}]]
+}
+
+proc renkit::infeasible {message} {
+    return -code error -errorcode {RENKIT PLAN} $message
+}
+
+proc renkit::plan_grid {counts rows cols} {
+    set odd {}
+    set index 0
+    foreach count $counts {
+        if {$count % 2} {lappend odd $index}
+        incr index
+    }
+    set total [tcl::mathop::+ {*}$counts]
+    if {$rows * $cols < $total} {
+        renkit::infeasible "a $rows x $cols grid holds fewer than $total units"
+    }
+    if {[llength $odd] > 0 && ($rows % 2 == 0 || $cols % 2 == 0)} {
+        renkit::infeasible "a group of odd count needs odd rows and columns"
+    }
+
+    # grid(row,col) = group index, or -1 for a dummy
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            set grid($row,$col) {}
+        }
+    }
+    set left $counts
+    set midrow [expr {($rows - 1) / 2}]
+    set midcol [expr {($cols - 1) / 2}]
+
+    # A single unit can only sit at the centre. Other odd groups take the centre or a triple.
+    set singles {}
+    set larger {}
+    foreach group $odd {
+        if {[lindex $counts $group] == 1} {lappend singles $group} else {lappend larger $group}
+    }
+    if {[llength $singles] > 1} {
+        renkit::infeasible "two single units cannot share the centre"
+    }
+    set centre_group [lindex $singles 0]
+    if {$centre_group eq "" && [llength $larger] % 2} {
+        set centre_group [lindex $larger 0]
+        set larger [lrange $larger 1 end]
+    }
+    if {[llength $larger] > 2} {
+        renkit::infeasible "more than two groups of odd count need the same triple"
+    }
+    if {[llength $larger] && ($rows < 3 || $cols < 3)} {
+        renkit::infeasible "a triple needs at least 3 x 3 slots"
+    }
+    if {$centre_group ne ""} {
+        set grid($midrow,$midcol) $centre_group
+        lset left $centre_group [expr {[lindex $left $centre_group] - 1}]
+    }
+    foreach group $larger sign [lrange {1 -1} 0 [llength $larger]-1] {
+        foreach {dc dr} {0 -1 1 0 -1 1} {
+            set grid([expr {$midrow + $sign * $dr}],[expr {$midcol + $sign * $dc}]) $group
+        }
+        lset left $group [expr {[lindex $left $group] - 3}]
+    }
+
+    # Point-symmetric pairs of free slots, innermost first
+    set pairs {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            lassign [renkit::slot_xy $row $col $rows $cols] x y
+            if {$y < 0 || ($y == 0 && $x <= 0)} continue
+            if {$grid($row,$col) ne ""} continue
+            set mirror_row [expr {$rows - 1 - $row}]
+            set mirror_col [expr {$cols - 1 - $col}]
+            lappend pairs [list [expr {$x * $x + $y * $y}] [expr {atan2($y, $x)}] \
+                $row $col $mirror_row $mirror_col]
+        }
+    }
+    set pairs [lsort -real -index 1 $pairs]
+    set pairs [lsort -integer -index 0 $pairs]
+
+    # Hand out pairs so that each group is spread over the array
+    set need {}
+    foreach count $left {
+        lappend need [expr {$count / 2}]
+    }
+    set given [lrepeat [llength $need] 0]
+    set needed [tcl::mathop::+ 0 {*}$need]
+    if {$needed > [llength $pairs]} {
+        renkit::infeasible "a $rows x $cols grid has too few symmetric slots"
+    }
+    foreach pair $pairs {
+        lassign $pair distance angle row col mirror_row mirror_col
+        set best -1
+        set best_score {}
+        for {set group 0} {$group < [llength $need]} {incr group} {
+            set total_pairs [lindex $need $group]
+            if {[lindex $given $group] >= $total_pairs} continue
+            set touching 0.0
+            foreach {r c} [list $row $col $mirror_row $mirror_col] {
+                foreach {dr dc weight} {-1 0 1.0 1 0 1.0 0 -1 1.0 0 1 1.0 -1 -1 0.5 -1 1 0.5 1 -1 0.5 1 1 0.5} {
+                    set key [expr {$r + $dr}],[expr {$c + $dc}]
+                    if {[info exists grid($key)] && $grid($key) eq $group} {
+                        set touching [expr {$touching + $weight}]
+                    }
+                }
+            }
+            set share [expr {double([lindex $given $group]) / $total_pairs}]
+            set score [list $touching $share]
+            if {$best < 0 || [lindex $score 0] < [lindex $best_score 0] ||
+                ([lindex $score 0] == [lindex $best_score 0] && $share < [lindex $best_score 1])} {
+                set best $group
+                set best_score $score
+            }
+        }
+        if {$best < 0} break
+        set grid($row,$col) $best
+        set grid($mirror_row,$mirror_col) $best
+        lset given $best [expr {[lindex $given $best] + 1}]
+    }
+
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set line {}
+        for {set col 0} {$col < $cols} {incr col} {
+            if {$grid($row,$col) eq ""} {set grid($row,$col) -1}
+            lappend line $grid($row,$col)
+        }
+        lappend result $line
+    }
+    return $result
+}
+
+# Centroid of every group, in doubled slot coordinates, from a planned grid
+proc renkit::grid_centroids {grid ngroups} {
+    set rows [llength $grid]
+    set cols [llength [lindex $grid 0]]
+    set sums {}
+    for {set group 0} {$group < $ngroups} {incr group} {
+        lappend sums [list 0 0 0]
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            set group [lindex $grid $row $col]
+            if {$group < 0} continue
+            lassign [renkit::slot_xy $row $col $rows $cols] x y
+            lassign [lindex $sums $group] sx sy n
+            lset sums $group [list [expr {$sx + $x}] [expr {$sy + $y}] [expr {$n + 1}]]
+        }
+    }
+    set result {}
+    foreach sum $sums {
+        lassign $sum sx sy n
+        lappend result [list [expr {double($sx) / $n}] [expr {double($sy) / $n}]]
+    }
+    return $result
+}
+
+# Pick rows and columns for the counts: a single row while every group is under four units and
+# at most one is odd, otherwise the grid of least drawn area (slot pitch px by py, plus the end dummies), with the
+# squarer one winning a tie
+proc renkit::choose_grid {counts px py} {
+    set total [tcl::mathop::+ {*}$counts]
+    set odd 0
+    set largest 0
+    foreach count $counts {
+        if {$count % 2} {incr odd}
+        if {$count > $largest} {set largest $count}
+    }
+    set best {}
+    for {set rows 1} {$rows <= $total} {incr rows} {
+        if {$largest >= 4 && $rows < 2} continue
+        if {$largest < 4 && $odd < 2 && $rows > 1} break
+        if {$odd && $rows % 2 == 0} continue
+        if {$odd >= 2 && $rows < 3} continue
+        set cols [expr {($total + $rows - 1) / $rows}]
+        if {$odd && $cols % 2 == 0} {incr cols}
+        if {$odd >= 2 && $cols < 3} {set cols 3}
+        for {set tries 0} {$tries < 4} {incr tries} {
+            if {![catch {renkit::plan_grid $counts $rows $cols} grid options]} break
+            if {[dict get $options -errorcode] ne {RENKIT PLAN}} {
+                return -options $options $grid
+            }
+            set grid {}
+            incr cols [expr {$odd ? 2 : 1}]
+        }
+        if {$grid eq ""} continue
+        set width [expr {($cols + 2) * $px}]
+        set height [expr {$rows * $py}]
+        set area [expr {double($width) * $height}]
+        set skew [expr {abs(log(double($width) / $height))}]
+        if {$best eq "" || $area < [lindex $best 0] - 1e-9 ||
+            (abs($area - [lindex $best 0]) <= 1e-9 && $skew < [lindex $best 1])} {
+            set best [list $area $skew $grid]
+        }
+    }
+    if {$best eq ""} {
+        error "no common-centroid grid found for counts $counts"
+    }
+    return [lindex $best 2]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Unit finger geometry (nm), shared by the planner and the drawing code
+
+namespace eval renkit {
+    # Gate edge to diffusion edge: contact space, contact, diffusion enclosure (licon.11, .1, .5c)
+    variable sd_extension 290
+    # Routing track pitch on met2 and trunk pitch on met3
+    variable track_pitch 420
+    variable trunk_pitch 640
+}
+
+proc renkit::unit_pitch_x {l} {
+    variable sd_extension
+    variable rule
+    return [expr {2 * $sd_extension + $l + $rule(difftap.3)}]
+}
+
+# Row pitch before routing tracks are added: poly end cap below, gate contact above
+proc renkit::unit_pitch_y {w} {
+    return [expr {$w + 600 + 4 * 420}]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Group plans: the units of a cell with their nets and their slots. Layout and schematic are both
+# written from the plan, so they agree on every unit and dummy.
+#
+# A plan is a dict:
+#   cell, device, w, l     cell name, device type, unit W and L in nm
+#   ports                  port names in symbol order
+#   rail                   the net every dummy terminal is tied to
+#   units                  one {d g s b} net list per active unit
+#   grid                   rows of unit indices, bottom row first; -1 is a dummy
+
+proc renkit::place_units {plan groups} {
+    set counts {}
+    foreach group $groups {
+        lappend counts [llength $group]
+    }
+    set grid [renkit::choose_grid $counts [renkit::unit_pitch_x [dict get $plan l]] \
+        [renkit::unit_pitch_y [dict get $plan w]]]
+    set units {}
+    set next [lrepeat [llength $groups] 0]
+    set placed {}
+    foreach line $grid {
+        set row {}
+        foreach group $line {
+            if {$group < 0} {
+                lappend row -1
+                continue
+            }
+            set member [lindex $next $group]
+            lset next $group [expr {$member + 1}]
+            lappend row [llength $units]
+            lappend units [lindex $groups $group $member]
+        }
+        lappend placed $row
+    }
+    dict set plan units $units
+    dict set plan grid $placed
+    return $plan
+}
+
+# Count of dummies in a plan: one at each row end and every empty slot
+proc renkit::dummy_count {plan} {
+    set count 0
+    foreach row [dict get $plan grid] {
+        incr count 2
+        foreach unit $row {
+            if {$unit < 0} {incr count}
+        }
+    }
+    return $count
+}
+
+# ---------------------------------------------------------------------------------------------
+# Drawing (Magic only). Coordinates are nm; Magic's internal grid is 5 nm.
+
+proc renkit::rect {layer x1 y1 x2 y2} {
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {$value % 5} {
+            error "renkit: internal error, $value nm is off the 5 nm grid ($layer)"
+        }
+    }
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "renkit: internal error, empty $layer box $x1 $y1 $x2 $y2"
+    }
+    box values [expr {$x1 / 5}] [expr {$y1 / 5}] [expr {$x2 / 5}] [expr {$y2 / 5}]
+    paint $layer
+}
+
+proc renkit::label_port {name layer x1 y1 x2 y2 index} {
+    box values [expr {$x1 / 5}] [expr {$y1 / 5}] [expr {$x2 / 5}] [expr {$y2 / 5}]
+    label $name c $layer
+    port make $index
+}
+
+# One unit finger with its lower left diffusion corner at (x, y). Returns the x centres of the
+# source, drain and gate straps: source and drain leave downwards on met1 from y + w, the gate
+# leaves upwards on met1 from y + w + 220.
+proc renkit::draw_unit {device x y w l} {
+    variable devices
+    variable sd_extension
+    set kind $devices($device)
+    set diff [dict get $kind diff]
+    set contact [dict get $kind contact]
+    set sd $sd_extension
+
+    renkit::rect $diff $x $y [expr {$x + 2 * $sd + $l}] [expr {$y + $w}]
+    renkit::rect poly [expr {$x + $sd}] [expr {$y - 130}] [expr {$x + $sd + $l}] [expr {$y + $w + 200}]
+    renkit::rect [dict get $kind magic] [expr {$x + $sd}] $y [expr {$x + $sd + $l}] [expr {$y + $w}]
+
+    # Gate contact head, widened where L is under a contact's width
+    set gate [expr {$x + $sd + ($l / 10) * 5}]
+    set half [expr {max(135, ($l / 10) * 5)}]
+    renkit::rect poly [expr {$gate - $half}] [expr {$y + $w + 200}] [expr {$gate + $half}] [expr {$y + $w + 500}]
+    renkit::rect pc [expr {$gate - 85}] [expr {$y + $w + 250}] [expr {$gate + 85}] [expr {$y + $w + 420}]
+    renkit::rect li [expr {$gate - 165}] [expr {$y + $w + 230}] [expr {$gate + 165}] [expr {$y + $w + 440}]
+    renkit::rect mcon [expr {$gate - 85}] [expr {$y + $w + 250}] [expr {$gate + 85}] [expr {$y + $w + 420}]
+    renkit::rect m1 [expr {$gate - 145}] [expr {$y + $w + 220}] [expr {$gate + 145}] [expr {$y + $w + 510}]
+
+    # Source and drain contact columns
+    set straps {}
+    foreach left [list [expr {$x + $sd - 225}] [expr {$x + $sd + $l + 55}]] {
+        set right [expr {$left + 170}]
+        renkit::rect $contact $left [expr {$y + 60}] $right [expr {$y + $w - 60}]
+        renkit::rect li $left [expr {$y - 20}] $right [expr {$y + $w + 20}]
+        renkit::rect mcon $left [expr {$y + 60}] $right [expr {$y + $w - 60}]
+        lappend straps [expr {$left + 85}]
+    }
+    lappend straps $gate
+    return $straps
+}
+
+# Pack the nets of one routing channel onto met2 tracks, left edge first. Each entry of spans is
+# {net xmin xmax}; nets whose spans do not overlap can share a track. Returns {net track ...}.
+proc renkit::pack_tracks {spans} {
+    set spans [lsort -integer -index 1 $spans]
+    set ends {}
+    set result {}
+    foreach span $spans {
+        lassign $span net xmin xmax
+        set placed -1
+        for {set track 0} {$track < [llength $ends]} {incr track} {
+            if {[lindex $ends $track] + 500 <= $xmin} {
+                set placed $track
+                break
+            }
+        }
+        if {$placed < 0} {
+            set placed [llength $ends]
+            lappend ends $xmax
+        } else {
+            lset ends $placed $xmax
+        }
+        lappend result $net $placed
+    }
+    return $result
+}
+
+# Draw a planned group: rows of unit fingers with a dummy at each row end, met2 tracks in the
+# channels between rows, met3 trunks on the left for ports and for nets that span channels, and a
+# closed tap ring on the body net. Writes DIR/CELL.mag.
+proc renkit::draw_plan {plan} {
+    variable devices
+    variable track_pitch
+    variable trunk_pitch
+    dict with plan {}
+    set kind $devices($device)
+    set pitch [renkit::unit_pitch_x $l]
+    set rows [llength $grid]
+    set columns [expr {[llength [lindex $grid 0]] + 2}]
+
+    # Slot nets, {d g s} per slot, row by row
+    set slots {}
+    foreach line $grid {
+        set row {}
+        foreach unit [concat -1 $line -1] {
+            if {$unit < 0} {
+                lappend row [list $rail $rail $rail]
+            } else {
+                lassign [lindex $units $unit] drain gate source body
+                lappend row [list $drain $gate $source]
+            }
+        }
+        lappend slots $row
+    }
+
+    # Channel 2r holds row r's source and drain nets, channel 2r+1 its gate nets
+    set channel_nets {}
+    foreach row $slots {
+        set sd {}
+        set gates {}
+        foreach slot $row {
+            lassign $slot drain gate source
+            foreach net [list $source $drain] {
+                if {$net ni $sd} {lappend sd $net}
+            }
+            if {$gate ni $gates} {lappend gates $gate}
+        }
+        lappend channel_nets $sd $gates
+    }
+
+    # Trunks: every port but the rail, and every net found in more than one channel
+    set trunks {}
+    foreach port $ports {
+        if {$port ne $rail} {lappend trunks $port}
+    }
+    foreach nets $channel_nets {
+        foreach net $nets {
+            if {$net eq $rail || $net in $trunks} continue
+            set found 0
+            foreach other $channel_nets {
+                if {$net in $other} {incr found}
+            }
+            if {$found > 1} {lappend trunks $net}
+        }
+    }
+
+    # Horizontal plan: trunks, then slots
+    set array_left [expr {[llength $trunks] * $trunk_pitch + 400}]
+    set trunk_x {}
+    for {set index 0} {$index < [llength $trunks]} {incr index} {
+        lappend trunk_x [expr {$array_left - 430 - $index * $trunk_pitch}]
+    }
+    set ring_inner_left -600
+
+    # Strap x positions of every slot: source, drain, gate
+    set straps {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$array_left + $column * $pitch}]
+        set gate [expr {$x + 290 + ($l / 10) * 5}]
+        lappend straps [list [expr {$x + 150}] [expr {$x + 290 + $l + 140}] $gate]
+    }
+
+    # Spans and tracks per channel
+    set tracks {}
+    set track_count {}
+    for {set channel 0} {$channel < 2 * $rows} {incr channel} {
+        set row [expr {$channel / 2}]
+        set spans {}
+        foreach net [lindex $channel_nets $channel] {
+            set xs {}
+            for {set column 0} {$column < $columns} {incr column} {
+                lassign [lindex $slots $row $column] drain gate source
+                lassign [lindex $straps $column] xsource xdrain xgate
+                if {$channel % 2 == 0} {
+                    if {$source eq $net} {lappend xs $xsource}
+                    if {$drain eq $net} {lappend xs $xdrain}
+                } elseif {$gate eq $net} {
+                    lappend xs $xgate
+                }
+            }
+            set xmin [tcl::mathfunc::min {*}$xs]
+            set xmax [tcl::mathfunc::max {*}$xs]
+            if {$net eq $rail} {
+                set xmin $ring_inner_left
+            } elseif {$net in $trunks} {
+                set xmin [lindex $trunk_x [lsearch -exact $trunks $net]]
+            }
+            lappend spans [list $net $xmin $xmax $xs]
+        }
+        set packed [renkit::pack_tracks $spans]
+        set count 0
+        foreach {net track} $packed {
+            if {$track + 1 > $count} {set count [expr {$track + 1}]}
+        }
+        lappend tracks [list $spans $packed]
+        lappend track_count $count
+    }
+
+    # Vertical plan: track centres per channel, diffusion bottom per row
+    set cursor 0
+    set track_y {}
+    set row_y {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set centres {}
+        for {set track 0} {$track < [lindex $track_count [expr {2 * $row}]]} {incr track} {
+            lappend centres [expr {$cursor + 140 + $track * $track_pitch}]
+        }
+        lappend track_y $centres
+        set cursor [expr {$cursor + [llength $centres] * $track_pitch + 60}]
+        lappend row_y $cursor
+        set cursor [expr {$cursor + $w + 650}]
+        set centres {}
+        for {set track 0} {$track < [lindex $track_count [expr {2 * $row + 1}]]} {incr track} {
+            lappend centres [expr {$cursor + 140 + $track * $track_pitch}]
+        }
+        lappend track_y $centres
+        set cursor [expr {$cursor + [llength $centres] * $track_pitch}]
+    }
+    set top $cursor
+
+    # Start the cell only now, so a bad plan leaves nothing behind
+    load $cell -silent
+    select top cell
+    erase
+    box values 0 0 0 0
+
+    # Units
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            renkit::draw_unit $device [expr {$array_left + $column * $pitch}] [lindex $row_y $row] $w $l
+        }
+    }
+
+    # Straps, tracks and vias
+    set net_track_y {}
+    for {set channel 0} {$channel < 2 * $rows} {incr channel} {
+        set row [expr {$channel / 2}]
+        set y0 [lindex $row_y $row]
+        lassign [lindex $tracks $channel] spans packed
+        foreach span $spans {
+            lassign $span net xmin xmax xs
+            set centre [lindex $track_y $channel [dict get $packed $net]]
+            dict lappend net_track_y $net $centre
+            renkit::rect m2 [expr {$xmin - 200}] [expr {$centre - 140}] [expr {$xmax + 160}] [expr {$centre + 140}]
+            foreach x $xs {
+                if {$channel % 2 == 0} {
+                    renkit::rect m1 [expr {$x - 130}] [expr {$centre - 160}] [expr {$x + 130}] [expr {$y0 + $w}]
+                } else {
+                    renkit::rect m1 [expr {$x - 130}] [expr {$y0 + $w + 220}] [expr {$x + 130}] [expr {$centre + 160}]
+                }
+                renkit::rect via1 [expr {$x - 130}] [expr {$centre - 130}] [expr {$x + 130}] [expr {$centre + 130}]
+            }
+            if {$net in $trunks} {
+                set x [lindex $trunk_x [lsearch -exact $trunks $net]]
+                renkit::rect via2 [expr {$x - 140}] [expr {$centre - 140}] [expr {$x + 140}] [expr {$centre + 140}]
+            }
+        }
+    }
+
+    # Trunks run the full height of the channels
+    set centres [concat {*}$track_y]
+    set bottom [expr {[tcl::mathfunc::min {*}$centres] - 170}]
+    set trunk_top [expr {max([tcl::mathfunc::max {*}$centres] + 170, $bottom + 1000)}]
+    foreach net $trunks x $trunk_x {
+        renkit::rect m3 [expr {$x - 170}] $bottom [expr {$x + 170}] $trunk_top
+    }
+
+    # Tap ring on the rail: tap diffusion, contacts, li and met1 bands
+    set inner_left [expr {$ring_inner_left}]
+    set inner_right [expr {$array_left + $columns * $pitch + 130}]
+    set inner_bottom [expr {$bottom - 300}]
+    set inner_top [expr {max($top, $trunk_top) + 300}]
+    renkit::draw_ring $kind $inner_left $inner_bottom $inner_right $inner_top
+
+    # Rail tracks land on the ring's left band
+    dict for {net centres} $net_track_y {
+        if {$net ne $rail} continue
+        foreach centre $centres {
+            set x [expr {$inner_left - 205}]
+            renkit::rect via1 [expr {$x - 130}] [expr {$centre - 130}] [expr {$x + 130}] [expr {$centre + 130}]
+            renkit::rect m2 [expr {$x - 160}] [expr {$centre - 140}] [expr {$inner_left + 200}] [expr {$centre + 140}]
+        }
+    }
+
+    # Ports in symbol order
+    set index 1
+    foreach port $ports {
+        if {$port eq $rail} {
+            renkit::label_port $port m1 [expr {$inner_left - 350}] $inner_bottom [expr {$inner_left - 60}] $inner_top $index
+        } else {
+            set x [lindex $trunk_x [lsearch -exact $trunks $port]]
+            renkit::label_port $port m3 [expr {$x - 170}] $bottom [expr {$x + 170}] $trunk_top $index
+        }
+        incr index
+    }
+
+    select top cell
+    set path [file join $dir $cell.mag]
+    save $path
+    return $path
+}
+
+# A closed tap ring whose inner edge is the given box: tap diffusion 410 wide with a contact
+# row, li and met1 on top, and for an n-tap the n-well over the whole ring and its inside
+proc renkit::draw_ring {kind left bottom right top} {
+    set tap [dict get $kind tap]
+    set contact [dict get $kind tapcontact]
+    set band 410
+    set outer_left [expr {$left - $band}]
+    set outer_bottom [expr {$bottom - $band}]
+    set outer_right [expr {$right + $band}]
+    set outer_top [expr {$top + $band}]
+    if {[dict get $kind well] ne ""} {
+        renkit::rect [dict get $kind well] [expr {$outer_left - 180}] [expr {$outer_bottom - 180}] \
+            [expr {$outer_right + 180}] [expr {$outer_top + 180}]
+    }
+    set sides [list \
+        [list $outer_left $outer_bottom $left $outer_top] \
+        [list $right $outer_bottom $outer_right $outer_top] \
+        [list $outer_left $outer_bottom $outer_right $bottom] \
+        [list $outer_left $top $outer_right $outer_top]]
+    foreach side $sides {
+        lassign $side x1 y1 x2 y2
+        renkit::rect $tap $x1 $y1 $x2 $y2
+    }
+    foreach side $sides {
+        lassign $side x1 y1 x2 y2
+        renkit::rect $contact [expr {$x1 + 120}] [expr {$y1 + 120}] [expr {$x2 - 120}] [expr {$y2 - 120}]
+        renkit::rect li [expr {$x1 + 40}] [expr {$y1 + 40}] [expr {$x2 - 40}] [expr {$y2 - 40}]
+        renkit::rect mcon [expr {$x1 + 120}] [expr {$y1 + 120}] [expr {$x2 - 120}] [expr {$y2 - 120}]
+        renkit::rect m1 [expr {$x1 + 60}] [expr {$y1 + 60}] [expr {$x2 - 60}] [expr {$y2 - 60}]
+    }
+}
