@@ -30,7 +30,7 @@ $(SCHEMATICS) &: $(GENERATORS) xschem/write_schematics.tcl
 
 netlists: $(NETLISTS)
 
-cells/%.spice: xschem/%.sch tools/export_netlist.sh
+cells/%.spice: xschem/%.sch tools/export_netlist.sh xschem/xschemrc $(wildcard xschem/*.sym)
 	tools/export_netlist.sh $< $* $@
 
 signoff: signoff-renkit signoff-rk_bgr

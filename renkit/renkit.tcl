@@ -530,7 +530,7 @@ proc renkit::pack_tracks {spans} {
         lassign $span net xmin xmax
         set placed -1
         for {set track 0} {$track < [llength $ends]} {incr track} {
-            if {[lindex $ends $track] + 500 <= $xmin} {
+            if {[lindex $ends $track] + 600 <= $xmin} {
                 set placed $track
                 break
             }
@@ -546,136 +546,144 @@ proc renkit::pack_tracks {spans} {
     return $result
 }
 
-# Draw a planned group: rows of unit fingers with a dummy at each row end, met2 tracks in the
-# channels between rows, met3 trunks on the left for ports and for nets that span channels, and a
-# closed tap ring on the body net. Writes DIR/CELL.mag.
+# Draw a planned group: rows of unit fingers with a dummy at each row end, met2 tracks over each
+# row (and below it when a row needs more), met3 trunks on the left for ports and for nets that
+# span rows, and a closed tap ring on the body net. Writes DIR/CELL.mag.
+#
+# Source and drain straps are met1 columns over the contact rows. Where L leaves room between
+# them (at least 560 nm), the gate strap runs down over the channel too, so every net of a row can
+# use the tracks over it. With a shorter L the gates use tracks in a channel above the row.
 proc renkit::draw_plan {plan} {
     variable devices
     variable track_pitch
     variable trunk_pitch
     dict with plan {}
-    set kind $devices($device)
     set pitch [renkit::unit_pitch_x $l]
     set rows [llength $grid]
     set columns [expr {[llength [lindex $grid 0]] + 2}]
+    set gate_over [expr {$l >= 560}]
+    set over_count [expr {max(1, ($w - 200) / $track_pitch + 1)}]
 
-    # Slot nets, {d g s} per slot, row by row
-    set slots {}
+    # Terminals per row: {net x side}, side "low" for tracks over and below the row, "high" above
+    set array_left 0
+    set terminals {}
     foreach line $grid {
         set row {}
+        set column 0
         foreach unit [concat -1 $line -1] {
             if {$unit < 0} {
-                lappend row [list $rail $rail $rail]
+                set nets [list $rail $rail $rail]
             } else {
                 lassign [lindex $units $unit] drain gate source body
-                lappend row [list $drain $gate $source]
+                set nets [list $source $drain $gate]
             }
+            set x [expr {$column * $pitch}]
+            lassign $nets source drain gate
+            lappend row [list $source [expr {$x + 150}] low diffusion]
+            lappend row [list $drain [expr {$x + 290 + $l + 140}] low diffusion]
+            lappend row [list $gate [expr {$x + 290 + ($l / 10) * 5}] [expr {$gate_over ? "low" : "high"}] gate]
+            incr column
         }
-        lappend slots $row
+        lappend terminals $row
     }
 
-    # Channel 2r holds row r's source and drain nets, channel 2r+1 its gate nets
-    set channel_nets {}
-    foreach row $slots {
-        set sd {}
-        set gates {}
-        foreach slot $row {
-            lassign $slot drain gate source
-            foreach net [list $source $drain] {
-                if {$net ni $sd} {lappend sd $net}
-            }
-            if {$gate ni $gates} {lappend gates $gate}
-        }
-        lappend channel_nets $sd $gates
-    }
-
-    # Trunks: every port but the rail, and every net found in more than one channel
+    # Trunks: every port but the rail, and every net found in more than one row
     set trunks {}
     foreach port $ports {
         if {$port ne $rail} {lappend trunks $port}
     }
-    foreach nets $channel_nets {
-        foreach net $nets {
+    foreach row $terminals {
+        foreach terminal $row {
+            set net [lindex $terminal 0]
             if {$net eq $rail || $net in $trunks} continue
             set found 0
-            foreach other $channel_nets {
-                if {$net in $other} {incr found}
+            foreach other $terminals {
+                if {[lsearch -exact -index 0 $other $net] >= 0} {incr found}
             }
             if {$found > 1} {lappend trunks $net}
         }
     }
 
-    # Horizontal plan: trunks, then slots
-    set array_left [expr {[llength $trunks] * $trunk_pitch + 400}]
+    # Horizontal plan: the trunks are spread about the middle of the array, over the units
+    set inner_left -400
+    set array_left 0
+    set middle [expr {($columns * $pitch - 270) / 10 * 5}]
     set trunk_x {}
     for {set index 0} {$index < [llength $trunks]} {incr index} {
-        lappend trunk_x [expr {$array_left - 430 - $index * $trunk_pitch}]
-    }
-    set ring_inner_left -600
-
-    # Strap x positions of every slot: source, drain, gate
-    set straps {}
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$array_left + $column * $pitch}]
-        set gate [expr {$x + 290 + ($l / 10) * 5}]
-        lappend straps [list [expr {$x + 150}] [expr {$x + 290 + $l + 140}] $gate]
+        lappend trunk_x [expr {$middle + ($index * 2 - [llength $trunks] + 1) * $trunk_pitch / 2}]
     }
 
-    # Spans and tracks per channel
-    set tracks {}
-    set track_count {}
-    for {set channel 0} {$channel < 2 * $rows} {incr channel} {
-        set row [expr {$channel / 2}]
-        set spans {}
-        foreach net [lindex $channel_nets $channel] {
-            set xs {}
-            for {set column 0} {$column < $columns} {incr column} {
-                lassign [lindex $slots $row $column] drain gate source
-                lassign [lindex $straps $column] xsource xdrain xgate
-                if {$channel % 2 == 0} {
-                    if {$source eq $net} {lappend xs $xsource}
-                    if {$drain eq $net} {lappend xs $xdrain}
-                } elseif {$gate eq $net} {
-                    lappend xs $xgate
+    # Track spans per row and side, packed left edge first
+    set packed_rows {}
+    foreach row $terminals {
+        set sides {}
+        foreach side {low high} {
+            set spans {}
+            foreach terminal $row {
+                lassign $terminal net x where
+                if {$where ne $side} continue
+                set x [expr {$x + $array_left}]
+                set index [lsearch -exact -index 0 $spans $net]
+                if {$index < 0} {
+                    lappend spans [list $net $x $x [list $x]]
+                } else {
+                    lassign [lindex $spans $index] net xmin xmax xs
+                    lset spans $index [list $net [expr {min($xmin, $x)}] [expr {max($xmax, $x)}] [concat $xs $x]]
                 }
             }
-            set xmin [tcl::mathfunc::min {*}$xs]
-            set xmax [tcl::mathfunc::max {*}$xs]
-            if {$net eq $rail} {
-                set xmin $ring_inner_left
-            } elseif {$net in $trunks} {
-                set xmin [lindex $trunk_x [lsearch -exact $trunks $net]]
+            for {set index 0} {$index < [llength $spans]} {incr index} {
+                set net [lindex $spans $index 0]
+                if {$net eq $rail} {
+                    lset spans $index 1 $inner_left
+                } elseif {$net in $trunks} {
+                    set x [lindex $trunk_x [lsearch -exact $trunks $net]]
+                    lassign [lindex $spans $index] net xmin xmax xs
+                    lset spans $index [list $net [expr {min($xmin, $x)}] [expr {max($xmax, $x)}] $xs]
+                }
             }
-            lappend spans [list $net $xmin $xmax $xs]
+            set packed [renkit::pack_tracks $spans]
+            set count 0
+            foreach {net track} $packed {
+                set count [expr {max($count, $track + 1)}]
+            }
+            lappend sides [list $spans $packed $count]
         }
-        set packed [renkit::pack_tracks $spans]
-        set count 0
-        foreach {net track} $packed {
-            if {$track + 1 > $count} {set count [expr {$track + 1}]}
-        }
-        lappend tracks [list $spans $packed]
-        lappend track_count $count
+        lappend packed_rows $sides
     }
 
-    # Vertical plan: track centres per channel, diffusion bottom per row
+    # Vertical plan. Low tracks beyond those that fit over the row go in a channel below it.
     set cursor 0
-    set track_y {}
     set row_y {}
-    for {set row 0} {$row < $rows} {incr row} {
+    set low_y {}
+    set high_y {}
+    foreach sides $packed_rows {
+        lassign [lindex $sides 0] spans packed count
+        set below [expr {max(0, $count - $over_count)}]
         set centres {}
-        for {set track 0} {$track < [lindex $track_count [expr {2 * $row}]]} {incr track} {
-            lappend centres [expr {$cursor + 140 + $track * $track_pitch}]
+        for {set track 0} {$track < $below} {incr track} {
+            lappend centres [expr {$cursor + 300 + $track * $track_pitch}]
         }
-        lappend track_y $centres
-        set cursor [expr {$cursor + [llength $centres] * $track_pitch + 60}]
-        lappend row_y $cursor
-        set cursor [expr {$cursor + $w + 650}]
+        set y0 [expr {$cursor + 330}]
+        if {$below} {
+            set y0 [expr {max($y0, [lindex $centres end] + 320)}]
+        }
+        set over {}
+        for {set track 0} {$track < min($count, $over_count)} {incr track} {
+            lappend over [expr {$y0 + 100 + $track * $track_pitch}]
+        }
+        lappend low_y [concat $over $centres]
+        lappend row_y $y0
+        set cursor [expr {$y0 + $w + 510}]
+
+        lassign [lindex $sides 1] spans packed count
         set centres {}
-        for {set track 0} {$track < [lindex $track_count [expr {2 * $row + 1}]]} {incr track} {
-            lappend centres [expr {$cursor + 140 + $track * $track_pitch}]
+        for {set track 0} {$track < $count} {incr track} {
+            lappend centres [expr {$cursor + 280 + $track * $track_pitch}]
         }
-        lappend track_y $centres
-        set cursor [expr {$cursor + [llength $centres] * $track_pitch}]
+        lappend high_y $centres
+        if {$count} {
+            set cursor [expr {[lindex $centres end] + 160}]
+        }
     }
     set top $cursor
 
@@ -693,54 +701,51 @@ proc renkit::draw_plan {plan} {
     }
 
     # Straps, tracks and vias
-    set net_track_y {}
-    for {set channel 0} {$channel < 2 * $rows} {incr channel} {
-        set row [expr {$channel / 2}]
+    set all_centres {}
+    set rail_centres {}
+    for {set row 0} {$row < $rows} {incr row} {
         set y0 [lindex $row_y $row]
-        lassign [lindex $tracks $channel] spans packed
-        foreach span $spans {
-            lassign $span net xmin xmax xs
-            set centre [lindex $track_y $channel [dict get $packed $net]]
-            dict lappend net_track_y $net $centre
-            renkit::rect m2 [expr {$xmin - 200}] [expr {$centre - 140}] [expr {$xmax + 160}] [expr {$centre + 140}]
-            foreach x $xs {
-                if {$channel % 2 == 0} {
-                    renkit::rect m1 [expr {$x - 130}] [expr {$centre - 160}] [expr {$x + 130}] [expr {$y0 + $w}]
-                } else {
-                    renkit::rect m1 [expr {$x - 130}] [expr {$y0 + $w + 220}] [expr {$x + 130}] [expr {$centre + 160}]
+        foreach side {low high} centres [list [lindex $low_y $row] [lindex $high_y $row]] sideplan [lindex $packed_rows $row] {
+            lassign $sideplan spans packed count
+            foreach span $spans {
+                lassign $span net xmin xmax xs
+                set centre [lindex $centres [dict get $packed $net]]
+                lappend all_centres $centre
+                if {$net eq $rail} {lappend rail_centres $centre}
+                renkit::rect m2 [expr {$xmin - 200}] [expr {$centre - 140}] [expr {$xmax + 200}] [expr {$centre + 140}]
+                foreach terminal [lindex $terminals $row] {
+                    lassign $terminal terminal_net x where kind
+                    if {$terminal_net ne $net || $where ne $side} continue
+                    set x [expr {$x + $array_left}]
+                    renkit::draw_strap $kind $x $centre $y0 $w $side
+                    renkit::rect via1 [expr {$x - 130}] [expr {$centre - 130}] [expr {$x + 130}] [expr {$centre + 130}]
                 }
-                renkit::rect via1 [expr {$x - 130}] [expr {$centre - 130}] [expr {$x + 130}] [expr {$centre + 130}]
-            }
-            if {$net in $trunks} {
-                set x [lindex $trunk_x [lsearch -exact $trunks $net]]
-                renkit::rect via2 [expr {$x - 140}] [expr {$centre - 140}] [expr {$x + 140}] [expr {$centre + 140}]
+                if {$net in $trunks} {
+                    set x [lindex $trunk_x [lsearch -exact $trunks $net]]
+                    renkit::rect via2 [expr {$x - 140}] [expr {$centre - 140}] [expr {$x + 140}] [expr {$centre + 140}]
+                }
             }
         }
     }
 
-    # Trunks run the full height of the channels
-    set centres [concat {*}$track_y]
-    set bottom [expr {[tcl::mathfunc::min {*}$centres] - 170}]
-    set trunk_top [expr {max([tcl::mathfunc::max {*}$centres] + 170, $bottom + 1000)}]
+    # Trunks run the full height of the tracks
+    set bottom [expr {[tcl::mathfunc::min {*}$all_centres] - 170}]
+    set trunk_top [expr {max([tcl::mathfunc::max {*}$all_centres] + 170, $bottom + 1000)}]
     foreach net $trunks x $trunk_x {
         renkit::rect m3 [expr {$x - 170}] $bottom [expr {$x + 170}] $trunk_top
     }
 
-    # Tap ring on the rail: tap diffusion, contacts, li and met1 bands
-    set inner_left [expr {$ring_inner_left}]
+    # Tap ring on the rail
     set inner_right [expr {$array_left + $columns * $pitch + 130}]
-    set inner_bottom [expr {$bottom - 300}]
+    set inner_bottom [expr {min(0, $bottom) - 300}]
     set inner_top [expr {max($top, $trunk_top) + 300}]
-    renkit::draw_ring $kind $inner_left $inner_bottom $inner_right $inner_top
+    renkit::draw_ring $devices($device) $inner_left $inner_bottom $inner_right $inner_top
 
     # Rail tracks land on the ring's left band
-    dict for {net centres} $net_track_y {
-        if {$net ne $rail} continue
-        foreach centre $centres {
-            set x [expr {$inner_left - 205}]
-            renkit::rect via1 [expr {$x - 130}] [expr {$centre - 130}] [expr {$x + 130}] [expr {$centre + 130}]
-            renkit::rect m2 [expr {$x - 160}] [expr {$centre - 140}] [expr {$inner_left + 200}] [expr {$centre + 140}]
-        }
+    foreach centre $rail_centres {
+        set x [expr {$inner_left - 205}]
+        renkit::rect via1 [expr {$x - 130}] [expr {$centre - 130}] [expr {$x + 130}] [expr {$centre + 130}]
+        renkit::rect m2 [expr {$x - 160}] [expr {$centre - 140}] [expr {$inner_left + 200}] [expr {$centre + 140}]
     }
 
     # Ports in symbol order
@@ -759,6 +764,19 @@ proc renkit::draw_plan {plan} {
     set path [file join $dir $cell.mag]
     save $path
     return $path
+}
+
+# The met1 strap from a terminal at x to its track. Source and drain columns cover the contact
+# rows and reach down, gate straps start at the gate pad and reach down over the channel, or up
+# for a track above the row.
+proc renkit::draw_strap {kind x centre y0 w side} {
+    if {$side eq "high"} {
+        renkit::rect m1 [expr {$x - 130}] [expr {$y0 + $w + 220}] [expr {$x + 130}] [expr {$centre + 160}]
+    } elseif {$kind eq "gate"} {
+        renkit::rect m1 [expr {$x - 130}] [expr {$centre - 160}] [expr {$x + 130}] [expr {$y0 + $w + 300}]
+    } else {
+        renkit::rect m1 [expr {$x - 130}] [expr {min($centre - 160, $y0 - 60)}] [expr {$x + 130}] [expr {max($centre + 160, $y0 + $w + 60)}]
+    }
 }
 
 # A closed tap ring whose inner edge is the given box: tap diffusion 410 wide with a contact

@@ -1,0 +1,7 @@
+** Test input for the netlist check: xschem's default export, top-level devices and no .subckt
+XMD1 B B B B sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 m=1
+XM0 OUT IN S B sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 m=1
+XM1 IN IN S B sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 m=1
+XM2 OUT IN S B sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 m=1
+XMD2 B B B B sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 m=1
+.end
