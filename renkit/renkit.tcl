@@ -391,11 +391,18 @@ proc renkit::choose_grid {counts px py} {
 # Unit finger geometry (nm), shared by the planner and the drawing code
 
 namespace eval renkit {
-    # Gate edge to diffusion edge: contact space, contact, diffusion enclosure (licon.11, .1, .5c)
-    variable sd_extension 290
+    # Gate edge to diffusion edge: contact space, contact, diffusion enclosure (licon.11, .1, .5a)
+    variable sd_extension 265
     # Routing track pitch on met2 and trunk pitch on met3
     variable track_pitch 420
     variable trunk_pitch 640
+}
+
+# Strap x centres of a unit, from its diffusion's left edge: source, drain, gate
+proc renkit::strap_offsets {l} {
+    variable sd_extension
+    return [list [expr {$sd_extension - 140}] [expr {$sd_extension + $l + 140}] \
+        [expr {$sd_extension + ($l / 10) * 5}]]
 }
 
 proc renkit::unit_pitch_x {l} {
@@ -579,9 +586,10 @@ proc renkit::draw_plan {plan} {
             }
             set x [expr {$column * $pitch}]
             lassign $nets source drain gate
-            lappend row [list $source [expr {$x + 150}] low diffusion]
-            lappend row [list $drain [expr {$x + 290 + $l + 140}] low diffusion]
-            lappend row [list $gate [expr {$x + 290 + ($l / 10) * 5}] [expr {$gate_over ? "low" : "high"}] gate]
+            lassign [renkit::strap_offsets $l] xsource xdrain xgate
+            lappend row [list $source [expr {$x + $xsource}] low diffusion]
+            lappend row [list $drain [expr {$x + $xdrain}] low diffusion]
+            lappend row [list $gate [expr {$x + $xgate}] [expr {$gate_over ? "low" : "high"}] gate]
             incr column
         }
         lappend terminals $row
@@ -605,7 +613,7 @@ proc renkit::draw_plan {plan} {
     }
 
     # Horizontal plan: the trunks are spread about the middle of the array, over the units
-    set inner_left -400
+    set inner_left -270
     set array_left 0
     set middle [expr {($columns * $pitch - 270) / 10 * 5}]
     set trunk_x {}
@@ -728,6 +736,12 @@ proc renkit::draw_plan {plan} {
         }
     }
 
+    # Lowest met1: the first row's contact columns or the via pads of tracks below it
+    set lowest [expr {[lindex $row_y 0] - 60}]
+    foreach centre $all_centres {
+        set lowest [expr {min($lowest, $centre - 160)}]
+    }
+
     # Trunks run the full height of the tracks
     set bottom [expr {[tcl::mathfunc::min {*}$all_centres] - 170}]
     set trunk_top [expr {max([tcl::mathfunc::max {*}$all_centres] + 170, $bottom + 1000)}]
@@ -736,14 +750,15 @@ proc renkit::draw_plan {plan} {
     }
 
     # Tap ring on the rail
-    set inner_right [expr {$array_left + $columns * $pitch + 130}]
-    set inner_bottom [expr {min(0, $bottom) - 300}]
-    set inner_top [expr {max($top, $trunk_top) + 300}]
+    set inner_right [expr {$array_left + $columns * $pitch}]
+    set inner_bottom [expr {min([lindex $row_y 0] - 270, $lowest - 110)}]
+    set inner_top [expr {max($top, $trunk_top) + 150}]
     renkit::draw_ring $devices($device) $inner_left $inner_bottom $inner_right $inner_top
 
-    # Rail tracks land on the ring's left band
+    # Rail tracks land on the ring's left band, on a met1 pad wider than the band
     foreach centre $rail_centres {
-        set x [expr {$inner_left - 205}]
+        set x [expr {$inner_left - 145}]
+        renkit::rect m1 [expr {$x - 160}] [expr {$centre - 160}] [expr {$x + 160}] [expr {$centre + 160}]
         renkit::rect via1 [expr {$x - 130}] [expr {$centre - 130}] [expr {$x + 130}] [expr {$centre + 130}]
         renkit::rect m2 [expr {$x - 160}] [expr {$centre - 140}] [expr {$inner_left + 200}] [expr {$centre + 140}]
     }
@@ -752,7 +767,7 @@ proc renkit::draw_plan {plan} {
     set index 1
     foreach port $ports {
         if {$port eq $rail} {
-            renkit::label_port $port m1 [expr {$inner_left - 350}] $inner_bottom [expr {$inner_left - 60}] $inner_top $index
+            renkit::label_port $port m1 [expr {$inner_left - 260}] $inner_bottom [expr {$inner_left - 30}] $inner_top $index
         } else {
             set x [lindex $trunk_x [lsearch -exact $trunks $port]]
             renkit::label_port $port m3 [expr {$x - 170}] $bottom [expr {$x + 170}] $trunk_top $index
@@ -784,7 +799,7 @@ proc renkit::draw_strap {kind x centre y0 w side} {
 proc renkit::draw_ring {kind left bottom right top} {
     set tap [dict get $kind tap]
     set contact [dict get $kind tapcontact]
-    set band 410
+    set band 290
     set outer_left [expr {$left - $band}]
     set outer_bottom [expr {$bottom - $band}]
     set outer_right [expr {$right + $band}]
@@ -804,9 +819,18 @@ proc renkit::draw_ring {kind left bottom right top} {
     }
     foreach side $sides {
         lassign $side x1 y1 x2 y2
-        renkit::rect $contact [expr {$x1 + 120}] [expr {$y1 + 120}] [expr {$x2 - 120}] [expr {$y2 - 120}]
         renkit::rect li [expr {$x1 + 40}] [expr {$y1 + 40}] [expr {$x2 - 40}] [expr {$y2 - 40}]
-        renkit::rect mcon [expr {$x1 + 120}] [expr {$y1 + 120}] [expr {$x2 - 120}] [expr {$y2 - 120}]
-        renkit::rect m1 [expr {$x1 + 60}] [expr {$y1 + 60}] [expr {$x2 - 60}] [expr {$y2 - 60}]
+        renkit::rect m1 [expr {$x1 + 30}] [expr {$y1 + 30}] [expr {$x2 - 30}] [expr {$y2 - 30}]
+    }
+
+    # Contacts stop short of the corners, so li and met1 enclose each contact row's ends
+    set end [expr {$band + 60}]
+    foreach box [list \
+        [list [expr {$outer_left + 60}] [expr {$outer_bottom + $end}] [expr {$left - 60}] [expr {$outer_top - $end}]] \
+        [list [expr {$right + 60}] [expr {$outer_bottom + $end}] [expr {$outer_right - 60}] [expr {$outer_top - $end}]] \
+        [list [expr {$outer_left + $end}] [expr {$outer_bottom + 60}] [expr {$outer_right - $end}] [expr {$bottom - 60}]] \
+        [list [expr {$outer_left + $end}] [expr {$top + 60}] [expr {$outer_right - $end}] [expr {$outer_top - 60}]]] {
+        renkit::rect $contact {*}$box
+        renkit::rect mcon {*}$box
     }
 }

@@ -1,0 +1,65 @@
+# Renkit
+
+Renkit is a Tcl library of Magic layout generators for matched SKY130 primitives, and `rk_bgr`, a
+resistorless sub-1 V averaging bandgap reference built only from them. It is meant for product
+teams that need a small on-chip reference and sensor bias, so area is the figure we care about
+most.
+
+Each generator is a proc `renkit::NAME` in `renkit/`. It checks its arguments, plans a
+common-centroid arrangement of unit fingers and draws the cell from layers in Magic. Nothing from
+the kit's cell libraries is instanced or copied. The same plan writes the cell's xschem schematic,
+so the layout and the schematic agree unit for unit and LVS proves every dummy's connection.
+
+## Set-up
+
+On a fresh machine with the tools below, two commands do everything:
+
+    make        # builds every layout and netlist from source, then runs signoff on both configurations
+    make test   # runs the project's own tests; the last line is "N passed, N failed"
+
+CI runs `.ci/run`, which installs the Debian packages it calls, runs both commands, prints
+`signoff/pending` and ends with the combined count.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic 8.3 | layout generators, extraction |
+| xschem 3.4 | symbols, schematics, netlist export |
+| ngspice 45 | benches, with `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` |
+| netgen, KLayout 0.30 | LVS and DRC, run by `signoff` |
+| `signoff` | the project's sign-off command |
+| tclsh 8.6 | generators' planning half, scripts and tests |
+
+`signoff` is a tool the project needs and does not ship. It judges what the project has built:
+DRC, LVS, extraction and the specification's rows over corners. Only a run whose last line is
+`SIGNOFF PASS` is signed off. While parts of the specification are still being built, a run ends
+`SIGNOFF OPEN`, and `signoff/pending` lists every item that is not met yet with its reason.
+
+Every package named in the plan is served on this machine, so no substitute is used.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `renkit/` | the generators (`renkit.tcl` holds the shared rules, argument checks, planner and drawing code) and `cells.tcl`, the table of cells that are built |
+| `xschem/` | one symbol per generator, the generated cell schematics and the schematic writer |
+| `cells/` | the netlists exported from the schematics |
+| `benches/` | ngspice benches that signoff runs at every corner |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `tests/` | the project's own tests (`tests/run.tcl`), inputs in `tests/cases/` |
+| `doc/` | the design-review table and reports |
+
+Built files (layouts, GDS, extraction, logs) go to `build/` and are never committed.
+
+## Using a generator
+
+In Magic, after `source renkit/renkit.tcl` and the generator's file:
+
+    renkit::diffpair -name rk_pair_n40 -device pfet_01v8_lvt -w 2 -l 2 -ma 1 -sa 5 -mb 8 -sb 1
+    renkit::mirror -name rk_mirror_k9_5 -device nfet_01v8_lvt -w 2 -l 1 -a 9 -b 5
+
+Lengths are in um on the 5 nm grid. The pair's side A is `ma` strings of `sa` units in series and
+side B `mb` strings of `sb` units, so N = (mb/ma)(sa/sb) while both sides keep one unit W and L.
+The mirror's output has `a` units and its diode-connected input `b`, so K = a/b. A bad argument
+stops the generator with a message and no cell is written.
