@@ -7,13 +7,16 @@ CELLS := $(shell tclsh tools/cells.tcl)
 GENERATORS := $(wildcard renkit/*.tcl)
 
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
-SCHEMATICS := $(CELLS:%=xschem/%.sch)
-NETLISTS := $(CELLS:%=cells/%.spice)
+VIEWS := build/views
+BUILT_SCHEMATICS := $(CELLS:%=$(VIEWS)/xschem/%.sch)
+BUILT_NETLISTS := $(CELLS:%=$(VIEWS)/cells/%.spice)
+EXPORT_INPUTS := tools/export_netlist.sh xschem/xschemrc $(wildcard xschem/*.sym)
 
-.PHONY: all layouts schematics netlists signoff signoff-renkit signoff-rk_bgr test clean
+.PHONY: all layouts views update-views signoff signoff-renkit signoff-rk_bgr test clean
 .DELETE_ON_ERROR:
+.SECONDARY: $(BUILT_SCHEMATICS)
 
-all: layouts netlists
+all: layouts views
 	$(MAKE) signoff
 
 layouts: $(LAYOUTS)
@@ -23,19 +26,23 @@ build/mag/%.mag: $(GENERATORS)
 	$(MAGIC) renkit/build.tcl $* > build/mag/$*.build.log 2>&1 || { cat build/mag/$*.build.log; exit 1; }
 	@test -f $@ || { echo "no layout written for $*"; cat build/mag/$*.build.log; exit 1; }
 
-schematics: $(SCHEMATICS)
+# Schematics and netlists are built under build/views. signoff's rebuilt check holds the
+# committed copies in xschem/ and cells/ equal to them; update-views refreshes those copies.
+views: $(BUILT_NETLISTS)
 
-$(SCHEMATICS) &: $(GENERATORS) xschem/write_schematics.tcl
-	tclsh xschem/write_schematics.tcl $(CELLS)
+$(VIEWS)/xschem/%.sch: $(GENERATORS) xschem/write_schematics.tcl
+	RENKIT_VIEWS=$(VIEWS) tclsh xschem/write_schematics.tcl $*
 
-netlists: $(NETLISTS)
-
-cells/%.spice: xschem/%.sch tools/export_netlist.sh xschem/xschemrc $(wildcard xschem/*.sym)
+$(VIEWS)/cells/%.spice: $(VIEWS)/xschem/%.sch $(EXPORT_INPUTS)
 	tools/export_netlist.sh $< $* $@
+
+update-views: views
+	cp $(BUILT_SCHEMATICS) xschem/
+	cp $(BUILT_NETLISTS) cells/
 
 signoff: signoff-renkit signoff-rk_bgr
 
-signoff-renkit: layouts netlists
+signoff-renkit: layouts views
 	signoff run signoff/renkit.toml
 
 signoff-rk_bgr:

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Writes xschem/CELL.sch for each cell named on the command line, from the cell's generator plan
+# Writes xschem/CELL.sch for each cell named on the command line, from the cell's generator plan,
+# under RENKIT_VIEWS when that is set
 
 namespace eval views {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -133,12 +134,17 @@ proc views::write {cell} {
     set plan [renkit::${generator}_plan [concat [lrange $spec 1 end] [list -name $cell]]]
 
     # Write beside the target and rename, so a failed run leaves no half file
-    set path [file join $root xschem $cell.sch]
+    set views $root
+    if {[info exists ::env(RENKIT_VIEWS)]} {
+        set views $::env(RENKIT_VIEWS)
+    }
+    file mkdir [file join $views xschem]
+    set path [file join $views xschem $cell.sch]
     set handle [open $path.tmp w]
     puts -nonewline $handle [views::schematic $cell $generator $plan]
     close $handle
     file rename -force $path.tmp $path
-    puts "wrote xschem/$cell.sch"
+    puts "wrote $path"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
