@@ -25,11 +25,13 @@ namespace eval renkit {
         licon.7    120
         licon.8     50
         licon.8a    80
+        licon.9    110
         licon.11    55
         licon.14   190
         li.1       170
         li.3       170
         li.5        80
+        li.6     56100
         ct.1       170
         ct.2       190
         m1.1       140
@@ -44,9 +46,11 @@ namespace eval renkit {
         m2.2       140
         via2.1a    200
         via2.4      40
-        via2.5      65
+        via2.4a     85
         m3.1       300
         m3.2       300
+        m3.4        65
+        psdm.5a    125
         nwell.1    840
         nwell.2a  1270
     }
@@ -391,17 +395,36 @@ proc renkit::choose_grid {counts px py} {
 # Unit finger geometry (nm), shared by the planner and the drawing code
 
 namespace eval renkit {
-    # Gate edge to diffusion edge: contact space, contact, diffusion enclosure (licon.11, .1, .5a)
-    variable sd_extension 265
-    # Routing track pitch on met2 and trunk pitch on met3
-    variable track_pitch 420
-    variable trunk_pitch 640
+    # Gate edge to diffusion edge: contact space, contact, diffusion enclosure
+    variable sd_extension [expr {$rule(licon.11) + $rule(licon.1) + $rule(licon.5a)}]
+
+    # Magic draws a via as its cut grown by the lower metal's enclosure. A via's metal reaches
+    # via_end further on one side, for the one-direction enclosures (via.5a, via2.4a).
+    variable via1_size [expr {$rule(via.1a) + 2 * $rule(via.4a)}]
+    variable via1_end [expr {$rule(via.5a) - $rule(via.4a)}]
+    variable via2_size [expr {$rule(via2.1a) + 2 * $rule(via2.4)}]
+    variable via2_end [expr {$rule(via2.4a) - $rule(via2.4)}]
+
+    # met2 tracks as wide as a via2, met3 trunks as wide as a via2 cut in its met3 enclosure
+    variable track_pitch [expr {$via2_size + $rule(m2.2)}]
+    variable trunk_width [expr {$rule(via2.1a) + 2 * $rule(m3.4)}]
+    variable trunk_pitch [expr {$trunk_width + $rule(m3.2)}]
+
+    # Gate contact above the diffusion: far enough for licon.14, for licon.9 to the select layer
+    # around a p-diffusion, and for its met1 pad to clear the contact columns, whose met1 ends
+    # m1.5 above the last mcon
+    variable gate_rise [expr {max($rule(licon.14), $rule(licon.9) + $rule(psdm.5a),
+        $rule(licon.5c) + $rule(m1.2) + $rule(m1.4))}]
+    # Top of the gate's met1 pad over the diffusion, a square pad for met1 area
+    variable pad_top [expr {$gate_rise - $rule(m1.4) + $rule(ct.1) + 2 * $rule(m1.5)}]
 }
 
 # Strap x centres of a unit, from its diffusion's left edge: source, drain, gate
 proc renkit::strap_offsets {l} {
     variable sd_extension
-    return [list [expr {$sd_extension - 140}] [expr {$sd_extension + $l + 140}] \
+    variable rule
+    set offset [expr {$rule(licon.11) + $rule(licon.1) / 2}]
+    return [list [expr {$sd_extension - $offset}] [expr {$sd_extension + $l + $offset}] \
         [expr {$sd_extension + ($l / 10) * 5}]]
 }
 
@@ -413,7 +436,9 @@ proc renkit::unit_pitch_x {l} {
 
 # Row pitch before routing tracks are added: poly end cap below, gate contact above
 proc renkit::unit_pitch_y {w} {
-    return [expr {$w + 600 + 4 * 420}]
+    variable pad_top
+    variable track_pitch
+    return [expr {$w + $pad_top + 4 * $track_pitch}]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -490,46 +515,60 @@ proc renkit::label_port {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# One unit finger with its lower left diffusion corner at (x, y). Returns the x centres of the
-# source, drain and gate straps: source and drain leave downwards on met1 from y + w, the gate
-# leaves upwards on met1 from y + w + 220.
+# One unit finger with its lower left diffusion corner at (x, y): the gate's contact and met1
+# pad above the diffusion, a contact column with li and mcon on each side
 proc renkit::draw_unit {device x y w l} {
     variable devices
+    variable rule
     variable sd_extension
+    variable gate_rise
+    variable pad_top
     set kind $devices($device)
-    set diff [dict get $kind diff]
-    set contact [dict get $kind contact]
     set sd $sd_extension
+    set top [expr {$y + $w}]
 
-    renkit::rect $diff $x $y [expr {$x + 2 * $sd + $l}] [expr {$y + $w}]
-    renkit::rect poly [expr {$x + $sd}] [expr {$y - 130}] [expr {$x + $sd + $l}] [expr {$y + $w + 200}]
-    renkit::rect [dict get $kind magic] [expr {$x + $sd}] $y [expr {$x + $sd + $l}] [expr {$y + $w}]
+    renkit::rect [dict get $kind diff] $x $y [expr {$x + 2 * $sd + $l}] $top
+    renkit::rect [dict get $kind magic] [expr {$x + $sd}] $y [expr {$x + $sd + $l}] $top
 
-    # Gate contact head, widened where L is under a contact's width
-    set gate [expr {$x + $sd + ($l / 10) * 5}]
-    set half [expr {max(135, ($l / 10) * 5)}]
-    renkit::rect poly [expr {$gate - $half}] [expr {$y + $w + 200}] [expr {$gate + $half}] [expr {$y + $w + 500}]
-    renkit::rect pc [expr {$gate - 85}] [expr {$y + $w + 250}] [expr {$gate + 85}] [expr {$y + $w + 420}]
-    renkit::rect li [expr {$gate - 165}] [expr {$y + $w + 230}] [expr {$gate + 165}] [expr {$y + $w + 440}]
-    renkit::rect mcon [expr {$gate - 85}] [expr {$y + $w + 250}] [expr {$gate + 85}] [expr {$y + $w + 420}]
-    renkit::rect m1 [expr {$gate - 145}] [expr {$y + $w + 220}] [expr {$gate + 145}] [expr {$y + $w + 510}]
+    # Gate contact, with a poly head where L is under the contact's width plus its enclosure.
+    # The head reaches licon.8a below the contact as well as above, because a narrow gate
+    # under it gives no enclosure there.
+    lassign [renkit::strap_offsets $l] source drain gate
+    set gate [expr {$x + $gate}]
+    set contact_bottom [expr {$top + $gate_rise}]
+    set contact_top [expr {$contact_bottom + $rule(licon.1)}]
+    set half_contact [expr {$rule(licon.1) / 2}]
+    set half_head [expr {max($rule(licon.1) / 2 + $rule(licon.8), ($l / 10) * 5)}]
+    set head_bottom [expr {$contact_bottom - $rule(licon.8a)}]
+    renkit::rect poly [expr {$x + $sd}] [expr {$y - $rule(poly.8)}] [expr {$x + $sd + $l}] $head_bottom
+    renkit::rect poly [expr {$gate - $half_head}] $head_bottom [expr {$gate + $half_head}] [expr {$contact_top + $rule(licon.8a)}]
+    renkit::rect pc [expr {$gate - $half_contact}] $contact_bottom [expr {$gate + $half_contact}] $contact_top
+    set half_li [expr {$half_contact + $rule(li.5)}]
+    set li_height [expr {max($rule(licon.1), $rule(li.6) / (2 * $half_li) / 5 * 5 + 5)}]
+    set li_bottom [expr {$contact_bottom - ($li_height - $rule(licon.1)) / 10 * 5}]
+    renkit::rect li [expr {$gate - $half_li}] $li_bottom [expr {$gate + $half_li}] [expr {$li_bottom + $li_height}]
+    renkit::rect mcon [expr {$gate - $half_contact}] $contact_bottom [expr {$gate + $half_contact}] $contact_top
+    set half_pad [expr {$half_contact + $rule(m1.5)}]
+    renkit::rect m1 [expr {$gate - $half_pad}] [expr {$contact_bottom - $rule(m1.4)}] [expr {$gate + $half_pad}] [expr {$top + $pad_top}]
 
     # Source and drain contact columns
-    set straps {}
-    foreach left [list [expr {$x + $sd - 225}] [expr {$x + $sd + $l + 55}]] {
-        set right [expr {$left + 170}]
-        renkit::rect $contact $left [expr {$y + 60}] $right [expr {$y + $w - 60}]
-        renkit::rect li $left [expr {$y - 20}] $right [expr {$y + $w + 20}]
-        renkit::rect mcon $left [expr {$y + 60}] $right [expr {$y + $w - 60}]
-        lappend straps [expr {$left + 85}]
+    foreach centre [list [expr {$x + $source}] [expr {$x + $drain}]] {
+        set left [expr {$centre - $half_contact}]
+        set right [expr {$centre + $half_contact}]
+        renkit::rect [dict get $kind contact] $left [expr {$y + $rule(licon.5c)}] $right [expr {$top - $rule(licon.5c)}]
+        renkit::rect li $left [expr {$y + $rule(licon.5c) - $rule(li.5)}] $right [expr {$top - $rule(licon.5c) + $rule(li.5)}]
+        renkit::rect mcon $left [expr {$y + $rule(licon.5c)}] $right [expr {$top - $rule(licon.5c)}]
     }
-    lappend straps $gate
-    return $straps
 }
 
 # Pack the nets of one routing channel onto met2 tracks, left edge first. Each entry of spans is
 # {net xmin xmax}; nets whose spans do not overlap can share a track. Returns {net track ...}.
 proc renkit::pack_tracks {spans} {
+    variable rule
+    variable via2_size
+    variable via2_end
+    # Two track ends, each reaching past its last via2, and met2 space between them
+    set gap [expr {2 * ($via2_size / 2 + $via2_end) + $rule(m2.2)}]
     set spans [lsort -integer -index 1 $spans]
     set ends {}
     set result {}
@@ -537,7 +576,7 @@ proc renkit::pack_tracks {spans} {
         lassign $span net xmin xmax
         set placed -1
         for {set track 0} {$track < [llength $ends]} {incr track} {
-            if {[lindex $ends $track] + 600 <= $xmin} {
+            if {[lindex $ends $track] + $gap <= $xmin} {
                 set placed $track
                 break
             }
@@ -562,13 +601,27 @@ proc renkit::pack_tracks {spans} {
 # use the tracks over it. With a shorter L the gates use tracks in a channel above the row.
 proc renkit::draw_plan {plan} {
     variable devices
+    variable rule
     variable track_pitch
     variable trunk_pitch
+    variable trunk_width
+    variable via1_size
+    variable via1_end
+    variable via2_size
+    variable via2_end
+    variable pad_top
     dict with plan {}
     set pitch [renkit::unit_pitch_x $l]
+    set half_via1 [expr {$via1_size / 2}]
+    set half_via2 [expr {$via2_size / 2}]
+    set half_trunk [expr {$trunk_width / 2}]
+    # met1 from a via's centre to the end of its strap, met2 from a via2's centre to a track's end
+    set strap_reach [expr {$half_via1 + $via1_end}]
+    set track_reach [expr {$half_via2 + $via2_end}]
     set rows [llength $grid]
     set columns [expr {[llength [lindex $grid 0]] + 2}]
     set gate_over [expr {$l >= 560}]
+    # Tracks over a row keep 100 nm inside the diffusion, so their vias land on the contact columns
     set over_count [expr {max(1, ($w - 200) / $track_pitch + 1)}]
 
     # Terminals per row: {net x side}, side "low" for tracks over and below the row, "high" above
@@ -613,9 +666,9 @@ proc renkit::draw_plan {plan} {
     }
 
     # Horizontal plan: the trunks are spread about the middle of the array, over the units
-    set inner_left -270
+    set inner_left [expr {-$rule(difftap.3)}]
     set array_left 0
-    set middle [expr {($columns * $pitch - 270) / 10 * 5}]
+    set middle [expr {($columns * $pitch - $rule(difftap.3)) / 10 * 5}]
     set trunk_x {}
     for {set index 0} {$index < [llength $trunks]} {incr index} {
         lappend trunk_x [expr {$middle + ($index * 2 - [llength $trunks] + 1) * $trunk_pitch / 2}]
@@ -660,6 +713,7 @@ proc renkit::draw_plan {plan} {
     }
 
     # Vertical plan. Low tracks beyond those that fit over the row go in a channel below it.
+    # cursor is the top of the previous row's met1, whose poly ends 10 nm lower.
     set cursor 0
     set row_y {}
     set low_y {}
@@ -669,11 +723,11 @@ proc renkit::draw_plan {plan} {
         set below [expr {max(0, $count - $over_count)}]
         set centres {}
         for {set track 0} {$track < $below} {incr track} {
-            lappend centres [expr {$cursor + 300 + $track * $track_pitch}]
+            lappend centres [expr {$cursor + $rule(m1.2) + $strap_reach + $track * $track_pitch}]
         }
-        set y0 [expr {$cursor + 330}]
+        set y0 [expr {$cursor - 10 + $rule(poly.2) + $rule(poly.8)}]
         if {$below} {
-            set y0 [expr {max($y0, [lindex $centres end] + 320)}]
+            set y0 [expr {max($y0, [lindex $centres end] + $half_via2 + $rule(m2.2) + $half_via2 - 100)}]
         }
         set over {}
         for {set track 0} {$track < min($count, $over_count)} {incr track} {
@@ -681,7 +735,7 @@ proc renkit::draw_plan {plan} {
         }
         lappend low_y [concat $over $centres]
         lappend row_y $y0
-        set cursor [expr {$y0 + $w + 510}]
+        set cursor [expr {$y0 + $w + $pad_top}]
 
         lassign [lindex $sides 1] spans packed count
         set centres {}
@@ -690,7 +744,7 @@ proc renkit::draw_plan {plan} {
         }
         lappend high_y $centres
         if {$count} {
-            set cursor [expr {[lindex $centres end] + 160}]
+            set cursor [expr {[lindex $centres end] + $strap_reach}]
         }
     }
     set top $cursor
@@ -720,17 +774,17 @@ proc renkit::draw_plan {plan} {
                 set centre [lindex $centres [dict get $packed $net]]
                 lappend all_centres $centre
                 if {$net eq $rail} {lappend rail_centres $centre}
-                renkit::rect m2 [expr {$xmin - 200}] [expr {$centre - 140}] [expr {$xmax + 200}] [expr {$centre + 140}]
+                renkit::rect m2 [expr {$xmin - $track_reach}] [expr {$centre - $half_via2}] [expr {$xmax + $track_reach}] [expr {$centre + $half_via2}]
                 foreach terminal [lindex $terminals $row] {
                     lassign $terminal terminal_net x where kind
                     if {$terminal_net ne $net || $where ne $side} continue
                     set x [expr {$x + $array_left}]
                     renkit::draw_strap $kind $x $centre $y0 $w $side
-                    renkit::rect via1 [expr {$x - 130}] [expr {$centre - 130}] [expr {$x + 130}] [expr {$centre + 130}]
+                    renkit::rect via1 [expr {$x - $half_via1}] [expr {$centre - $half_via1}] [expr {$x + $half_via1}] [expr {$centre + $half_via1}]
                 }
                 if {$net in $trunks} {
                     set x [lindex $trunk_x [lsearch -exact $trunks $net]]
-                    renkit::rect via2 [expr {$x - 140}] [expr {$centre - 140}] [expr {$x + 140}] [expr {$centre + 140}]
+                    renkit::rect via2 [expr {$x - $half_via2}] [expr {$centre - $half_via2}] [expr {$x + $half_via2}] [expr {$centre + $half_via2}]
                 }
             }
         }
@@ -739,38 +793,38 @@ proc renkit::draw_plan {plan} {
     # Lowest met1: the first row's contact columns or the via pads of tracks below it
     set lowest [expr {[lindex $row_y 0] - 60}]
     foreach centre $all_centres {
-        set lowest [expr {min($lowest, $centre - 160)}]
+        set lowest [expr {min($lowest, $centre - $strap_reach)}]
     }
 
     # Trunks run the full height of the tracks
-    set bottom [expr {[tcl::mathfunc::min {*}$all_centres] - 170}]
-    set trunk_top [expr {max([tcl::mathfunc::max {*}$all_centres] + 170, $bottom + 1000)}]
+    set bottom [expr {[tcl::mathfunc::min {*}$all_centres] - $half_trunk}]
+    set trunk_top [expr {max([tcl::mathfunc::max {*}$all_centres] + $half_trunk, $bottom + 1000)}]
     foreach net $trunks x $trunk_x {
-        renkit::rect m3 [expr {$x - 170}] $bottom [expr {$x + 170}] $trunk_top
+        renkit::rect m3 [expr {$x - $half_trunk}] $bottom [expr {$x + $half_trunk}] $trunk_top
     }
 
     # Tap ring on the rail
     set inner_right [expr {$array_left + $columns * $pitch}]
-    set inner_bottom [expr {min([lindex $row_y 0] - 270, $lowest - 110)}]
-    set inner_top [expr {max($top, $trunk_top) + 150}]
+    set inner_bottom [expr {min([lindex $row_y 0] - $rule(difftap.3), $lowest - $rule(m1.2) + 30)}]
+    set inner_top [expr {max($top + $rule(licon.14) - 40, $trunk_top)}]
     renkit::draw_ring $devices($device) $inner_left $inner_bottom $inner_right $inner_top
 
     # Rail tracks land on the ring's left band, on a met1 pad wider than the band
     foreach centre $rail_centres {
-        set x [expr {$inner_left - 145}]
-        renkit::rect m1 [expr {$x - 160}] [expr {$centre - 160}] [expr {$x + 160}] [expr {$centre + 160}]
-        renkit::rect via1 [expr {$x - 130}] [expr {$centre - 130}] [expr {$x + 130}] [expr {$centre + 130}]
-        renkit::rect m2 [expr {$x - 160}] [expr {$centre - 140}] [expr {$inner_left + 200}] [expr {$centre + 140}]
+        set x [expr {$inner_left - [renkit::ring_band] / 2}]
+        renkit::rect m1 [expr {$x - $strap_reach}] [expr {$centre - $strap_reach}] [expr {$x + $strap_reach}] [expr {$centre + $strap_reach}]
+        renkit::rect via1 [expr {$x - $half_via1}] [expr {$centre - $half_via1}] [expr {$x + $half_via1}] [expr {$centre + $half_via1}]
+        renkit::rect m2 [expr {$x - $track_reach}] [expr {$centre - $half_via2}] [expr {$inner_left + $track_reach}] [expr {$centre + $half_via2}]
     }
 
     # Ports in symbol order
     set index 1
     foreach port $ports {
         if {$port eq $rail} {
-            renkit::label_port $port m1 [expr {$inner_left - 260}] $inner_bottom [expr {$inner_left - 30}] $inner_top $index
+            renkit::label_port $port m1 [expr {$inner_left - [renkit::ring_band] + 30}] $inner_bottom [expr {$inner_left - 30}] $inner_top $index
         } else {
             set x [lindex $trunk_x [lsearch -exact $trunks $port]]
-            renkit::label_port $port m3 [expr {$x - 170}] $bottom [expr {$x + 170}] $trunk_top $index
+            renkit::label_port $port m3 [expr {$x - $half_trunk}] $bottom [expr {$x + $half_trunk}] $trunk_top $index
         }
         incr index
     }
@@ -785,51 +839,69 @@ proc renkit::draw_plan {plan} {
 # rows and reach down, gate straps start at the gate pad and reach down over the channel, or up
 # for a track above the row.
 proc renkit::draw_strap {kind x centre y0 w side} {
+    variable rule
+    variable gate_rise
+    variable via1_size
+    variable via1_end
+    set half [expr {$via1_size / 2}]
+    set reach [expr {$half + $via1_end}]
+    set pad [expr {$y0 + $w + $gate_rise - $rule(m1.4)}]
+    set column [expr {$rule(licon.5c) - $rule(li.5) + $rule(m1.5)}]
     if {$side eq "high"} {
-        renkit::rect m1 [expr {$x - 130}] [expr {$y0 + $w + 220}] [expr {$x + 130}] [expr {$centre + 160}]
+        renkit::rect m1 [expr {$x - $half}] $pad [expr {$x + $half}] [expr {$centre + $reach}]
     } elseif {$kind eq "gate"} {
-        renkit::rect m1 [expr {$x - 130}] [expr {$centre - 160}] [expr {$x + 130}] [expr {$y0 + $w + 300}]
+        renkit::rect m1 [expr {$x - $half}] [expr {$centre - $reach}] [expr {$x + $half}] [expr {$pad + $rule(m1.2)}]
     } else {
-        renkit::rect m1 [expr {$x - 130}] [expr {min($centre - 160, $y0 - 60)}] [expr {$x + 130}] [expr {max($centre + 160, $y0 + $w + 60)}]
+        renkit::rect m1 [expr {$x - $half}] [expr {min($centre - $reach, $y0 - $column)}] \
+            [expr {$x + $half}] [expr {max($centre + $reach, $y0 + $w + $column)}]
     }
 }
 
-# A closed tap ring whose inner edge is the given box: tap diffusion 410 wide with a contact
-# row, li and met1 on top, and for an n-tap the n-well over the whole ring and its inside
+# Width of a tap ring's band: a contact with its diffusion enclosure on both sides
+proc renkit::ring_band {} {
+    variable rule
+    return [expr {$rule(licon.1) + 2 * $rule(licon.5c)}]
+}
+
+# A closed tap ring whose inner edge is the given box: tap diffusion with a contact row, li and
+# met1 on top, and for an n-tap the n-well over the whole ring and its inside
 proc renkit::draw_ring {kind left bottom right top} {
+    variable rule
     set tap [dict get $kind tap]
     set contact [dict get $kind tapcontact]
-    set band 290
+    set band [renkit::ring_band]
+    set inset $rule(licon.5c)
     set outer_left [expr {$left - $band}]
     set outer_bottom [expr {$bottom - $band}]
     set outer_right [expr {$right + $band}]
     set outer_top [expr {$top + $band}]
     if {[dict get $kind well] ne ""} {
-        renkit::rect [dict get $kind well] [expr {$outer_left - 180}] [expr {$outer_bottom - 180}] \
-            [expr {$outer_right + 180}] [expr {$outer_top + 180}]
+        set margin $rule(difftap.10)
+        renkit::rect [dict get $kind well] [expr {$outer_left - $margin}] [expr {$outer_bottom - $margin}] \
+            [expr {$outer_right + $margin}] [expr {$outer_top + $margin}]
     }
     set sides [list \
         [list $outer_left $outer_bottom $left $outer_top] \
         [list $right $outer_bottom $outer_right $outer_top] \
         [list $outer_left $outer_bottom $outer_right $bottom] \
         [list $outer_left $top $outer_right $outer_top]]
+    set li_inset [expr {($band - $rule(li.1)) / 2 - 5}]
+    set m1_inset [expr {$inset - $rule(m1.4)}]
     foreach side $sides {
         lassign $side x1 y1 x2 y2
         renkit::rect $tap $x1 $y1 $x2 $y2
-    }
-    foreach side $sides {
-        lassign $side x1 y1 x2 y2
-        renkit::rect li [expr {$x1 + 40}] [expr {$y1 + 40}] [expr {$x2 - 40}] [expr {$y2 - 40}]
-        renkit::rect m1 [expr {$x1 + 30}] [expr {$y1 + 30}] [expr {$x2 - 30}] [expr {$y2 - 30}]
+        renkit::rect li [expr {$x1 + $li_inset}] [expr {$y1 + $li_inset}] [expr {$x2 - $li_inset}] [expr {$y2 - $li_inset}]
+        renkit::rect m1 [expr {$x1 + $m1_inset}] [expr {$y1 + $m1_inset}] [expr {$x2 - $m1_inset}] [expr {$y2 - $m1_inset}]
     }
 
-    # Contacts stop short of the corners, so li and met1 enclose each contact row's ends
-    set end [expr {$band + 60}]
+    # Contacts stop short of the corners, so li and met1 enclose each contact row's ends and the
+    # cuts of two sides keep mcon spacing (the wider of licon.2 and ct.2) across the corner
+    set end [expr {$band + $inset + $rule(ct.2)}]
     foreach box [list \
-        [list [expr {$outer_left + 60}] [expr {$outer_bottom + $end}] [expr {$left - 60}] [expr {$outer_top - $end}]] \
-        [list [expr {$right + 60}] [expr {$outer_bottom + $end}] [expr {$outer_right - 60}] [expr {$outer_top - $end}]] \
-        [list [expr {$outer_left + $end}] [expr {$outer_bottom + 60}] [expr {$outer_right - $end}] [expr {$bottom - 60}]] \
-        [list [expr {$outer_left + $end}] [expr {$top + 60}] [expr {$outer_right - $end}] [expr {$outer_top - 60}]]] {
+        [list [expr {$outer_left + $inset}] [expr {$outer_bottom + $end}] [expr {$left - $inset}] [expr {$outer_top - $end}]] \
+        [list [expr {$right + $inset}] [expr {$outer_bottom + $end}] [expr {$outer_right - $inset}] [expr {$outer_top - $end}]] \
+        [list [expr {$outer_left + $end}] [expr {$outer_bottom + $inset}] [expr {$outer_right - $end}] [expr {$bottom - $inset}]] \
+        [list [expr {$outer_left + $end}] [expr {$top + $inset}] [expr {$outer_right - $end}] [expr {$outer_top - $inset}]]] {
         renkit::rect $contact {*}$box
         renkit::rect mcon {*}$box
     }
