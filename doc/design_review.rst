@@ -1,0 +1,228 @@
+Design review of the rk_bgr plan
+================================
+
+``rk_bgr`` averages VCTAT from a PNP 1:8 core with a PTAT voltage built by four follower
+stages, each with a subthreshold pair offset. Two OTAs drive the averaging node and a buffer
+carries it to VREF, the Vref/2 divider and the triode bias. Every part is drawn from the
+Renkit primitives. Before any of it was built, the plan ("Renkit architecture") went through
+a design review ("Design review of the Renkit plan"), and its thirteen faults changed the
+plan. We keep them here with the test or run that covers each one. A second review (issue 7)
+added four cases, which we simulated. They are listed below, followed by the rules that the
+blocks not yet built must meet.
+
+Faults of the first review
+--------------------------
+
+Where the covering test does not exist yet, the table names the planned one and the issue or
+plan step that builds it. Plan steps are those of "Renkit architecture", section "Order of
+work", and sizing steps those of its section "Sizing as code". The issue plan is
+issue 2 (skeleton, pair and mirror), issue 3 (PNP array, triode stack, MIM, guard rings),
+issue 4 (geometric checker) and issue 5 (sizing steps 1 and 2). Everything else comes later,
+with plan steps 5 to 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - N K was solved with n = 1.54 from 27 °C, but n falls from 1.68 at -40 °C, so Vref
+       drifts 173 ppm/K or leaves 0.54 to 0.66 V.
+     - drift or Vref fails
+     - Fit N K, s and the subtraction points to the whole simulated chain by the box method
+       at tt, ss and ff. With s = 2, Vref is about 0.59 V. Both sides of a pair stay in one L
+       bin.
+     - Planned: sizing step 3 (later) and the ``tempco`` bench with the ``drift`` row (plan
+       step 7).
+   * - 2
+     - At ss, -40 °C, 1.1 V the R1 node is at 0.75 to 0.79 V, so an nfet gated from Vref has
+       negative Vgs and the core falls to leakage.
+     - core dead
+     - Native nfet_03v3_nvt n half with a replica-set overdrive above the node, and a
+       pfet_01v8_lvt p half in its own source-tied well with its gate near VSS.
+     - Planned: the ``triode_stack_r`` bench at a 0.45 to 0.8 V common mode (issue 3) and the
+       headroom table, sizing step 6 (later). See also case 2 below.
+   * - 3
+     - A native follower from the pair's drain sets the drain 0.33 to 0.5 V below the
+       output, which starves the K mirror at 27 °C and 125 °C.
+     - stage dead
+     - The native is placed where its negative Vgs adds headroom (a mirror cascode with a
+       fixed low gate). The OTAs get complementary inputs.
+     - Planned: the headroom table (sizing step 6) and the stage bench (plan step 5).
+   * - 4
+     - With bodies at VSS, the divider gives Vref/(1+n) and each subtraction keeps 1/n of
+       the PTAT voltage before it.
+     - drift 215 to 300 ppm/K
+     - Every device of the add and subtract path sits in its own well tied to its source,
+       in a deep n-well for nfets.
+     - Planned: the deep n-well ring ``rk_ring_dnw`` (issue 3), the chain bench of added
+       minus subtracted voltage (plan step 5) and ``tempco``.
+   * - 5
+     - The averaging node is about 80 kohm, so the divider's 0.25 uA moves Vref by 19 mV at
+       27 °C and over 100 mV at 125 °C.
+     - Vref off by 19 to 100 mV
+     - ``rk_buffer`` drives VREF, the divider and the triode bias. Every bench loads VREF
+       with 10 pF.
+     - Planned: ``op`` and ``tempco`` with the VREF load (plan step 7). See case 4 below.
+   * - 6
+     - Fixed-Vgs divider devices draw ten times their 27 °C current at 125 °C (fourteen at
+       ff), so idd reaches 11.4 to 14 uA.
+     - idd fails
+     - Every block is budgeted at ff, 125 °C, 1.3 V. The divider takes at most 1 uA there or
+       is biased from the PTAT current.
+     - The ``idd`` row of the locked specification runs at every corner, -40, 27 and
+       125 °C, 1.1 and 1.3 V. Planned: the ``op`` bench (plan step 7).
+   * - 7
+     - A core stuck at zero at fs, -40 °C, 1.1 V has no ripple and a high PSRR, and
+       ``vref_27`` runs only at 27 °C, so a dead part passes.
+     - dead part signed off
+     - Rows ``alive`` (0.45 to 0.75 V), ``started`` (5 mV from the operating point) and
+       ``settled`` (2 mV ripple) at every corner, temperature and supply.
+     - The three rows are in the locked specification. Planned: the
+       ``op`` and ``startup`` benches (plan step 7).
+   * - 8
+     - A native dummy with only its gate at VSS is on (threshold about -0.28 V) and draws
+       microamps.
+     - idd broken by microamps
+     - All four terminals of every dummy go to one rail. The generator and the geometric
+       checker enforce it.
+     - Today, the "dummies on the rail" cases of ``tests/t_views.tcl`` for the cells of
+       issue 2, and LVS of those cells, whose schematics show every dummy. Native dummies arrive with the triode stack (issue 3). Planned: the
+       geometric checker's dummy proof from the layout's own connectivity (issue 4).
+   * - 9
+     - An OTA gm mismatch e adds e (VCTAT - VPTAT)/4 to Vref. At 7 % it alone gives 5.6 mV,
+       so sigma reaches 1.0 % with no margin.
+     - sigma at its limit
+     - Both terms go into the sigma and drift budgets. Both OTA tails come from one
+       common-centroid mirror, for sigma(e) of at most 2 %.
+     - Planned: the sigma budget (sizing step 4), the ``mc`` bench and the ``sigma`` row
+       (plan steps 7 and 8). Case 1 below shows that the formula holds only for small
+       inputs.
+   * - 10
+     - One finger fewer in K = 9/5 moves the drift by about 10 ppm/K, so a planted fault on
+       ``spec:drift`` is never caught.
+     - fault never caught
+     - Plant ``mirror_finger_missing`` in the layout only, so LVS catches it. Score the
+       consistent copy (schematic and layout both short) at each review.
+     - The fault entry with ``fails = "lvs"`` is in ``signoff/rk_bgr.toml``. Planned: the
+       patch with the PTAT stage (plan step 10) and the score run.
+   * - 11
+     - xschem 3.4 exports top-level devices and no ``.subckt`` by default, so every LVS and
+       bench finds no cell.
+     - every LVS fails
+     - Export with ``--tcl 'set top_is_subckt 1; set lvs_netlist 1'`` and fail when the
+       output has no ``.subckt CELL`` line.
+     - ``tools/export_netlist.sh`` and ``tests/t_views.tcl`` (issue 2). We ran
+       ``tclsh tests/run.tcl tests/t_views.tcl`` for this page: 44 passed, 0 failed.
+   * - 12
+     - A bench cannot cut a wire inside the flat extracted netlist, and a probe inside the
+       cell would fail LVS.
+     - no phase margin figure
+     - ``rk_ptat_stage`` is its own cell with OUT and FB ports, wired together by the top
+       and opened by the bench.
+     - Planned: the ``loopgain`` bench and the ``stage_pm`` row (plan steps 5 and 7).
+   * - 13
+     - The plan budgeted 120 minutes of CI against a 60-minute limit.
+     - CI over its limit
+     - The budget line says 60 minutes on 2 cores. The 300-run Monte Carlo and fine sweeps
+       run outside CI.
+     - ``.ci/run`` (issue 2) prints its wall time. Nothing fails it above 60 minutes yet.
+
+Cases of the second review
+--------------------------
+
+The second review worked its cases by hand. We ran the shortest simulation that could show each
+one, with kit devices and one block at a time, mostly at tt. The decks and ``run.sh`` that
+reruns them are in ``studies/review``, and the page there ("Second review of the plan:
+simulations") gives every figure and the command that made it. The pair decks were adapted from
+the planning deck of the plan (section "Measured while planning"). All four cases held, though
+two were smaller than the review estimated and one rests on a misread measurement.
+
+**Averaging OTAs leave their linear range.** The OTAs see VCTAT - Vref = Vref - VPTAT, which
+is about 0.2 V at -40 °C. We put two five-transistor OTAs (nfet_01v8_lvt pair on 0.6 uA,
+pfet_01v8_lvt mirror, ideal tails) on one node at tt, -40 °C, 1.1 V and drove their inputs
+0.6 V plus and minus a half-difference (``averaging.sp``). The pair is in weak inversion
+(gm/id of 28 per volt at balance). With the tails 2 % apart, the node moved 0.55 mV at a
+0.05 V half-difference, 2.3 mV at 0.1 V and 14.6 to 14.9 mV at 0.2 V, against 0.5, 1.0 and
+2.0 mV from e (VCTAT - VPTAT)/4. That is seven times the linear figure and more than twice the
+6 mV sigma limit. The saturated OTAs absorb part of the imbalance through their output
+conductance, so the shift grows as the output resistance rises. With 4 um devices (0.08 uS
+instead of 0.49 uS per OTA) it reached 27 to 42 mV, close to the review's 45 mV, although that
+run's low tail node fell under 0.1 V. The matched short-L pair also moved 4.1 mV between 0.05
+and 0.2 V, which shows up as drift.
+
+**The triode R1 gives a falling bias.** We built the 1:8 core from kit PNPs with an ideal
+mirror and amplifier and R1 as the plan draws it. Its current went from 442 nA at -40 °C to 342
+nA at 125 °C at tt, a ratio of 0.77. It was 0.68 at ss and 0.85 at ff, and the 27 °C current
+spread from 244 nA (ss) to 442 nA (ff) around 407 nA (``core_bias.sp``). The n half alone gave
+0.72 and the p half alone 0.77. Even with the replica current growing as T², the n half reached
+only 1.67, where the planning measurements call for T² (2.92). The p half sets most of R1 at
+the sizes we chose. The 1:50 pair driven by this current swung 50 mV from -40 °C to 125 °C with
+a 5.5 mV bow, against 85 mV and 0.1 mV with a T² bias (``chain_bias.sp``). Four stages over 2.5
+make that 8.8 mV of bow at Vref, more than half of the 14.85 mV that 150 ppm/K allows, and 56
+mV of lost swing (the review estimated 80 mV). Winning back the swing through N K would need
+ln(N K) 1.7 times larger (N K near 760). Scaling the 27 °C offset the same way gives about 0.37
+V a stage, which would put Vref far above 0.66 V with s = 2.
+
+**Pair wells at VDD make the chain follow the supply.** In a follower the pair's common source
+follows the input, so a VDD step lands entirely on the well-to-source bias. With the source at
+0.8 V and the well 0.3 to 0.5 V above it, the 1:50 pair's offset fell 12 mV per volt at
+-40 °C, 15 mV at 27 °C and 21 mV at 125 °C (``well_bias.sp``). Four stages over 2.5 give 20
+to 33 mV/V at Vref, a PSRR of 34 to 30 dB against 40 dB. The review's 30 mV/V per stage is
+twice what we found, but the case holds. Its premise is misread, though. The planning deck
+held well and source together at VDD, so the planning table already describes a pair whose
+well is tied to its source, and it need not be repeated for the fix. At 27 °C it read
+0.220 V per stage, and the same pair with 0.3 V of well bias reads 0.214 V.
+
+**No load is agreed for VREF.** The specification and the plan load VREF with 10 pF and no DC
+current, while the part is sold as a sensor bias. We stood in for the buffer with a class-A
+design on 1.0 uA (five-transistor OTA on 0.5 uA, pfet_01v8_lvt output, 0.5 uA sink) at tt, 27
+°C, 1.1 V (``vref_load.sp``). It sourced 6 uA with an 8.3 mV droop but drew 7 uA from VDD doing
+so. A 100 kohm sensor alone would therefore take 3.5 times the 1.7 uA that the 8.3 uA budget
+leaves under the 10 uA ``idd`` limit. It sank 0.25 uA with a 4 mV error and lost regulation at
+0.5 uA, where VREF went to the rail. The review's claim that a 1 uA buffer cannot source 6 uA
+is wrong for a pfet output, but the load is unbudgeted either way. We did not simulate the
+capacitance range, because the stand-in is not the design and its stability would say nothing
+about ``rk_buffer``.
+
+Rules for the blocks not yet built
+----------------------------------
+
+The block issues read this section. Each rule comes from a case above and is checked by the
+block's own bench before the block counts as done.
+
+``rk_ota``
+   With the OTA tails offset by plus and minus 1 %, the averaging node moves by at most
+   3 mV at an input half-difference of 0.2 V, at -40 °C, 1.1 V, tt, ss and ff. The study deck
+   ``averaging.sp`` is the form of that bench. The OTAs stay linear to plus and minus 0.2 V
+   at that corner (degenerated or in strong inversion), and the sizing study restates their
+   current line. The node's systematic shift over the input range of -0.15 to 0.2 V goes into
+   the drift budget.
+
+``rk_ctat`` and the chain bias
+   The PTAT chain's bias is designed first, with a stated temperature law and corner
+   tolerance. Sizing steps 2 and 3 run from its simulated current, never from an assumed
+   (T/300 K) power law. Each stage's bow (distance at 27 °C from the line through -40 °C
+   and 125 °C) stays within 1 mV at tt, ss and ff with that current. The dVEB/R1 current of
+   the triode stack as simulated above falls with temperature and gives 5.5 mV, so it does
+   not meet this rule as drawn.
+
+``rk_ptat_stage``
+   Each pair's n-well is tied to the pair's common source, in a well of its own (port B of
+   the ``rk_pair`` cells wired to S). Each stage's offset moves by at most 2.5 mV per volt of
+   VDD at -40, 27 and 125 °C, so the four stages take at most 4 mV/V of the 10 mV/V that
+   40 dB allows.
+
+``rk_buffer`` and VREF
+   The plan and the datasheet state VREF's allowed DC current, sourced and sunk, and its
+   capacitance range, and say whether load current counts in ``idd``. Until they do, the
+   design is for 10 pF and no DC load, and the datasheet says so. Once they do, ``op``,
+   ``tempco`` and ``startup`` run at both ends of that range, and the buffer's sink current
+   covers the divider and triode bias with the largest sunk load.
+
+Every sizing deck sets ``.options reltol=1e-6``. With the default tolerance the planning
+deck's offsets are off by up to 0.65 mV, enough to turn the 4/4 bow of +0.1 mV into -0.4 mV.
