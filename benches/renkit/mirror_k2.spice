@@ -2,11 +2,11 @@ mirror_k2: current ratio of rk_mirror_k2 against K = 2 at matched drain voltages
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/rk_mirror_k2.spice
 
-* 200 nA is the PTAT stage's side current at 27 C in the plan's pair measurements, and the
-* mirror of a stage carries that current.
+* pfet_01v8 has the highest threshold of the mirror devices. At 20 nA its diode input sits at a
+* VSG of 1.0 V at ss, -40 C, which leaves 0.1 V of the 1.1 V supply for the input current source.
 .param vdd=1.2
 .param k=2
-.param iin=200n
+.param iin=20n
 
 Vdd vdd 0 {vdd}
 
