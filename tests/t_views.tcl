@@ -179,7 +179,7 @@ test "views: the writer refuses a cell that is not in the table" {
 
 # The exported netlists with the kit models in ngspice. The pair's two drains must carry the
 # whole tail current, which shows that every unit is connected.
-test "views: the four netlists simulate in ngspice" {
+test "views: the netlists of the four benched cells simulate in ngspice" {
     set dir [scratch views_ngspice]
     set handle [open $dir/.spiceinit w]
     puts $handle "set num_threads=1\nset rndseed=1"
