@@ -5,7 +5,7 @@ source tools/figures.tcl
 set pair_figures {offset_mv n_slope offset_ratio}
 
 proc figures_case {name} {
-    return [file join tests cases figures_$name.log]
+    return [file join tests cases figures_$name.txt]
 }
 
 # Runs the command line and returns its exit status and all it printed.
