@@ -1,8 +1,5 @@
-# Renkit: Magic layout generators for matched SKY130 primitives.
-#
-# The planning half of this file (rules, argument checks, the common-centroid planner and the
-# netlist of a group) is plain Tcl, so the schematic writer sources it in tclsh. The drawing half
-# needs Magic and is only called from there.
+# Renkit: rules, argument checks, the common-centroid planner and the drawing code. Everything
+# above the drawing section runs in plain tclsh too, because the schematic writer sources it.
 
 namespace eval renkit {
     variable kit sky130A
@@ -186,9 +183,9 @@ proc renkit::um {nm} {
 #
 # Slots are addressed by doubled coordinates about the array centre, so that every slot of an
 # R x C grid has integer (x, y). Each group gets point-symmetric pairs of slots. A group with an
-# odd count takes the centre, and when two groups are odd they take a zero-sum triple and its
-# mirror image instead, which keeps both centroids exactly on the centre. Slots left over are
-# dummies.
+# odd count needs the centre. A single unit always takes it. When two larger groups are odd, one
+# takes a zero-sum triple of slots around the centre and the other its mirror image, so both
+# centroids still land exactly on the centre. Slots left over are dummies.
 
 proc renkit::slot_xy {row col rows cols} {
     return [list [expr {2 * $col - ($cols - 1)}] [expr {2 * $row - ($rows - 1)}]]
@@ -434,11 +431,11 @@ proc renkit::unit_pitch_x {l} {
     return [expr {2 * $sd_extension + $l + $rule(difftap.3)}]
 }
 
-# Row pitch before routing tracks are added: poly end cap below, gate contact above
+# Row pitch without a channel: the unit up to its gate pad, then poly space to the next end cap
 proc renkit::unit_pitch_y {w} {
     variable pad_top
-    variable track_pitch
-    return [expr {$w + $pad_top + 4 * $track_pitch}]
+    variable rule
+    return [expr {$w + $pad_top + $rule(poly.2) + $rule(poly.8)}]
 }
 
 # ---------------------------------------------------------------------------------------------
