@@ -116,8 +116,9 @@ with plan steps 5 to 10.
      - every LVS fails
      - Export with ``--tcl 'set top_is_subckt 1; set lvs_netlist 1'`` and fail when the
        output has no ``.subckt CELL`` line.
-     - ``tools/export_netlist.sh`` and ``tests/t_views.tcl`` (issue 2). We ran
-       ``tclsh tests/run.tcl tests/t_views.tcl`` for this page: 44 passed, 0 failed.
+     - ``tools/export_netlist.sh``, which every ``make`` runs on every cell, and its cases in
+       ``tests/t_views.tcl`` (issue 2). ``tclsh tests/run.tcl tests/t_views.tcl`` gave 38
+       passed, 0 failed at the end of issue 2.
    * - 12
      - A bench cannot cut a wire inside the flat extracted netlist, and a probe inside the
        cell would fail LVS.

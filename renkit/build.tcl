@@ -19,6 +19,8 @@ foreach cell $cells {
         set status 1
         continue
     }
+    # A layout left from an earlier run must not stand in for one that fails now
+    file delete [file join $out $cell.mag]
     set spec [dict get $renkit_cells $cell]
     set generator [lindex $spec 0]
     if {[catch {renkit::$generator {*}[lrange $spec 1 end] -name $cell -dir $out} message]} {

@@ -7,49 +7,36 @@ namespace eval renkit {
     # Rule values in nm, named as in the SKY130 periodic table
     variable rule
     array set rule {
-        difftap.1  150
         difftap.3  270
-        difftap.8  180
         difftap.10 180
-        poly.1a    150
         poly.2     210
-        poly.7     250
         poly.8     130
         licon.1    170
-        licon.2    170
         licon.5a    40
         licon.5c    60
-        licon.7    120
         licon.8     50
         licon.8a    80
         licon.9    110
         licon.11    55
         licon.14   190
         li.1       170
-        li.3       170
         li.5        80
         li.6     56100
         ct.1       170
         ct.2       190
-        m1.1       140
         m1.2       140
         m1.4        30
         m1.5        60
         via.1a     150
-        via.2      170
         via.4a      55
         via.5a      85
-        m2.1       140
         m2.2       140
         via2.1a    200
         via2.4      40
         via2.4a     85
-        m3.1       300
         m3.2       300
         m3.4        65
         psdm.5a    125
-        nwell.1    840
-        nwell.2a  1270
     }
 
     # Devices the generators draw: Magic type, well, tap, least L and W in nm
@@ -407,11 +394,16 @@ namespace eval renkit {
     variable trunk_width [expr {$rule(via2.1a) + 2 * $rule(m3.4)}]
     variable trunk_pitch [expr {$trunk_width + $rule(m3.2)}]
 
+    # met1 of a contact column ends m1.5 past its last mcon, which is licon.5c inside the diffusion
+    variable column_reach [expr {$rule(m1.5) - $rule(licon.5c)}]
+
     # Gate contact above the diffusion: far enough for licon.14, for licon.9 to the select layer
-    # around a p-diffusion, and for its met1 pad to clear the contact columns, whose met1 ends
-    # m1.5 above the last mcon
+    # around a p-diffusion, and for its met1 pad to clear the contact columns
     variable gate_rise [expr {max($rule(licon.14), $rule(licon.9) + $rule(psdm.5a),
-        $rule(licon.5c) + $rule(m1.2) + $rule(m1.4))}]
+        $column_reach + $rule(m1.2) + $rule(m1.4))}]
+
+    # Tracks over a row keep this far inside the diffusion, so their vias land on the columns
+    variable over_margin 100
     # Top of the gate's met1 pad over the diffusion, a square pad for met1 area
     variable pad_top [expr {$gate_rise - $rule(m1.4) + $rule(ct.1) + 2 * $rule(m1.5)}]
 }
@@ -541,9 +533,9 @@ proc renkit::draw_unit {device x y w l} {
     renkit::rect poly [expr {$gate - $half_head}] $head_bottom [expr {$gate + $half_head}] [expr {$contact_top + $rule(licon.8a)}]
     renkit::rect pc [expr {$gate - $half_contact}] $contact_bottom [expr {$gate + $half_contact}] $contact_top
     set half_li [expr {$half_contact + $rule(li.5)}]
-    set li_height [expr {max($rule(licon.1), $rule(li.6) / (2 * $half_li) / 5 * 5 + 5)}]
-    set li_bottom [expr {$contact_bottom - ($li_height - $rule(licon.1)) / 10 * 5}]
-    renkit::rect li [expr {$gate - $half_li}] $li_bottom [expr {$gate + $half_li}] [expr {$li_bottom + $li_height}]
+    # li pad tall enough for li.6, rounded up to the 5 nm grid
+    set li_height [expr {max($rule(licon.1), (($rule(li.6) + 10 * $half_li - 1) / (10 * $half_li)) * 5)}]
+    renkit::rect li [expr {$gate - $half_li}] $contact_bottom [expr {$gate + $half_li}] [expr {$contact_bottom + $li_height}]
     renkit::rect mcon [expr {$gate - $half_contact}] $contact_bottom [expr {$gate + $half_contact}] $contact_top
     set half_pad [expr {$half_contact + $rule(m1.5)}]
     renkit::rect m1 [expr {$gate - $half_pad}] [expr {$contact_bottom - $rule(m1.4)}] [expr {$gate + $half_pad}] [expr {$top + $pad_top}]
@@ -590,8 +582,8 @@ proc renkit::pack_tracks {spans} {
 }
 
 # Draw a planned group: rows of unit fingers with a dummy at each row end, met2 tracks over each
-# row (and below it when a row needs more), met3 trunks on the left for ports and for nets that
-# span rows, and a closed tap ring on the body net. Writes DIR/CELL.mag.
+# row (and below it when a row needs more), met3 trunks over the middle of the array for ports and
+# for nets that span rows, and a closed tap ring on the body net. Writes DIR/CELL.mag.
 #
 # Source and drain straps are met1 columns over the contact rows. Where L leaves room between
 # them (at least 560 nm), the gate strap runs down over the channel too, so every net of a row can
@@ -607,6 +599,8 @@ proc renkit::draw_plan {plan} {
     variable via2_size
     variable via2_end
     variable pad_top
+    variable column_reach
+    variable over_margin
     dict with plan {}
     set pitch [renkit::unit_pitch_x $l]
     set half_via1 [expr {$via1_size / 2}]
@@ -618,11 +612,10 @@ proc renkit::draw_plan {plan} {
     set rows [llength $grid]
     set columns [expr {[llength [lindex $grid 0]] + 2}]
     set gate_over [expr {$l >= 560}]
-    # Tracks over a row keep 100 nm inside the diffusion, so their vias land on the contact columns
-    set over_count [expr {max(1, ($w - 200) / $track_pitch + 1)}]
+    set over_count [expr {max(1, ($w - 2 * $over_margin) / $track_pitch + 1)}]
 
-    # Terminals per row: {net x side}, side "low" for tracks over and below the row, "high" above
-    set array_left 0
+    # Terminals per row: {net x side kind}. Side "low" uses tracks over and below the row, "high"
+    # tracks above it. Kind is "diffusion" for a contact column or "gate".
     set terminals {}
     foreach line $grid {
         set row {}
@@ -664,7 +657,6 @@ proc renkit::draw_plan {plan} {
 
     # Horizontal plan: the trunks are spread about the middle of the array, over the units
     set inner_left [expr {-$rule(difftap.3)}]
-    set array_left 0
     set middle [expr {($columns * $pitch - $rule(difftap.3)) / 10 * 5}]
     set trunk_x {}
     for {set index 0} {$index < [llength $trunks]} {incr index} {
@@ -680,7 +672,6 @@ proc renkit::draw_plan {plan} {
             foreach terminal $row {
                 lassign $terminal net x where
                 if {$where ne $side} continue
-                set x [expr {$x + $array_left}]
                 set index [lsearch -exact -index 0 $spans $net]
                 if {$index < 0} {
                     lappend spans [list $net $x $x [list $x]]
@@ -724,11 +715,11 @@ proc renkit::draw_plan {plan} {
         }
         set y0 [expr {$cursor - 10 + $rule(poly.2) + $rule(poly.8)}]
         if {$below} {
-            set y0 [expr {max($y0, [lindex $centres end] + $half_via2 + $rule(m2.2) + $half_via2 - 100)}]
+            set y0 [expr {max($y0, [lindex $centres end] + $track_pitch - $over_margin)}]
         }
         set over {}
         for {set track 0} {$track < min($count, $over_count)} {incr track} {
-            lappend over [expr {$y0 + 100 + $track * $track_pitch}]
+            lappend over [expr {$y0 + $over_margin + $track * $track_pitch}]
         }
         lappend low_y [concat $over $centres]
         lappend row_y $y0
@@ -737,7 +728,7 @@ proc renkit::draw_plan {plan} {
         lassign [lindex $sides 1] spans packed count
         set centres {}
         for {set track 0} {$track < $count} {incr track} {
-            lappend centres [expr {$cursor + 280 + $track * $track_pitch}]
+            lappend centres [expr {$cursor + $track_pitch - $half_via2 + $track * $track_pitch}]
         }
         lappend high_y $centres
         if {$count} {
@@ -755,7 +746,7 @@ proc renkit::draw_plan {plan} {
     # Units
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            renkit::draw_unit $device [expr {$array_left + $column * $pitch}] [lindex $row_y $row] $w $l
+            renkit::draw_unit $device [expr {$column * $pitch}] [lindex $row_y $row] $w $l
         }
     }
 
@@ -775,7 +766,6 @@ proc renkit::draw_plan {plan} {
                 foreach terminal [lindex $terminals $row] {
                     lassign $terminal terminal_net x where kind
                     if {$terminal_net ne $net || $where ne $side} continue
-                    set x [expr {$x + $array_left}]
                     renkit::draw_strap $kind $x $centre $y0 $w $side
                     renkit::rect via1 [expr {$x - $half_via1}] [expr {$centre - $half_via1}] [expr {$x + $half_via1}] [expr {$centre + $half_via1}]
                 }
@@ -788,7 +778,7 @@ proc renkit::draw_plan {plan} {
     }
 
     # Lowest met1: the first row's contact columns or the via pads of tracks below it
-    set lowest [expr {[lindex $row_y 0] - 60}]
+    set lowest [expr {[lindex $row_y 0] - $column_reach}]
     foreach centre $all_centres {
         set lowest [expr {min($lowest, $centre - $strap_reach)}]
     }
@@ -800,10 +790,12 @@ proc renkit::draw_plan {plan} {
         renkit::rect m3 [expr {$x - $half_trunk}] $bottom [expr {$x + $half_trunk}] $trunk_top
     }
 
-    # Tap ring on the rail
-    set inner_right [expr {$array_left + $columns * $pitch}]
-    set inner_bottom [expr {min([lindex $row_y 0] - $rule(difftap.3), $lowest - $rule(m1.2) + 30)}]
-    set inner_top [expr {max($top + $rule(licon.14) - 40, $trunk_top)}]
+    # Tap ring on the rail. Its met1 sits licon.5c - m1.4 inside the band. At the top, 150 nm
+    # clears both m1.2 from the last gate pad and licon.14 from its contact to the tap.
+    set ring_metal [expr {$rule(licon.5c) - $rule(m1.4)}]
+    set inner_right [expr {$columns * $pitch}]
+    set inner_bottom [expr {min([lindex $row_y 0] - $rule(difftap.3), $lowest - $rule(m1.2) + $ring_metal)}]
+    set inner_top [expr {max($top + 150, $trunk_top)}]
     renkit::draw_ring $devices($device) $inner_left $inner_bottom $inner_right $inner_top
 
     # Rail tracks land on the ring's left band, on a met1 pad wider than the band
@@ -818,7 +810,7 @@ proc renkit::draw_plan {plan} {
     set index 1
     foreach port $ports {
         if {$port eq $rail} {
-            renkit::label_port $port m1 [expr {$inner_left - [renkit::ring_band] + 30}] $inner_bottom [expr {$inner_left - 30}] $inner_top $index
+            renkit::label_port $port m1 [expr {$inner_left - [renkit::ring_band] + $ring_metal}] $inner_bottom [expr {$inner_left - $ring_metal}] $inner_top $index
         } else {
             set x [lindex $trunk_x [lsearch -exact $trunks $port]]
             renkit::label_port $port m3 [expr {$x - $half_trunk}] $bottom [expr {$x + $half_trunk}] $trunk_top $index
@@ -838,16 +830,18 @@ proc renkit::draw_plan {plan} {
 proc renkit::draw_strap {kind x centre y0 w side} {
     variable rule
     variable gate_rise
+    variable pad_top
     variable via1_size
     variable via1_end
+    variable column_reach
     set half [expr {$via1_size / 2}]
     set reach [expr {$half + $via1_end}]
     set pad [expr {$y0 + $w + $gate_rise - $rule(m1.4)}]
-    set column [expr {$rule(licon.5c) - $rule(li.5) + $rule(m1.5)}]
+    set column $column_reach
     if {$side eq "high"} {
         renkit::rect m1 [expr {$x - $half}] $pad [expr {$x + $half}] [expr {$centre + $reach}]
     } elseif {$kind eq "gate"} {
-        renkit::rect m1 [expr {$x - $half}] [expr {$centre - $reach}] [expr {$x + $half}] [expr {$pad + $rule(m1.2)}]
+        renkit::rect m1 [expr {$x - $half}] [expr {$centre - $reach}] [expr {$x + $half}] [expr {$y0 + $w + $pad_top}]
     } else {
         renkit::rect m1 [expr {$x - $half}] [expr {min($centre - $reach, $y0 - $column)}] \
             [expr {$x + $half}] [expr {max($centre + $reach, $y0 + $w + $column)}]

@@ -4,7 +4,6 @@ source renkit/renkit.tcl
 source renkit/diffpair.tcl
 source renkit/mirror.tcl
 source renkit/cells.tcl
-source xschem/write_schematics.tcl
 
 proc views_check {case {cell rk_mirror_k2}} {
     exec tools/export_netlist.sh --check tests/cases/views_$case.spice $cell
@@ -107,22 +106,8 @@ test "views: a higher-level schematic netlists each symbol as its cell" {
         "X2 outn outp vss vss rk_mirror_k9_5"] "netlist lines"
 }
 
-# Written schematics and their exports
+# Written schematics. signoff's rebuilt check holds the committed views equal to fresh ones.
 foreach cell [dict keys $renkit_cells] {
-    test "views: xschem/$cell.sch is what the writer writes today" [list apply {{cell} {
-        set plan [views_plan $cell]
-        set generator [lindex [dict get $::renkit_cells $cell] 0]
-        expect_equal [views_read xschem/$cell.sch] [views::schematic $cell $generator $plan] "schematic text"
-    }} $cell]
-
-    test "views: $cell exports to the committed netlist" [list apply {{cell} {
-        set dir [scratch views_$cell]
-        exec tools/export_netlist.sh xschem/$cell.sch $cell $dir/$cell.spice
-        set fresh [views_read $dir/$cell.spice]
-        expect_equal [lindex [split $fresh \n] 1] "** sch_path: xschem/$cell.sch" "path line"
-        expect_equal $fresh [views_read cells/$cell.spice] "netlist"
-    }} $cell]
-
     test "views: $cell holds the plan's units and dummies, dummies on the rail" [list apply {{cell} {
         set plan [views_plan $cell]
         set rail [dict get $plan rail]
