@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(shell tclsh tools/cells.tcl)
-GENERATORS := $(wildcard renkit/*.tcl)
+GENERATORS := $(wildcard renkit/*.tcl renkit/lib/*.tcl)
 
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 VIEWS := build/views

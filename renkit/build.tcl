@@ -3,8 +3,6 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root renkit renkit.tcl]
-source [file join $root renkit diffpair.tcl]
-source [file join $root renkit mirror.tcl]
 source [file join $root renkit cells.tcl]
 
 snap internal

@@ -37,7 +37,7 @@ proc renkit::diffpair_plan {arglist} {
         lappend sides $group
     }
     set plan [dict create cell $name device $device w $w l $l dir $dir \
-        ports {GA GB DA DB S B} rail B]
+        ports {GA GB DA DB S B} rail B symbol rk_diffpair]
     return [renkit::place_units $plan $sides]
 }
 

@@ -20,7 +20,7 @@ proc renkit::mirror_plan {arglist} {
     set output [lrepeat $a {OUT IN S B}]
     set input [lrepeat $b {IN IN S B}]
     set plan [dict create cell $name device $device w $w l $l dir $dir \
-        ports {IN OUT S B} rail B]
+        ports {IN OUT S B} rail B symbol rk_mirror]
     return [renkit::place_units $plan [list $output $input]]
 }
 

@@ -1,9 +1,7 @@
 # Magic batch: calls one generator from the Tcl list in RENKIT_CALL inside RENKIT_DIR and prints
 # "RESULT ok PATH" or "RESULT error MESSAGE"
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach file {renkit.tcl diffpair.tcl mirror.tcl} {
-    source [file join $root renkit $file]
-}
+source [file join $root renkit renkit.tcl]
 snap internal
 cd $env(RENKIT_DIR)
 set call $env(RENKIT_CALL)

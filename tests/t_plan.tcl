@@ -1,8 +1,6 @@
 # Common-centroid planner and argument checks (plain Tcl)
 
 source renkit/renkit.tcl
-source renkit/diffpair.tcl
-source renkit/mirror.tcl
 
 foreach counts {{5 8} {1 8} {9 5} {2 1} {3 1} {4 4} {7 3 1} {8 5} {5 8 3}} {
     test "plan: common centroid of $counts" [list apply {{counts} {

@@ -1,8 +1,6 @@
 # Schematic views of the Renkit cells and the netlist export check
 
 source renkit/renkit.tcl
-source renkit/diffpair.tcl
-source renkit/mirror.tcl
 source renkit/cells.tcl
 
 proc views_check {case {cell rk_mirror_k2}} {
@@ -106,8 +104,48 @@ test "views: a higher-level schematic netlists each symbol as its cell" {
         "X2 outn outp vss vss rk_mirror_k9_5"] "netlist lines"
 }
 
+# Kit device lines of a netlist as {name {net ...} model}
+proc views_kit_lines {path} {
+    set devices {}
+    foreach line [split [views_read $path] \n] {
+        if {![regexp {^X} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set index [lsearch -glob $words sky130_fd_pr__*]
+        if {$index < 0} {error "$path: no kit device on \"$line\""}
+        lappend devices [list [string range [lindex $words 0] 1 end] [lrange $words 1 $index-1] \
+            [string range [lindex $words $index] 14 end]]
+    }
+    return $devices
+}
+
+# Pin names of a kit symbol in the order that xschem netlists them
+proc views_kit_pins {symbol} {
+    set pins {}
+    foreach line [split [views_read $::env(PDK_ROOT)/sky130A/libs.tech/xschem/$symbol] \n] {
+        if {[regexp {^B 5 .*\{.*\mname=([^\s\}]+)} $line -> pin]} {lappend pins $pin}
+    }
+    return $pins
+}
+
 # Written schematics. signoff's rebuilt check holds the committed views equal to fresh ones.
 foreach cell [dict keys $renkit_cells] {
+    test "views: $cell netlists every device of its plan on the plan's nets" [list apply {{cell} {
+        set want {}
+        foreach row [dict get [views_plan $cell] instances] {
+            foreach instance $row {
+                lassign $instance name symbol attributes nets
+                set ordered {}
+                foreach pin [views_kit_pins $symbol] {lappend ordered [dict get $nets $pin]}
+                regexp {model=(\S+)} $attributes -> model
+                lappend want [list $name $ordered $model]
+            }
+        }
+        expect_equal [lsort -index 0 [views_kit_lines cells/$cell.spice]] [lsort -index 0 $want] "devices"
+    }} $cell]
+}
+
+foreach cell [dict keys $renkit_cells] {
+    if {![dict exists [views_plan $cell] units]} continue
     test "views: $cell holds the plan's units and dummies, dummies on the rail" [list apply {{cell} {
         set plan [views_plan $cell]
         set rail [dict get $plan rail]

@@ -29,18 +29,30 @@ proc read_text {path} {
     return $text
 }
 
-# Symbol pin order, from the symbol of the cell's generator
-proc symbol_pins {root cell} {
+# The cell's plan, from its line in the cell table
+proc cell_plan {root cell} {
+    if {[catch {source [file join $root renkit renkit.tcl]} message]} {
+        fail "cannot read renkit/renkit.tcl: $message"
+    }
     if {[catch {source [file join $root renkit cells.tcl]} message]} {
         fail "cannot read renkit/cells.tcl: $message"
     }
     if {![dict exists $renkit_cells $cell]} {
         fail "$cell is not a cell of renkit/cells.tcl"
     }
-    set generator [lindex [dict get $renkit_cells $cell] 0]
-    set symbol [file join $root xschem rk_$generator.sym]
+    set spec [dict get $renkit_cells $cell]
+    if {[catch {renkit::[lindex $spec 0]_plan [concat [lrange $spec 1 end] [list -name $cell]]} plan]} {
+        fail "the plan of $cell fails: $plan"
+    }
+    return $plan
+}
+
+# Symbol pin order, from the symbol that the cell's plan names
+proc symbol_pins {root plan} {
+    set name [dict get $plan symbol]
+    set symbol [file join $root xschem $name.sym]
     if {![file exists $symbol]} {
-        fail "no symbol xschem/rk_$generator.sym for $cell"
+        fail "no symbol xschem/$name.sym for [dict get $plan cell]"
     }
     set pins {}
     foreach line [split [read_text $symbol] \n] {
@@ -49,7 +61,7 @@ proc symbol_pins {root cell} {
         }
     }
     if {![llength $pins]} {
-        fail "xschem/rk_$generator.sym has no pins"
+        fail "xschem/$name.sym has no pins"
     }
     return $pins
 }
@@ -70,7 +82,12 @@ proc logical_lines {text} {
 }
 
 proc check {netlist cell root} {
-    set want [symbol_pins $root $cell]
+    set plan [cell_plan $root $cell]
+    set want [symbol_pins $root $plan]
+    set planned 0
+    foreach row [dict get $plan instances] {
+        incr planned [llength $row]
+    }
     set defined {}
     set found 0
     set inside {}
@@ -163,8 +180,12 @@ proc check {netlist cell root} {
     if {$pins ne $want} {
         fail "$netlist: .subckt $cell pins are \"$pins\", the symbol's order is \"$want\""
     }
-    if {$instances == 0} {
+    # A ring cell's plan has no device, and its netlist must have none either
+    if {$instances == 0 && $planned > 0} {
         fail "$netlist: .subckt $cell holds no instance"
+    }
+    if {$instances > 0 && $planned == 0} {
+        fail "$netlist: .subckt $cell holds $instances instances, but its plan has none"
     }
     if {$outside} {
         fail "$netlist: $outside instance lines outside any .subckt, which a bench would place at its top level"

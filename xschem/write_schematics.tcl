@@ -9,7 +9,7 @@ namespace eval views {
     variable version {xschem version=3.4.7 file_version=1.2}
 }
 
-foreach file {renkit.tcl diffpair.tcl mirror.tcl cells.tcl} {
+foreach file {renkit.tcl cells.tcl} {
     source [file join $views::root renkit $file]
 }
 
@@ -28,32 +28,58 @@ proc views::next_label {} {
     return [incr labels]
 }
 
-# A kit transistor at (x, y) with a short wire and a net label on each of its four pins. The
-# stubs keep the labels clear of the parameter text that the kit symbols print beside the body
-# pin. The kit's nfet symbols have the drain on top and the pfet symbols have it below.
-proc views::device {name plan nets x y} {
-    lassign $nets drain gate source body
-    set device [dict get $plan device]
-    set attributes [join [list name=$name \
-        L=[renkit::um [dict get $plan l]] W=[renkit::um [dict get $plan w]] nf=1 mult=1 \
-        model=$device spiceprefix=X] " "]
-    set lines [list [views::instance sky130_fd_pr/$device.sym $x $y 0 0 $attributes]]
-    if {[string match p* $device]} {
-        set ends [list $source -1 $drain 1]
-    } else {
-        set ends [list $drain -1 $source 1]
+# Pins of a kit symbol, {name x y ...}, read from the kit's symbol file
+proc views::kit_pins {symbol} {
+    variable kit_pins
+    if {[info exists kit_pins($symbol)]} {
+        return $kit_pins($symbol)
     }
-    set right [expr {$x + 20}]
-    foreach {net direction} $ends {
-        set pin_y [expr {$y + 30 * $direction}]
-        set end_y [expr {$y + 50 * $direction}]
-        lappend lines [views::wire $right $pin_y $right $end_y $net]
-        lappend lines [views::label $right $end_y right $net]
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech xschem $symbol]
+    if {[catch {open $path} handle]} {
+        error "write_schematics: no kit symbol $path"
     }
-    lappend lines [views::wire [expr {$x - 20}] $y [expr {$x - 40}] $y $gate]
-    lappend lines [views::label [expr {$x - 40}] $y left $gate]
-    lappend lines [views::wire $right $y [expr {$x + 140}] $y $body]
-    lappend lines [views::label [expr {$x + 140}] $y right $body]
+    set pins {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{.*\mname=([^\s\}]+)} $line -> x1 y1 x2 y2 pin]} {
+            lappend pins $pin [expr {round(($x1 + $x2) / 2)}] [expr {round(($y1 + $y2) / 2)}]
+        }
+    }
+    close $handle
+    if {![llength $pins]} {
+        error "write_schematics: kit symbol $path has no pins"
+    }
+    set kit_pins($symbol) $pins
+    return $pins
+}
+
+# A kit device at (x, y) with a short wire and a net label on each pin. Pins above or below the
+# body get a vertical stub, the others a horizontal one. Stubs to the right are long, so their
+# labels clear the parameter text that the kit symbols print beside the body pin.
+proc views::device {instance x y} {
+    lassign $instance name symbol attributes nets
+    set lines [list [views::instance $symbol $x $y 0 0 "name=$name $attributes"]]
+    foreach {pin px py} [views::kit_pins $symbol] {
+        if {![dict exists $nets $pin]} {
+            error "write_schematics: $name has no net on pin $pin of $symbol"
+        }
+        set net [dict get $nets $pin]
+        set px [expr {$x + $px}]
+        set py [expr {$y + $py}]
+        if {abs($py - $y) > abs($px - $x)} {
+            set end [expr {$py + ($py > $y ? 20 : -20)}]
+            lappend lines [views::wire $px $py $px $end $net]
+            lappend lines [views::label $px $end right $net]
+        } elseif {$px < $x} {
+            lappend lines [views::wire $px $py [expr {$px - 20}] $py $net]
+            lappend lines [views::label [expr {$px - 20}] $py left $net]
+        } else {
+            lappend lines [views::wire $px $py [expr {$px + 120}] $py $net]
+            lappend lines [views::label [expr {$px + 120}] $py right $net]
+        }
+    }
+    if {[dict size $nets] != [llength [views::kit_pins $symbol]] / 3} {
+        error "write_schematics: $name names pins that $symbol does not have: [dict keys $nets]"
+    }
     return $lines
 }
 
@@ -65,24 +91,16 @@ proc views::text {x y size string} {
     return "T \{$string\} $x $y 0 0 $size $size \{\}"
 }
 
-# The schematic follows the plan's grid, bottom row at the bottom, with the row-end dummies in
-# the first and last columns.
+# The schematic follows the plan's rows of devices, bottom row at the bottom
 proc views::schematic {cell generator plan} {
     variable pitch_x
     variable pitch_y
     variable version
     variable labels 0
 
-    set rail [dict get $plan rail]
-    set units [dict get $plan units]
-    set grid [dict get $plan grid]
-    set device [dict get $plan device]
-    set size "W = [renkit::um [dict get $plan w]] um, L = [renkit::um [dict get $plan l]] um"
-
     set body {}
     lappend body [views::text 0 -160 0.5 $cell]
-    lappend body [views::text 0 -120 0.3 \
-        "$generator plan: [llength $units] units of $device ($size), [renkit::dummy_count $plan] dummies on $rail"]
+    lappend body [views::text 0 -120 0.3 "$generator plan: [dict get $plan summary]"]
 
     # Ports, in symbol order
     set y -60
@@ -92,30 +110,19 @@ proc views::schematic {cell generator plan} {
         lappend body [views::instance devices/iopin.sym $x $y 0 0 "name=p[incr index] lab=$port"]
     }
 
-    # Units and dummies
-    set rows [llength $grid]
-    set dummy 0
+    set rows [dict get $plan instances]
     set row_index 0
-    foreach row $grid {
-        set y [expr {200 + ($rows - 1 - $row_index) * $pitch_y}]
-        set slots [concat -1 $row -1]
+    foreach row $rows {
+        set y [expr {200 + ([llength $rows] - 1 - $row_index) * $pitch_y}]
         set column 0
-        foreach unit $slots {
-            set x [expr {100 + $column * $pitch_x}]
-            if {$unit < 0} {
-                set name MD[incr dummy]
-                set nets [list $rail $rail $rail $rail]
-            } else {
-                set name M$unit
-                set nets [lindex $units $unit]
-            }
-            lappend body {*}[views::device $name $plan $nets $x $y]
+        foreach instance $row {
+            lappend body {*}[views::device $instance [expr {100 + $column * $pitch_x}] $y]
             incr column
         }
         incr row_index
     }
 
-    set note "* Generated by xschem/write_schematics.tcl from the $generator plan of $cell in renkit/cells.tcl.\n* Edit the generator or the cell table and run make schematics, not this file."
+    set note "* Generated by xschem/write_schematics.tcl from the $generator plan of $cell in renkit/cells.tcl.\n* Edit the generator or the cell table and run make views, not this file."
     set header [list "v \{$version\n$note\n\}" "G \{\}" "K \{\}" "V \{\}" "S \{\}" "E \{\}"]
     return [join [concat $header $body] \n]\n
 }
