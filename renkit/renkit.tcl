@@ -5,13 +5,14 @@ namespace eval renkit {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules args planner draw route} {
-    source [file join $renkit::home lib $part.tcl]
-}
-
 # A generator is any other Tcl file here, one generator a file
-foreach file [lsort [glob -directory $renkit::home *.tcl]] {
-    if {[file tail $file] in {renkit.tcl build.tcl cells.tcl}} continue
-    source $file
-}
-unset file part
+apply {{home} {
+    foreach part {rules args planner draw route} {
+        uplevel #0 [list source [file join $home lib $part.tcl]]
+    }
+    foreach path [lsort [glob -directory $home *.tcl]] {
+        if {[file tail $path] ni {renkit.tcl build.tcl cells.tcl}} {
+            uplevel #0 [list source $path]
+        }
+    }
+}} $renkit::home

@@ -15,9 +15,9 @@ test "bench table: an unknown bench fails" {
 }
 
 test "bench table: a bench whose deck is missing fails" {
-    lassign [bench_table pnp_1x8] code output
+    lassign [bench_table --config=tests/cases/bench_table_no_deck.toml pair_n8] code output
     expect_equal $code 1 "exit"
-    if {![string match "*pnp_1x8*" $output]} {error "unclear message: $output"}
+    if {![string match "*bench pair_n8: no deck benches/renkit/nokit_pair_n8.spice*" $output]} {error "unclear message: $output"}
 }
 
 test "bench table: an unknown option fails" {

@@ -1,45 +1,9 @@
 # Generators in Magic: bad arguments stop with a clear message and write no cell
 
-proc run_generator {name call} {
-    set dir [scratch generators/$name]
-    set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
-    set ::env(RENKIT_CALL) $call
-    set ::env(RENKIT_DIR) $dir
-    set output [exec {*}$magic [file join $harness::root tests magic_call.tcl] </dev/null 2>@1]
-    if {![regexp -line {^RESULT (ok|error) (.*)$} $output -> status message]} {
-        error "no RESULT line from Magic: [string range $output end-300 end]"
-    }
-    return [list $status $message [glob -nocomplain -directory $dir *.mag]]
-}
-
-proc expect_refusal {name call pattern} {
-    lassign [run_generator $name $call] status message written
-    expect_equal $status error "outcome"
-    if {![string match -nocase $pattern $message]} {
-        error "message \"$message\" does not match \"$pattern\""
-    }
-    expect_equal $written {} "cells written"
-}
-
-if {![info exists ::env(PDK_ROOT)]} {
-    set ::env(PDK_ROOT) /opt/pdk
-}
+source tests/generator_calls.tcl
 
 set pair {diffpair -name p -device pfet_01v8_lvt -w 2 -l 2 -ma 1 -sa 5 -mb 8 -sb 1}
 set mirror {mirror -name m -device nfet_01v8_lvt -w 2 -l 1 -a 9 -b 5}
-
-proc with_option {call option value} {
-    set index [lsearch -exact $call $option]
-    if {$index < 0} {
-        return [concat $call [list $option $value]]
-    }
-    return [lreplace $call $index+1 $index+1 $value]
-}
-
-proc without_option {call option} {
-    set index [lsearch -exact $call $option]
-    return [lreplace $call $index $index+1]
-}
 
 foreach {label call} [list diffpair $pair mirror $mirror] {
     test "$label: missing -w" [list expect_refusal $label-missing [without_option $call -w] "*missing argument -w*"]

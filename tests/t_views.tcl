@@ -79,9 +79,14 @@ test "views: the check reads the symbol of the cell's generator" {
     expect_error "*the symbol's order is \"GA GB DA DB S B\"*" {views_check pair_with_mirror_pins rk_pair_n8}
 }
 
-# Symbols
-foreach {symbol generator cell} {rk_diffpair diffpair rk_pair_n8 rk_mirror mirror rk_mirror_k2} {
-    test "views: $symbol.sym pins follow the $generator ports" [list apply {{symbol cell} {
+# Symbols: one for each symbol that a cell's plan names
+set symbols {}
+foreach cell [dict keys $renkit_cells] {
+    if {[catch {views_plan $cell} plan]} continue
+    dict set symbols [dict get $plan symbol] $cell
+}
+dict for {symbol cell} $symbols {
+    test "views: $symbol.sym pins follow the ports of $cell" [list apply {{symbol cell} {
         set pins {}
         foreach line [split [views_read xschem/$symbol.sym] \n] {
             if {[regexp {^B 5 .*name=(\S+) } $line -> pin]} {lappend pins $pin}

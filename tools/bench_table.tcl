@@ -11,9 +11,13 @@ set runs build/bench_table
 set wanted {
     pair   {offset_mv n_slope offset_ratio}
     mirror {ratio ratio_error_pct}
+    pnp    {veb1_mv dveb_mv vt_ln8_mv dveb_ratio n_slope dveb_n_ratio}
+    mim    {c_pf c_hand_pf c_ratio}
 }
 set formats {
     offset_mv %.2f n_slope %.4f offset_ratio %.4f ratio %.6f ratio_error_pct %.2g
+    veb1_mv %.1f dveb_mv %.2f vt_ln8_mv %.2f dveb_ratio %.4f dveb_n_ratio %.4f
+    c_pf %.4f c_hand_pf %.4f c_ratio %.4f
 }
 
 proc fail {message} {
@@ -76,8 +80,9 @@ set chosen {}
 foreach argument $argv {
     switch -glob -- $argument {
         --schematic {set schematic 1}
+        --config=* {set config [string range $argument 9 end]}
         -* {
-            puts stderr "usage: tclsh tools/bench_table.tcl \[--schematic\] \[BENCH ...\]"
+            puts stderr "usage: tclsh tools/bench_table.tcl \[--schematic\] \[--config=TOML\] \[BENCH ...\]"
             exit 2
         }
         default {lappend chosen $argument}
@@ -104,6 +109,9 @@ set plan {}
 foreach name $chosen {
     if {![dict exists $decks $name]} {
         fail "$config has no bench $name"
+    }
+    if {![file isfile [dict get $decks $name]]} {
+        fail "bench $name: no deck [dict get $decks $name]"
     }
     set figures {}
     set benchrows {}
@@ -172,15 +180,31 @@ dict for {name bench} $plan {
             fail "signoff failed $name at $cornername with its rows met; see $out.txt"
         }
 
+        # One log per point of the rows' at = {...}; a folder is named CORNER or CORNER_KEY_VALUE
         set logs [glob -nocomplain $out/spec/$name/*/run.log]
-        if {[llength $logs] != 1} {
-            fail "expected one ngspice log of $name at $cornername, found [llength $logs] under $out/spec/$name"
+        if {![llength $logs]} {
+            fail "no ngspice log of $name at $cornername under $out/spec/$name"
         }
-        if {[catch {figures::read [lindex $logs 0] [dict get $bench figures]} figures]} {
-            fail $figures
+        set points {}
+        foreach log $logs {
+            set folder [file tail [file dirname $log]]
+            if {$folder eq $cornername} {
+                lappend points [list "" 0 $log]
+            } elseif {[regexp "^[string map {. \\.} $cornername]_(\[a-z\]+)_(-?\[0-9.\]+)\$" $folder -> key value]} {
+                lappend points [list "$key=$value" $value $log]
+            } else {
+                fail "unexpected run folder $folder of $name at $cornername"
+            }
         }
-        dict set results $name $cornername [dict create figures $figures \
-            status [join $statuses {, }] netlist $netlist]
+        foreach point [lsort -real -index 1 $points] {
+            lassign $point label value log
+            if {[catch {figures::read $log [dict get $bench figures]} figures]} {
+                fail $figures
+            }
+            set key [expr {$label eq "" ? $cornername : "$cornername, $label"}]
+            dict set results $name $key [dict create figures $figures \
+                status [join $statuses {, }] netlist $netlist]
+        }
     }
 }
 
@@ -273,6 +297,29 @@ if {[llength $lines]} {
         lappend text "" "On the schematic both sides are the same kit device at the same voltages, so the error\
             there is only numerical. The row is meant for the extracted layout."
     }
+}
+
+set lines [table_lines $results pnp_* $rows $decks ibias {veb1_mv dveb_mv vt_ln8_mv dveb_ratio n_slope dveb_n_ratio} $formats]
+if {[llength $lines]} {
+    lappend text "" "## PNP arrays" ""
+    lappend text "D1 carries ibias and each of the eight D2 units ibias/8, with base and collector at 0 V as in\
+        the bandgap core. dVEB = VEB(D1) - VEB(D2) is compared with VT ln 8 at the run's temperature.\
+        n is the slope of VEB against ln I of one kit unit in the same deck, at the geometric mean of\
+        the two unit currents."
+    lappend text "" "| cell | corner | ibias | VEB(D1) (mV) | dVEB (mV) | VT ln 8 (mV) | dVEB / (VT ln 8) | n | dVEB / (n VT ln 8) | row |" \
+        "|---|---|---|---|---|---|---|---|---|---|"
+    lappend text {*}$lines
+}
+
+set lines [table_lines $results mim_* $rows $decks "" {c_pf c_hand_pf c_ratio} $formats]
+if {[llength $lines]} {
+    lappend text "" "## MIM caps" ""
+    lappend text "An AC source drives TOP and the current into the source that holds BOT gives the capacitance\
+        from plate to plate, so wiring capacitance to the substrate stays out of it. The hand value is\
+        2 fF/um2 times (w + dw)(l + dw) for each plate, with dw = 0.15 um, which is the plate area plus\
+        the model's perimeter term."
+    lappend text "" "| cell | corner | C (pF) | hand (pF) | ratio | row |" "|---|---|---|---|---|---|"
+    lappend text {*}$lines
 }
 
 dict for {name bench} $plan {
