@@ -44,8 +44,15 @@ with plan steps 5 to 10.
      - core dead
      - Native nfet_03v3_nvt n half with a replica-set overdrive above the node, and a
        pfet_01v8_lvt p half in its own source-tied well with its gate near VSS.
-     - Planned: the ``triode_stack_r`` bench at a 0.45 to 0.8 V common mode (issue 3) and the
-       headroom table, sizing step 6 (later). See also case 2 below.
+     - The triode benches ``triode_50k`` and ``triode_200k`` (issue 3) on ``rk_triode_50k``
+       and ``rk_triode_200k``, with VT ln 8 across the stack at a 0.45 to 0.8 V common mode,
+       the native's gate 0.3 V above the node and the pfet's gate at VSS. In ``signoff run
+       signoff/renkit.toml`` they meet every row at tt, ff_hot and fs. At ss_cold the pfet half
+       is below threshold under 0.60 V (|VTH| 0.51 V at ss, -40 °C) and at sf under about
+       0.55 V, so rows ``triode_*_r_low`` and ``triode_*_in_triode`` are open in
+       ``signoff/pending``. The fix holds where the emitter sits at -40 °C (0.60 to 0.80 V),
+       and the CTAT core must choose R1's bias knowing that the p half is weak when cold.
+       Planned: the headroom table, sizing step 6. See also case 2 below.
    * - 3
      - A native follower from the pair's drain sets the drain 0.33 to 0.5 V below the
        output, which starves the K mirror at 27 °C and 125 °C.
@@ -59,8 +66,11 @@ with plan steps 5 to 10.
      - drift 215 to 300 ppm/K
      - Every device of the add and subtract path sits in its own well tied to its source,
        in a deep n-well for nfets.
-     - Planned: the deep n-well ring ``rk_ring_dnw`` (issue 3), the chain bench of added
-       minus subtracted voltage (plan step 5) and ``tempco``.
+     - The deep n-well ring of ``renkit::ring_draw`` and its cell ``rk_ring_dnw`` (issue 3),
+       an nfet in an isolated p-well whose tap PW is its own port. ``signoff run
+       signoff/renkit.toml`` passes its DRC and LVS, and the extracted netlist keeps PW apart
+       from the substrate. Planned: the chain bench of added minus subtracted voltage (plan
+       step 5) and ``tempco``.
    * - 5
      - The averaging node is about 80 kohm, so the divider's 0.25 uA moves Vref by 19 mV at
        27 °C and over 100 mV at 125 °C.
@@ -90,9 +100,12 @@ with plan steps 5 to 10.
      - idd broken by microamps
      - All four terminals of every dummy go to one rail. The generator and the geometric
        checker enforce it.
-     - Today, the "dummies on the rail" cases of ``tests/t_views.tcl`` for the cells of
-       issue 2, and LVS of those cells, whose schematics show every dummy. Native dummies arrive with the triode stack (issue 3). Planned: the
-       geometric checker's dummy proof from the layout's own connectivity (issue 4).
+     - Today, the "dummies on the rail" cases of ``tests/t_views.tcl`` for the pair and
+       mirror cells, the PNP array's test that its sixteen dummies have emitter and base on B
+       (``tests/t_pnp_array.tcl``), and LVS of every cell, whose schematic shows every dummy.
+       The triode stack is not a matched group and draws no dummies, so no native dummy exists
+       yet. Planned: the geometric checker's dummy proof from the layout's own connectivity
+       (issue 4).
    * - 9
      - An OTA gm mismatch e adds e (VCTAT - VPTAT)/4 to Vref. At 7 % it alone gives 5.6 mV,
        so sigma reaches 1.0 % with no margin.

@@ -8,8 +8,8 @@ set renkit_cells {
     rk_pair_n8_narrow  {diffpair -device pfet_01v8_lvt -w 0.42 -l 0.35 -ma 1 -sa 1 -mb 8 -sb 1}
     rk_pnp_1x8      {pnp_array -emitter 3.4 -d1 1 -d2 8}
     rk_pnp_1x8_small {pnp_array -emitter 0.68 -d1 1 -d2 8}
-    rk_triode_50k   {triode_stack -wn 1 -ln 0.9 -sn 1 -wp 1 -lp 1 -sp 1}
-    rk_triode_200k  {triode_stack -wn 1 -ln 0.9 -sn 4 -wp 1 -lp 4 -sp 1}
+    rk_triode_50k   {triode_stack -wn 0.6 -ln 0.55 -sn 2 -wp 1.2 -lp 0.35 -sp 1}
+    rk_triode_200k  {triode_stack -wn 0.42 -ln 0.55 -sn 3 -wp 0.42 -lp 0.35 -sp 2}
     rk_mim_0p5      {mimcap -c 0.5 -aspect 1}
     rk_mim_1p0      {mimcap -c 1.0 -aspect 1}
     rk_ring_ptap    {guard_ring -kind ptap -device nfet_01v8_lvt -w 2 -l 1}

@@ -127,6 +127,7 @@ proc renkit::guard_ring_plan {arglist} {
     } $arglist]
     dict with options {}
     renkit::check_unit guard_ring $device $w $l
+    renkit::check_thin guard_ring $device
     set home [dict get $devices($device) ring]
     if {!($kind eq $home || ($kind eq "dnw" && $home eq "ptap"))} {
         error "guard_ring: a $device does not go in a $kind ring"

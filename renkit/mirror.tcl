@@ -16,6 +16,7 @@ proc renkit::mirror_plan {arglist} {
     } $arglist]
     dict with options {}
     renkit::check_unit mirror $device $w $l
+    renkit::check_thin mirror $device
 
     set output [lrepeat $a {OUT IN S B}]
     set input [lrepeat $b {IN IN S B}]

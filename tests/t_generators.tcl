@@ -19,6 +19,7 @@ test "diffpair: count of zero" {expect_refusal pair-zero [with_option $pair -ma 
 test "diffpair: fractional finger count" {expect_refusal pair-fraction [with_option $pair -sa 2.5] "*-sa must be a whole number*"}
 test "diffpair: L just under 0.35 um for pfet_01v8_lvt" {expect_refusal pair-lmin [with_option $pair -l 0.345] "*under the least L of pfet_01v8_lvt*"}
 test "diffpair: a device other than pfet_01v8_lvt" {expect_refusal pair-nfet [with_option $pair -device nfet_01v8] "*pfet_01v8_lvt pairs only*"}
+test "mirror: a thick-oxide native is refused" {expect_refusal mirror-native [with_option $mirror -device nfet_03v3_nvt] "*thin-oxide devices only*"}
 test "mirror: count of zero" {expect_refusal mirror-zero [with_option $mirror -b 0] "*-b must be at least 1*"}
 test "mirror: fractional finger count" {expect_refusal mirror-fraction [with_option $mirror -a 4.5] "*-a must be a whole number*"}
 test "mirror: L just under 0.35 um for pfet_01v8_lvt" {expect_refusal mirror-lmin [with_option [with_option $mirror -device pfet_01v8_lvt] -l 0.345] "*under the least L of pfet_01v8_lvt*"}

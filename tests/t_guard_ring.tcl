@@ -10,6 +10,9 @@ test "guard_ring: unknown ring kind" {expect_refusal ring-kind [with_option $rin
 test "guard_ring: -w not a number" {expect_refusal ring-nan [with_option $ring -w two] "*-w must be a number*"}
 test "guard_ring: -l off the 5 nm grid" {expect_refusal ring-grid [with_option $ring -l 1.001] "*off the 5 nm grid*"}
 test "guard_ring: kit nokit" {expect_refusal ring-kit [with_option $ring -kit nokit] "*unknown kit \"nokit\"*"}
+test "guard_ring: a thick-oxide native is refused" {
+    expect_refusal ring-native [with_option [with_option $ring -device nfet_03v3_nvt] -l 0.5] "*thin-oxide devices only*"
+}
 test "guard_ring: a pfet in a ptap ring" {
     expect_refusal ring-pfet [with_option [with_option $ring -kind ptap] -device pfet_01v8_lvt] "*pfet_01v8_lvt does not go in a ptap ring*"
 }
@@ -36,8 +39,8 @@ proc ring_boxes {path layers} {
     return $boxes
 }
 
-# Area covered by the union of the boxes, on a grid of the boxes' own edges
-proc union_area {boxes} {
+# Sorted x and y edges of the boxes
+proc box_edges {boxes} {
     set xs {}
     set ys {}
     foreach box $boxes {
@@ -45,8 +48,12 @@ proc union_area {boxes} {
         lappend xs $x1 $x2
         lappend ys $y1 $y2
     }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
+    return [list [lsort -integer -unique $xs] [lsort -integer -unique $ys]]
+}
+
+# Area covered by the union of the boxes, on a grid of the boxes' own edges
+proc union_area {boxes} {
+    lassign [box_edges $boxes] xs ys
     set area 0
     for {set i 0} {$i < [llength $xs] - 1} {incr i} {
         for {set j 0} {$j < [llength $ys] - 1} {incr j} {
@@ -67,15 +74,7 @@ proc union_area {boxes} {
 # A closed band of width b inside an outline W by H has area W H - (W - 2b)(H - 2b)
 proc expect_closed_band {boxes band what} {
     if {![llength $boxes]} {error "$what: no boxes"}
-    set xs {}
-    set ys {}
-    foreach box $boxes {
-        lassign $box x1 y1 x2 y2
-        lappend xs $x1 $x2
-        lappend ys $y1 $y2
-    }
-    set xs [lsort -integer $xs]
-    set ys [lsort -integer $ys]
+    lassign [box_edges $boxes] xs ys
     set outer_w [expr {[lindex $xs end] - [lindex $xs 0]}]
     set outer_h [expr {[lindex $ys end] - [lindex $ys 0]}]
     set want [expr {$outer_w * $outer_h - ($outer_w - 2 * $band) * ($outer_h - 2 * $band)}]

@@ -13,11 +13,13 @@ set wanted {
     mirror {ratio ratio_error_pct}
     pnp    {veb1_mv dveb_mv vt_ln8_mv dveb_ratio n_slope dveb_n_ratio}
     mim    {c_pf c_hand_pf c_ratio}
+    triode {r_kohm hand_kohm r_ratio_min r_ratio_max vov_n_min vov_p_min vds_vov_max}
 }
 set formats {
     offset_mv %.2f n_slope %.4f offset_ratio %.4f ratio %.6f ratio_error_pct %.2g
     veb1_mv %.1f dveb_mv %.2f vt_ln8_mv %.2f dveb_ratio %.4f dveb_n_ratio %.4f
     c_pf %.4f c_hand_pf %.4f c_ratio %.4f
+    r_kohm %.1f hand_kohm %.1f r_ratio_min %.3f r_ratio_max %.3f vov_n_min %.3f vov_p_min %.3f vds_vov_max %.3g
 }
 
 proc fail {message} {
@@ -319,6 +321,21 @@ if {[llength $lines]} {
         2 fF/um2 times (w + dw)(l + dw) for each plate, with dw = 0.15 um, which is the plate area plus\
         the model's perimeter term."
     lappend text "" "| cell | corner | C (pF) | hand (pF) | ratio | row |" "|---|---|---|---|---|---|"
+    lappend text {*}$lines
+}
+
+set lines [table_lines $results triode_* $rows $decks "" {r_kohm hand_kohm r_ratio_min r_ratio_max vov_n_min vov_p_min vds_vov_max} $formats]
+if {[llength $lines]} {
+    lappend text "" "## Triode stacks" ""
+    lappend text "VT ln 8 at the run's temperature is put across P and N, centred on a common mode swept from\
+        0.45 to 0.8 V in 0.05 V steps. The native's gate is 0.3 V above M and the pfet's gate at VSS.\
+        The hand value of each half is its string's L / (W u Cox (VGS - VTH)), with VTH from a kit device\
+        in the bench at the string's source-end bias and u from the model card's u0 and ute. R and the\
+        hand value are at 0.6 V. The ratio, the least overdrive of each half and the largest\
+        Vds / (VGS - VTH) are over the sweep. A half below threshold reads a ratio of 0 and a\
+        Vds / (VGS - VTH) of 1000."
+    lappend text "" "| cell | corner | R (kohm) | hand (kohm) | least ratio | largest ratio | least Vov native (V) | least Vov pfet (V) | largest Vds / Vov | rows |" \
+        "|---|---|---|---|---|---|---|---|---|---|"
     lappend text {*}$lines
 }
 

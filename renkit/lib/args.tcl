@@ -116,6 +116,14 @@ proc renkit::check_unit {generator device w l} {
     }
 }
 
+# The finger router spaces diffusions for thin oxide, so thick-oxide devices are refused there
+proc renkit::check_thin {generator device} {
+    variable devices
+    if {[dict exists $devices($device) thick]} {
+        error "$generator: draws thin-oxide devices only, and $device is a thick-oxide device"
+    }
+}
+
 proc renkit::um {nm} {
     return [format %g [expr {$nm / 1000.0}]]
 }

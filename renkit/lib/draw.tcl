@@ -27,7 +27,6 @@ proc renkit::draw_unit {device x y w l} {
     variable rule
     variable sd_extension
     variable gate_rise
-    variable pad_top
     set kind $devices($device)
     set sd $sd_extension
     set top [expr {$y + $w}]
@@ -42,28 +41,45 @@ proc renkit::draw_unit {device x y w l} {
     set gate [expr {$x + $gate}]
     set contact_bottom [expr {$top + $gate_rise}]
     set contact_top [expr {$contact_bottom + $rule(licon.1)}]
-    set half_contact [expr {$rule(licon.1) / 2}]
     set half_head [expr {max($rule(licon.1) / 2 + $rule(licon.8), ($l / 10) * 5)}]
     set head_bottom [expr {$contact_bottom - $rule(licon.8a)}]
     renkit::rect poly [expr {$x + $sd}] [expr {$y - $rule(poly.8)}] [expr {$x + $sd + $l}] $head_bottom
     renkit::rect poly [expr {$gate - $half_head}] $head_bottom [expr {$gate + $half_head}] [expr {$contact_top + $rule(licon.8a)}]
-    renkit::rect pc [expr {$gate - $half_contact}] $contact_bottom [expr {$gate + $half_contact}] $contact_top
-    set half_li [expr {$half_contact + $rule(li.5)}]
-    # li pad tall enough for li.6, rounded up to the 5 nm grid
-    set li_height [expr {max($rule(licon.1), (($rule(li.6) + 10 * $half_li - 1) / (10 * $half_li)) * 5)}]
-    renkit::rect li [expr {$gate - $half_li}] $contact_bottom [expr {$gate + $half_li}] [expr {$contact_bottom + $li_height}]
-    renkit::rect mcon [expr {$gate - $half_contact}] $contact_bottom [expr {$gate + $half_contact}] $contact_top
-    set half_pad [expr {$half_contact + $rule(m1.5)}]
-    renkit::rect m1 [expr {$gate - $half_pad}] [expr {$contact_bottom - $rule(m1.4)}] [expr {$gate + $half_pad}] [expr {$top + $pad_top}]
+    renkit::gate_contact $gate $top
 
     # Source and drain contact columns
     foreach centre [list [expr {$x + $source}] [expr {$x + $drain}]] {
-        set left [expr {$centre - $half_contact}]
-        set right [expr {$centre + $half_contact}]
-        renkit::rect [dict get $kind contact] $left [expr {$y + $rule(licon.5c)}] $right [expr {$top - $rule(licon.5c)}]
-        renkit::rect li $left [expr {$y + $rule(licon.5c) - $rule(li.5)}] $right [expr {$top - $rule(licon.5c) + $rule(li.5)}]
-        renkit::rect mcon $left [expr {$y + $rule(licon.5c)}] $right [expr {$top - $rule(licon.5c)}]
+        renkit::contact_column [dict get $kind contact] $centre $y $top
     }
+}
+
+# A gate's poly contact at x above a diffusion whose top is at top, with its li and met1 pad.
+# The poly under it is the caller's.
+proc renkit::gate_contact {x top} {
+    variable rule
+    variable gate_rise
+    variable pad_top
+    set contact_bottom [expr {$top + $gate_rise}]
+    set contact_top [expr {$contact_bottom + $rule(licon.1)}]
+    set half_contact [expr {$rule(licon.1) / 2}]
+    renkit::rect pc [expr {$x - $half_contact}] $contact_bottom [expr {$x + $half_contact}] $contact_top
+    set half_li [expr {$half_contact + $rule(li.5)}]
+    # li pad tall enough for li.6, rounded up to the 5 nm grid
+    set li_height [expr {max($rule(licon.1), (($rule(li.6) + 10 * $half_li - 1) / (10 * $half_li)) * 5)}]
+    renkit::rect li [expr {$x - $half_li}] $contact_bottom [expr {$x + $half_li}] [expr {$contact_bottom + $li_height}]
+    renkit::rect mcon [expr {$x - $half_contact}] $contact_bottom [expr {$x + $half_contact}] $contact_top
+    set half_pad [expr {$half_contact + $rule(m1.5)}]
+    renkit::rect m1 [expr {$x - $half_pad}] [expr {$contact_bottom - $rule(m1.4)}] [expr {$x + $half_pad}] [expr {$top + $pad_top}]
+}
+
+# A source or drain contact column at x over a diffusion from y to top, with li and mcon
+proc renkit::contact_column {contact x y top} {
+    variable rule
+    set left [expr {$x - $rule(licon.1) / 2}]
+    set right [expr {$x + $rule(licon.1) / 2}]
+    renkit::rect $contact $left [expr {$y + $rule(licon.5c)}] $right [expr {$top - $rule(licon.5c)}]
+    renkit::rect li $left [expr {$y + $rule(licon.5c) - $rule(li.5)}] $right [expr {$top - $rule(licon.5c) + $rule(li.5)}]
+    renkit::rect mcon $left [expr {$y + $rule(licon.5c)}] $right [expr {$top - $rule(licon.5c)}]
 }
 
 # The met1 strap from a terminal at x to its track. Source and drain columns cover the contact

@@ -48,6 +48,7 @@ namespace eval renkit {
         nfet_01v8_lvt {magic nfetlvt diff ndiff contact ndc ring ptap lmin 150 wmin 420}
         pfet_01v8     {magic pfet    diff pdiff contact pdc ring ntap lmin 150 wmin 420}
         pfet_01v8_lvt {magic pfetlvt diff pdiff contact pdc ring ntap lmin 350 wmin 420}
+        nfet_03v3_nvt {magic nnfet   diff mvndiff contact mvndc ring ptap lmin 500 wmin 420 thick 1}
     }
 }
 

@@ -42,7 +42,7 @@ Every package named in the plan is served on this machine, so no substitute is u
 
 | folder | contents |
 |---|---|
-| `renkit/` | the generators (`renkit.tcl` holds the shared rules, argument checks, planner and drawing code) and `cells.tcl`, the table of cells that are built |
+| `renkit/` | one generator a file, `renkit.tcl` that loads them, the shared library in `renkit/lib/` (rules, argument checks, planner, drawing, routing) and `cells.tcl`, the table of cells that are built |
 | `xschem/` | one symbol per generator, the generated cell schematics and the schematic writer |
 | `cells/` | the netlists exported from the schematics |
 | `benches/` | ngspice benches that signoff runs at every corner |
@@ -54,12 +54,18 @@ Built files (layouts, GDS, extraction, logs) go to `build/` and are never commit
 
 ## Using a generator
 
-In Magic, after `source renkit/renkit.tcl` and the generator's file:
+In Magic, after `source renkit/renkit.tcl`:
 
     renkit::diffpair -name rk_pair_n40 -device pfet_01v8_lvt -w 2 -l 2 -ma 1 -sa 5 -mb 8 -sb 1
     renkit::mirror -name rk_mirror_k9_5 -device nfet_01v8_lvt -w 2 -l 1 -a 9 -b 5
+    renkit::pnp_array -name rk_pnp_1x8 -emitter 3.4 -d1 1 -d2 8
+    renkit::mimcap -name rk_mim_1p0 -c 1.0 -aspect 1
+    renkit::guard_ring -name rk_ring_dnw -kind dnw -device nfet_01v8_lvt -w 2 -l 1
 
 Lengths are in um on the 5 nm grid. The pair's side A is `ma` strings of `sa` units in series and
 side B `mb` strings of `sb` units, so N = (mb/ma)(sa/sb) while both sides keep one unit W and L.
-The mirror's output has `a` units and its diode-connected input `b`, so K = a/b. A bad argument
-stops the generator with a message and no cell is written.
+The mirror's output has `a` units and its diode-connected input `b`, so K = a/b. The PNP array
+is 1:8 only, with a 3.4 or 0.68 um emitter. The MIM cap's value is in pF, made of unit plates.
+A guard ring cell holds one unit finger of the device, so that LVS sees the ring as its body.
+A bad argument stops the generator with a message and no cell is written. `doc/generators.md`
+describes each generator.

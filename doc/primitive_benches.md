@@ -9,6 +9,16 @@ Every matched primitive has a testbench under `benches/renkit/` that prints its 
 | pair_n8_offset | `pair_n8.offset_ratio` | 0.95 to 1.05 |
 | mirror_k9_5_ratio | `mirror_k9_5.ratio_error_pct` | at most 1 % |
 | mirror_k2_ratio | `mirror_k2.ratio_error_pct` | at most 1 % |
+| pnp_1x8_dveb | `pnp_1x8.dveb_ratio` | 0.98 to 1.02 |
+| pnp_1x8_small_dveb | `pnp_1x8_small.dveb_n_ratio` | 0.98 to 1.02 |
+| triode_50k_r_low | `triode_50k.r_ratio_min` | at least 0.7 |
+| triode_50k_r_high | `triode_50k.r_ratio_max` | at most 1.3 |
+| triode_50k_in_triode | `triode_50k.vds_vov_max` | at most 0.5 |
+| triode_200k_r_low | `triode_200k.r_ratio_min` | at least 0.7 |
+| triode_200k_r_high | `triode_200k.r_ratio_max` | at most 1.3 |
+| triode_200k_in_triode | `triode_200k.vds_vov_max` | at most 0.5 |
+| mim_0p5_c | `mim_0p5.c_ratio` | 0.95 to 1.05 |
+| mim_1p0_c | `mim_1p0.c_ratio` | 0.95 to 1.05 |
 
 | corner | process | VDD (V) | temperature (C) |
 |---|---|---|---|
@@ -52,6 +62,77 @@ A current iin flows into IN, and an ideal source holds OUT at V(IN), so both sid
 | rk_mirror_k2 | sf | 20n | 2.000000 | 1.6e-09 | met |
 | rk_mirror_k2 | fs | 20n | 2.000000 | 4.9e-10 | met |
 
+## PNP arrays
+
+D1 carries ibias and each of the eight D2 units ibias/8, with base and collector at 0 V as in the bandgap core. dVEB = VEB(D1) - VEB(D2) is compared with VT ln 8 at the run's temperature. n is the slope of VEB against ln I of one kit unit in the same deck, at the geometric mean of the two unit currents.
+
+| cell | corner | ibias | VEB(D1) (mV) | dVEB (mV) | VT ln 8 (mV) | dVEB / (VT ln 8) | n | dVEB / (n VT ln 8) | row |
+|---|---|---|---|---|---|---|---|---|---|
+| rk_pnp_1x8 | tt, temp=-40 | 400n | 785.5 | 42.31 | 41.78 | 1.0128 | 1.0126 | 1.0002 | met |
+| rk_pnp_1x8 | tt, temp=27 | 400n | 655.6 | 54.46 | 53.78 | 1.0125 | 1.0123 | 1.0002 | met |
+| rk_pnp_1x8 | tt, temp=125 | 400n | 452.7 | 72.28 | 71.35 | 1.0131 | 1.0129 | 1.0001 | met |
+| rk_pnp_1x8 | ss_cold, temp=-40 | 400n | 785.9 | 42.32 | 41.78 | 1.0130 | 1.0128 | 1.0002 | met |
+| rk_pnp_1x8 | ss_cold, temp=27 | 400n | 655.9 | 54.46 | 53.78 | 1.0126 | 1.0124 | 1.0002 | met |
+| rk_pnp_1x8 | ss_cold, temp=125 | 400n | 453.0 | 72.28 | 71.35 | 1.0131 | 1.0130 | 1.0002 | met |
+| rk_pnp_1x8 | ff_hot, temp=-40 | 400n | 785.1 | 42.30 | 41.78 | 1.0126 | 1.0124 | 1.0002 | met |
+| rk_pnp_1x8 | ff_hot, temp=27 | 400n | 655.2 | 54.45 | 53.78 | 1.0123 | 1.0122 | 1.0002 | met |
+| rk_pnp_1x8 | ff_hot, temp=125 | 400n | 452.5 | 72.27 | 71.35 | 1.0130 | 1.0128 | 1.0001 | met |
+| rk_pnp_1x8 | sf, temp=-40 | 400n | 783.3 | 42.26 | 41.78 | 1.0116 | 1.0116 | 1.0001 | met |
+| rk_pnp_1x8 | sf, temp=27 | 400n | 653.7 | 54.41 | 53.78 | 1.0117 | 1.0116 | 1.0001 | met |
+| rk_pnp_1x8 | sf, temp=125 | 400n | 451.2 | 72.24 | 71.35 | 1.0126 | 1.0124 | 1.0002 | met |
+| rk_pnp_1x8 | fs, temp=-40 | 400n | 786.4 | 42.33 | 41.78 | 1.0132 | 1.0130 | 1.0002 | met |
+| rk_pnp_1x8 | fs, temp=27 | 400n | 656.3 | 54.47 | 53.78 | 1.0128 | 1.0126 | 1.0002 | met |
+| rk_pnp_1x8 | fs, temp=125 | 400n | 453.3 | 72.29 | 71.35 | 1.0132 | 1.0131 | 1.0002 | met |
+| rk_pnp_1x8_small | tt, temp=-40 | 100n | 805.2 | 43.35 | 41.78 | 1.0376 | 1.0372 | 1.0004 | met |
+| rk_pnp_1x8_small | tt, temp=27 | 100n | 679.8 | 55.96 | 53.78 | 1.0405 | 1.0401 | 1.0004 | met |
+| rk_pnp_1x8_small | tt, temp=125 | 100n | 483.7 | 73.70 | 71.35 | 1.0330 | 1.0326 | 1.0004 | met |
+| rk_pnp_1x8_small | ss_cold, temp=-40 | 100n | 805.6 | 43.36 | 41.78 | 1.0378 | 1.0374 | 1.0004 | met |
+| rk_pnp_1x8_small | ss_cold, temp=27 | 100n | 680.1 | 55.97 | 53.78 | 1.0406 | 1.0403 | 1.0004 | met |
+| rk_pnp_1x8_small | ss_cold, temp=125 | 100n | 483.9 | 73.71 | 71.35 | 1.0331 | 1.0327 | 1.0004 | met |
+| rk_pnp_1x8_small | ff_hot, temp=-40 | 100n | 804.8 | 43.34 | 41.78 | 1.0374 | 1.0370 | 1.0004 | met |
+| rk_pnp_1x8_small | ff_hot, temp=27 | 100n | 679.5 | 55.96 | 53.78 | 1.0404 | 1.0400 | 1.0004 | met |
+| rk_pnp_1x8_small | ff_hot, temp=125 | 100n | 483.5 | 73.69 | 71.35 | 1.0329 | 1.0325 | 1.0004 | met |
+| rk_pnp_1x8_small | sf, temp=-40 | 100n | 803.2 | 43.30 | 41.78 | 1.0365 | 1.0362 | 1.0003 | met |
+| rk_pnp_1x8_small | sf, temp=27 | 100n | 678.3 | 55.93 | 53.78 | 1.0398 | 1.0395 | 1.0003 | met |
+| rk_pnp_1x8_small | sf, temp=125 | 100n | 482.7 | 73.67 | 71.35 | 1.0326 | 1.0322 | 1.0004 | met |
+| rk_pnp_1x8_small | fs, temp=-40 | 100n | 806.0 | 43.37 | 41.78 | 1.0381 | 1.0377 | 1.0004 | met |
+| rk_pnp_1x8_small | fs, temp=27 | 100n | 680.5 | 55.98 | 53.78 | 1.0408 | 1.0404 | 1.0004 | met |
+| rk_pnp_1x8_small | fs, temp=125 | 100n | 484.2 | 73.71 | 71.35 | 1.0332 | 1.0328 | 1.0004 | met |
+
+## MIM caps
+
+An AC source drives TOP and the current into the source that holds BOT gives the capacitance from plate to plate, so wiring capacitance to the substrate stays out of it. The hand value is 2 fF/um2 times (w + dw)(l + dw) for each plate, with dw = 0.15 um, which is the plate area plus the model's perimeter term.
+
+| cell | corner | C (pF) | hand (pF) | ratio | row |
+|---|---|---|---|---|---|
+| rk_mim_0p5 | tt | 0.5053 | 0.5000 | 1.0106 | met |
+| rk_mim_0p5 | ss_cold | 0.5053 | 0.5000 | 1.0106 | met |
+| rk_mim_0p5 | ff_hot | 0.5053 | 0.5000 | 1.0106 | met |
+| rk_mim_0p5 | sf | 0.5053 | 0.5000 | 1.0106 | met |
+| rk_mim_0p5 | fs | 0.5053 | 0.5000 | 1.0106 | met |
+| rk_mim_1p0 | tt | 1.0091 | 0.9999 | 1.0091 | met |
+| rk_mim_1p0 | ss_cold | 1.0091 | 0.9999 | 1.0091 | met |
+| rk_mim_1p0 | ff_hot | 1.0091 | 0.9999 | 1.0091 | met |
+| rk_mim_1p0 | sf | 1.0091 | 0.9999 | 1.0091 | met |
+| rk_mim_1p0 | fs | 1.0091 | 0.9999 | 1.0091 | met |
+
+## Triode stacks
+
+VT ln 8 at the run's temperature is put across P and N, centred on a common mode swept from 0.45 to 0.8 V in 0.05 V steps. The native's gate is 0.3 V above M and the pfet's gate at VSS. The hand value of each half is its string's L / (W u Cox (VGS - VTH)), with VTH from a kit device in the bench at the string's source-end bias and u from the model card's u0 and ute. R and the hand value are at 0.6 V. The ratio, the least overdrive of each half and the largest Vds / (VGS - VTH) are over the sweep. A half below threshold reads a ratio of 0 and a Vds / (VGS - VTH) of 1000.
+
+| cell | corner | R (kohm) | hand (kohm) | least ratio | largest ratio | least Vov native (V) | least Vov pfet (V) | largest Vds / Vov | rows |
+|---|---|---|---|---|---|---|---|---|---|
+| rk_triode_50k | tt | 51.5 | 60.9 | 0.840 | 0.920 | 0.327 | 0.177 | 0.222 | met, met, met |
+| rk_triode_50k | ss_cold | 144.0 | 194.1 | 0.000 | 0.814 | 0.196 | -0.074 | 1e+03 | missed, met, missed |
+| rk_triode_50k | ff_hot | 38.1 | 43.9 | 0.847 | 0.908 | 0.499 | 0.493 | 0.0962 | met, met, met |
+| rk_triode_50k | sf | 79.0 | 102.9 | 0.087 | 0.779 | 0.408 | 0.003 | 15.4 | missed, met, missed |
+| rk_triode_50k | fs | 53.3 | 53.5 | 0.994 | 1.034 | 0.245 | 0.357 | 0.17 | met, met, met |
+| rk_triode_200k | tt | 201.7 | 239.6 | 0.764 | 1.012 | 0.335 | 0.229 | 0.204 | met, met, met |
+| rk_triode_200k | ss_cold | 732.7 | 683.3 | 0.000 | 1.128 | 0.196 | -0.039 | 1e+03 | missed, met, missed |
+| rk_triode_200k | ff_hot | 130.5 | 157.6 | 0.774 | 0.899 | 0.506 | 0.567 | 0.0939 | met, met, met |
+| rk_triode_200k | sf | 434.6 | 506.3 | 0.217 | 0.926 | 0.427 | 0.007 | 7.71 | missed, met, missed |
+| rk_triode_200k | fs | 176.5 | 182.8 | 0.943 | 1.038 | 0.243 | 0.458 | 0.126 | met, met, met |
+
 ## How this page is made
 
-The page was written by `tclsh tools/bench_table.tcl pair_n40 pair_n8 mirror_k9_5 mirror_k2`. It ran `signoff sim signoff/renkit.toml BENCH --corner CORNER -j 1` once for each bench and corner, one run at a time, and read the figures from each run's ngspice log with `tools/figures.tcl`. The logs are kept under `build/bench_table/`. These runs are not a sign-off.
+The page was written by `tclsh tools/bench_table.tcl`. It ran `signoff sim signoff/renkit.toml BENCH --corner CORNER -j 1` once for each bench and corner, one run at a time, and read the figures from each run's ngspice log with `tools/figures.tcl`. The logs are kept under `build/bench_table/`. These runs are not a sign-off.
