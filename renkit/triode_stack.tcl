@@ -55,10 +55,13 @@ proc renkit::triode_units {prefix device w l count first inner last gate body} {
     for {set unit 1} {$unit <= $count} {incr unit} {
         set from [expr {$unit == 1 ? $first : "$inner[expr {$unit - 1}]"}]
         set to [expr {$unit == $count ? $last : "$inner$unit"}]
-        set ends [expr {[string match n* $device] ? [list D $from S $to] : [list S $from D $to]}]
+        if {[string match n* $device]} {
+            set nets [list D $from G $gate S $to B $body]
+        } else {
+            set nets [list D $to G $gate S $from B $body]
+        }
         lappend units [list $prefix$unit sky130_fd_pr/$device.sym \
-            "L=[renkit::um $l] W=[renkit::um $w] nf=1 mult=1 model=$device spiceprefix=X" \
-            [dict merge $ends [list G $gate B $body]]]
+            "L=[renkit::um $l] W=[renkit::um $w] nf=1 mult=1 model=$device spiceprefix=X" $nets]
     }
     return $units
 }
