@@ -137,3 +137,23 @@ test "figures: a pnp bench log with dveb_ratio cut short fails" {
         figures::read tests/cases/figures_pnp_garbled.txt $pnp_figures
     }
 }
+
+set pnp_small_figures {veb1_mv dveb_mv n_slope dveb_n_ratio}
+
+test "figures: a small pnp bench log gives its n and ratio" {
+    set figures [figures::read tests/cases/figures_pnp_small_good.txt $pnp_small_figures]
+    expect_equal [dict get $figures n_slope] 1.04014e+00 n_slope
+    expect_equal [dict get $figures dveb_n_ratio] 1.00036e+00 dveb_n_ratio
+}
+
+test "figures: a small pnp bench log without dveb_n_ratio fails" {
+    expect_error "*no line*for dveb_n_ratio*" {
+        figures::read tests/cases/figures_pnp_small_missing.txt $pnp_small_figures
+    }
+}
+
+test "figures: a small pnp bench log with dveb_n_ratio cut short fails" {
+    expect_error {*dveb_n_ratio is not a number: "1.00036e+"*} {
+        figures::read tests/cases/figures_pnp_small_garbled.txt $pnp_small_figures
+    }
+}

@@ -82,8 +82,7 @@ test "views: the check reads the symbol of the cell's generator" {
 # Symbols: one for each symbol that a cell's plan names
 set symbols {}
 foreach cell [dict keys $renkit_cells] {
-    if {[catch {views_plan $cell} plan]} continue
-    dict set symbols [dict get $plan symbol] $cell
+    dict set symbols [dict get [views_plan $cell] symbol] $cell
 }
 dict for {symbol cell} $symbols {
     test "views: $symbol.sym pins follow the ports of $cell" [list apply {{symbol cell} {
@@ -141,7 +140,7 @@ foreach cell [dict keys $renkit_cells] {
                 lassign $instance name symbol attributes nets
                 set ordered {}
                 foreach pin [views_kit_pins $symbol] {lappend ordered [dict get $nets $pin]}
-                regexp {model=(\S+)} $attributes -> model
+                if {![regexp {model=(\S+)} $attributes -> model]} {error "$name has no model"}
                 lappend want [list $name $ordered $model]
             }
         }

@@ -84,10 +84,6 @@ proc logical_lines {text} {
 proc check {netlist cell root} {
     set plan [cell_plan $root $cell]
     set want [symbol_pins $root $plan]
-    set planned 0
-    foreach row [dict get $plan instances] {
-        incr planned [llength $row]
-    }
     set defined {}
     set found 0
     set inside {}
@@ -180,12 +176,8 @@ proc check {netlist cell root} {
     if {$pins ne $want} {
         fail "$netlist: .subckt $cell pins are \"$pins\", the symbol's order is \"$want\""
     }
-    # A ring cell's plan has no device, and its netlist must have none either
-    if {$instances == 0 && $planned > 0} {
+    if {$instances == 0} {
         fail "$netlist: .subckt $cell holds no instance"
-    }
-    if {$instances > 0 && $planned == 0} {
-        fail "$netlist: .subckt $cell holds $instances instances, but its plan has none"
     }
     if {$outside} {
         fail "$netlist: $outside instance lines outside any .subckt, which a bench would place at its top level"
