@@ -2,6 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(shell tclsh tools/cells.tcl)
 GENERATORS := $(wildcard renkit/*.tcl renkit/lib/*.tcl)
@@ -12,11 +13,15 @@ BUILT_SCHEMATICS := $(CELLS:%=$(VIEWS)/xschem/%.sch)
 BUILT_NETLISTS := $(CELLS:%=$(VIEWS)/cells/%.spice)
 EXPORT_INPUTS := tools/export_netlist.sh xschem/xschemrc $(wildcard xschem/*.sym)
 
-.PHONY: all layouts views update-views signoff signoff-renkit signoff-rk_bgr test clean
+# Cells with no matched group by design: the checker proves their rings and dummies only
+NO_GROUP := rk_triode_50k rk_triode_200k rk_mim_0p5 rk_mim_1p0 rk_ring_ptap rk_ring_ntap rk_ring_dnw
+
+.PHONY: all layouts views update-views check-geometry signoff signoff-renkit signoff-rk_bgr test clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(BUILT_SCHEMATICS)
 
 all: layouts views
+	$(MAKE) check-geometry
 	$(MAKE) signoff
 
 layouts: $(LAYOUTS)
@@ -39,6 +44,18 @@ $(VIEWS)/cells/%.spice: $(VIEWS)/xschem/%.sch $(EXPORT_INPUTS)
 update-views: views
 	cp $(BUILT_SCHEMATICS) xschem/
 	cp $(BUILT_NETLISTS) cells/
+
+build/gds/%.gds: build/mag/%.mag tools/write_gds.tcl
+	@mkdir -p build/gds
+	$(MAGIC) tools/write_gds.tcl $* > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@test -f $@ || { echo "no GDS written for $*"; cat build/gds/$*.log; exit 1; }
+
+# The cells are those of signoff/renkit.toml; the list is read when the rule runs, so a
+# configuration that can't be read stops it
+check-geometry:
+	@cells=$$(tclsh tools/library_cells.tcl signoff/renkit.toml) || exit 1; \
+	$(MAKE) --no-print-directory $$(printf 'build/gds/%s.gds ' $$cells) || exit 1; \
+	$(PYTHON_EXE) checks/geometry.py $(NO_GROUP:%=--no-group %) $$(printf 'build/gds/%s.gds ' $$cells)
 
 signoff: signoff-renkit signoff-rk_bgr
 

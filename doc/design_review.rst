@@ -100,12 +100,15 @@ with plan steps 5 to 10.
      - idd broken by microamps
      - All four terminals of every dummy go to one rail. The generator and the geometric
        checker enforce it.
-     - Today, the "dummies on the rail" cases of ``tests/t_views.tcl`` for the pair and
-       mirror cells, the PNP array's test that its sixteen dummies have emitter and base on B
-       (``tests/t_pnp_array.tcl``), and LVS of every cell, whose schematic shows every dummy.
-       The triode stack is not a matched group and draws no dummies, so no native dummy exists
-       yet. Planned: the geometric checker's dummy proof from the layout's own connectivity
-       (issue 4).
+     - The geometric checker (``make check-geometry``, run by CI and by the planted faults of
+       ``signoff run signoff/renkit.toml``) traces every dummy's terminals through the drawn
+       layers of the GDS. It fails a row that does not end in a dummy with all terminals on
+       one port, and any transistor whose gate alone is on its body. Its tests include a
+       native nfet_03v3_nvt dummy with only its gate on B, which fails, and the same row with
+       whole dummies, which passes (``tests/t_geometry.tcl``). Also the "dummies on the rail"
+       cases of ``tests/t_views.tcl``, the PNP array's dummy test (``tests/t_pnp_array.tcl``)
+       and LVS of every cell. No cell holds a native dummy yet, because the triode stack is
+       not a matched group.
    * - 9
      - An OTA gm mismatch e adds e (VCTAT - VPTAT)/4 to Vref. At 7 % it alone gives 5.6 mV,
        so sigma reaches 1.0 % with no margin.

@@ -185,6 +185,21 @@ proc renkit::draw_plan {plan} {
             set cursor [expr {[lindex $centres end] + $strap_reach}]
         }
     }
+
+    # Rows move up, with their tracks, to the widest row pitch found. A pitch that varies would
+    # move the centroid of every group that is spread over the rows unevenly.
+    set row_pitch 0
+    foreach low [lrange $row_y 0 end-1] high [lrange $row_y 1 end] {
+        set row_pitch [expr {max($row_pitch, $high - $low)}]
+    }
+    set first [lindex $row_y 0]
+    for {set row 0} {$row < [llength $row_y]} {incr row} {
+        set shift [expr {$first + $row * $row_pitch - [lindex $row_y $row]}]
+        lset row_y $row [expr {[lindex $row_y $row] + $shift}]
+        lset low_y $row [lmap y [lindex $low_y $row] {expr {$y + $shift}}]
+        lset high_y $row [lmap y [lindex $high_y $row] {expr {$y + $shift}}]
+    }
+    set cursor [expr {$cursor + $shift}]
     set top $cursor
 
     # Start the cell only now, so a bad plan leaves nothing behind

@@ -14,10 +14,11 @@ so the layout and the schematic agree unit for unit and LVS proves every dummy's
 
 On a fresh machine with the tools below, two commands do everything:
 
-    make        # builds every layout and netlist from source, then runs signoff on both configurations
+    make        # builds every layout and netlist, runs the geometric checker, then signoff on both configurations
     make test   # runs the project's own tests; the last line is "N passed, N failed"
 
-CI runs `.ci/run`, which installs the Debian packages it calls, runs both commands, prints
+CI runs `.ci/run`, which installs the Debian packages it calls (and KLayout's Python module into
+a venv where `$PYTHON_EXE` lacks it), runs both commands, prints
 `signoff/pending` and ends with the combined count.
 
 ## Tools
@@ -28,6 +29,7 @@ CI runs `.ci/run`, which installs the Debian packages it calls, runs both comman
 | xschem 3.4 | symbols, schematics, netlist export |
 | ngspice 45 | benches, with `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` |
 | netgen, KLayout 0.30 | LVS and DRC, run by `signoff` |
+| KLayout's Python module | the geometric checker in `checks/`, run with `$PYTHON_EXE` |
 | `signoff` | the project's sign-off command |
 | tclsh 8.6 | generators' planning half, scripts and tests |
 
@@ -46,9 +48,10 @@ Every package named in the plan is served on this machine, so no substitute is u
 | `xschem/` | one symbol per generator, the generated cell schematics and the schematic writer |
 | `cells/` | the netlists exported from the schematics |
 | `benches/` | ngspice benches that signoff runs at every corner |
+| `checks/` | the geometric checker: centroids, dummies and guard rings proved from each cell's GDS (`make check-geometry`) |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `tests/` | the project's own tests (`tests/run.tcl`), inputs in `tests/cases/` |
-| `doc/` | the design-review table and reports |
+| `tests/` | the project's own tests (`tests/run.tcl`), inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | the generators, the geometric checker, the bench table and the design-review table |
 
 Built files (layouts, GDS, extraction, logs) go to `build/` and are never committed.
 

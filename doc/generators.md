@@ -56,7 +56,10 @@ the row itself. Nets whose spans do not overlap share a track, and tracks beyond
 over the row go in a channel below it. Each port, and each net that spans rows, gets a met3
 trunk over the middle of the array, where the port label sits. The dummy rail's tracks run to the
 left side of the tap ring. With L under 0.56 um the gates use tracks in a channel above their
-row instead.
+row instead. Rows whose channels differ in depth would sit at unequal pitches, which moves the
+centroid of a side spread unevenly over the rows (108.8 nm in rk_pair_n8 before this was
+mended), so every row moves up with its tracks to the widest pitch found. The geometric checker
+(`doc/geometry_checker.md`) proves the centroids, dummies and rings of every cell.
 
 The tap ring is closed on all four sides and is the body port B: an n-tap ring in the n-well for
 pfets, and a p-tap ring in the substrate for nfets. Every dummy has its drain, gate and source on
@@ -138,16 +141,16 @@ its least, 0.35 um, which has the lowest |VTH| (0.51 V at ss, -40 °C).
 ## Cells and areas
 
 The cells are listed in `renkit/cells.tcl`. Areas are from `signoff run signoff/renkit.toml` on
-the commit that added the triode stack (figure `CELL.area_um2`).
+the commit that added the geometric checker (figure `CELL.area_um2`).
 
 | cell | device | units | area (um2) |
 |---|---|---|---|
 | rk_pair_n40 | pfet_01v8_lvt 2/2 | A 1x5 in series, B 8x1 | 227.4 |
-| rk_pair_n8 | pfet_01v8_lvt 2/2 | A 1, B 8 | 149.0 |
+| rk_pair_n8 | pfet_01v8_lvt 2/2 | A 1, B 8 | 153.4 |
 | rk_pair_n8_narrow | pfet_01v8_lvt 0.42/0.35 | A 1, B 8 | 72.0 |
 | rk_mirror_k9_5 | nfet_01v8_lvt 2/1 | 9 out, 5 in | 128.7 |
 | rk_mirror_k2 | pfet_01v8 2/1 | 2 out, 1 in | 39.4 |
-| rk_mirror_k4_short | nfet_01v8 0.42/0.15 | 4 out, 1 in | 57.4 |
+| rk_mirror_k4_short | nfet_01v8 0.42/0.15 | 4 out, 1 in | 59.9 |
 | rk_pnp_1x8 | pnp_05v5 W3p40L3p40 | D1 1, D2 8, 16 dummies | 1025.3 |
 | rk_pnp_1x8_small | pnp_05v5 W0p68L0p68 | D1 1, D2 8, 16 dummies | 339.3 |
 | rk_triode_50k | nfet_03v3_nvt 0.6/0.55, pfet_01v8_lvt 1.2/0.35 | 2 native, 1 pfet | 18.2 |
