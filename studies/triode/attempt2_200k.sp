@@ -1,0 +1,127 @@
+Attempt 2, rk_triode_200k: 16 natives 0.6/0.55 um from P to M, one pfet_01v8_lvt of 26.88/0.35 um in 64 fingers from M to N
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.options seed=1
+
+* Bin the pfet by its finger width, as the kit's own test benches do. Without this option ngspice
+* picks the bin by total W and then evaluates that bin at W/nf, outside its range.
+.options wnflag=1
+
+* The law of benches/renkit/triode_200k.spice: VT ln 8 across P and N at the run's temperature,
+* centred on the common mode, the native's gate vgn above M and never above VDD, the pfet's gate
+* at VSS and its well on M.
+.param vdd=1.2
+.param vgn=0.3
+.param wnat=0.6 lnat=0.55 snat=16
+.param wpfet=26.88 lpfet=0.35 fingers=64 spfet=1
+
+* With split=1 each pfet is written as one device per finger, the way Magic extracts it
+.param split=0
+.param wunit={split ? wpfet/fingers : wpfet} nfunit={split ? 1 : fingers} munit={split ? fingers : 1}
+
+* Hand value: each string is count L / (W u Cox Vov) with drawn W and L. u0 and ute are binned
+* from ntvnative_model.8 and plowvt_model.42 of the combined models (binunit 2, Leff = L - 2 lint,
+* Weff = W/nf - 2 wint), u = u0 (T / tnom)^ute with tnom = 30 C, and Cox = 3.9 eps0 / toxe.
+.param eps0=8.85418e-12
+.param nat_leff={lnat*1e-6 - 2*(5e-8 - sw_polycd)} nat_weff={wnat*1e-6 - 2*(1e-8 + sw_activecd)}
+.param nat_u0={0.11335125 - 1.528605e-08/nat_leff + 7.359975e-09/nat_weff - 3.741255e-15/(nat_leff*nat_weff)}
+.param nat_ute={-2.7464 + 5.1525e-07/nat_leff + 5.0484e-07/nat_weff - 2.16405e-13/(nat_leff*nat_weff)}
+.param nat_cox={3.9*eps0/1.16e-8}
+.param pfet_leff={lpfet*1e-6 - 2*(2.8e-9 - sw_polycd)} pfet_weff={wpfet/fingers*1e-6 - 2*(7.476e-9 + sw_activecd)}
+.param pfet_u0={0.002842284075 + 1.42327153e-11/pfet_leff + 1.495106913e-10/pfet_weff - 5.753374844e-17/(pfet_leff*pfet_weff)}
+.param pfet_ute={0.1579556 - 1.275332486e-07/pfet_leff}
+.param pfet_cox={3.9*eps0/4.23e-9}
+
+* Stack of kit devices
+.subckt stack P M N GN GP B
+XMN1 P GN NA1 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN2 NA1 GN NA2 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN3 NA2 GN NA3 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN4 NA3 GN NA4 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN5 NA4 GN NA5 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN6 NA5 GN NA6 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN7 NA6 GN NA7 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN8 NA7 GN NA8 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN9 NA8 GN NA9 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN10 NA9 GN NA10 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN11 NA10 GN NA11 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN12 NA11 GN NA12 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN13 NA12 GN NA13 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN14 NA13 GN NA14 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN15 NA14 GN NA15 B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMN16 NA15 GN M B sky130_fd_pr__nfet_03v3_nvt L={lnat} W={wnat} nf=1
+XMP1 N GP M M sky130_fd_pr__pfet_01v8_lvt L={lpfet} W={wunit} nf={nfunit} m={munit}
+.ends
+
+* P = cm + step/2, N = cm - step/2, the current read at N
+Vdd vdd 0 {vdd}
+Vcm cm 0 0.6
+Bstep step 0 V='8.617333262e-5*(temper+273.15)*ln(8)'
+Bp p 0 V='v(cm)+v(step)/2'
+Bn low 0 V='v(cm)-v(step)/2'
+Vsense n low 0
+Bgn gn 0 V='min(v(m)+vgn, v(vdd))'
+Vgp gp 0 0
+Xdut p m n gn gp 0 stack
+
+* Reference devices for VTH, each at its string's source end with one unit's share of the drop
+Ens ns 0 m 0 1
+Bnd nd 0 V='v(m)+(v(p)-v(m))/snat'
+Xnref nd gn ns 0 sky130_fd_pr__nfet_03v3_nvt W={wnat} L={lnat} nf=1
+Eps ps 0 m 0 1
+Bpd pd 0 V='v(m)-(v(m)-v(n))/spfet'
+Xpref pd gp ps ps sky130_fd_pr__pfet_01v8_lvt W={wunit} L={lpfet} nf={nfunit}
+
+* Hand resistance times overdrive of each string, in ohm V
+Bkn kn 0 V='snat*lnat/(wnat*nat_u0*pow((temper+273.15)/303.15, nat_ute)*nat_cox)'
+Bkp kp 0 V='spfet*lpfet/(wpfet*pfet_u0*pow((temper+273.15)/303.15, pfet_ute)*pfet_cox)'
+
+.save all @m.xnref.msky130_fd_pr__nfet_03v3_nvt[vth] @m.xpref.msky130_fd_pr__pfet_01v8_lvt[vth]
+.dc Vcm 0.45 0.8 0.05
+
+* A half that is not above threshold gets no hand value. Its ratio is printed as 0 and its
+* Vds / Vov as 1000, so every row fails there instead of reading a negative quotient.
+.control
+set num_threads=1
+run
+
+* overdrives and drops
+let vov_n = v(gn) - v(m) - @m.xnref.msky130_fd_pr__nfet_03v3_nvt[vth]
+let vov_p = v(m) - v(gp) - @m.xpref.msky130_fd_pr__pfet_01v8_lvt[vth]
+let vds_n = v(p) - v(m)
+let vds_p = v(m) - v(n)
+
+* hand value
+let on_n = vov_n gt 0
+let on_p = vov_p gt 0
+let on = on_n and on_p
+let hand_n = on_n * v(kn) / (vov_n + 1 - on_n)
+let hand_p = on_p * v(kp) / (vov_p + 1 - on_p)
+let hand = on * (hand_n + hand_p) + 1 - on
+
+* measured against hand
+let r = (v(p) - v(n)) / i(vsense)
+let ratio = on * r / hand
+let x_n = on_n * vds_n / (vov_n + 1 - on_n) + 1000 * (1 - on_n)
+let x_p = on_p * vds_p / (vov_p + 1 - on_p) + 1000 * (1 - on_p)
+let x = x_n + (x_p gt x_n) * (x_p - x_n)
+meas dc r_ratio_min min ratio
+meas dc r_ratio_max max ratio
+meas dc vds_vov_max max x
+meas dc vov_n_min min vov_n
+meas dc vov_p_min min vov_p
+
+* each half at 0.6 V
+let r_k = r / 1000
+let r_n_k = vds_n / i(vsense) / 1000
+let r_p_k = vds_p / i(vsense) / 1000
+let hand_k = on * hand / 1000
+meas dc r_kohm find r_k at=0.6
+meas dc hand_kohm find hand_k at=0.6
+meas dc r_n_kohm find r_n_k at=0.6
+meas dc r_p_kohm find r_p_k at=0.6
+meas dc vth_p find @m.xpref.msky130_fd_pr__pfet_01v8_lvt[vth] at=0.6
+set width=160
+print r_k ratio vov_n vov_p x_n x_p
+.endc
+.end

@@ -219,9 +219,20 @@ threshold under 0.60 V (overdrive -0.074 V at 0.45 V for rk_triode_50k), and at 
 0.55 V. A wider pfet does not help, since its overdrive stays negative, and no gate below VSS
 exists. Both cells meet the rows from 0.60 to 0.80 V at ss_cold, which is where the emitter sits at
 -40 °C. At sf, rk_triode_200k also reads 0.694 and 0.667 of its hand value at 0.75 and 0.80 V,
-where the pfet carries most of its resistance. The rows stay open in `signoff/pending`. How R1 is
-biased is the CTAT core's to choose, and a native-only stack kept an overdrive of at least 0.196 V
-over the whole sweep in the sizing runs for these cells.
+where the pfet carries most of its resistance. How R1 is biased is the CTAT core's to choose, and
+a native-only stack kept an overdrive of at least 0.196 V over the whole sweep in the sizing runs
+for these cells.
+
+Three attempts to meet the rows under the same bench law are in `studies/triode/` (kit devices in
+plain ngspice, `studies/triode/run.sh`, 171 s). They tried a pfet of 0.42 to 7 um in up to 16
+fingers, a pfet length from 0.35 to 4 um with the pfet's share of R1 cut to a few percent, and the
+two strings swapped so that the pfet's source sits on P. None is above threshold at 0.45 V at
+ss_cold. There the pfet's source is at most 0.45 V + VT ln 8 / 2 = 0.471 V, and the least |VTH|
+found is 0.473 V (6.72 um in 16 fingers), so the rows are out of reach at that corner and carry the
+three records as `out_of_reach` in `signoff/renkit.toml`. The swapped stack comes closest, meeting
+every row from 0.55 V. Note that the kit scales the corner shift of VTH with a device's total W,
+so 6.72 um in 16 fingers simulated as one device (with `wnflag=1`) reads 37 mV less |VTH| at ss,
+-40 °C and 61 mV less at sf than one 0.42 um finger, which is how Magic extracts each finger.
 
 ## Corner crossings
 
