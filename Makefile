@@ -20,9 +20,8 @@ NO_GROUP := rk_triode_50k rk_triode_200k rk_mim_0p5 rk_mim_1p0 rk_ring_ptap rk_r
 .DELETE_ON_ERROR:
 .SECONDARY: $(BUILT_SCHEMATICS)
 
-all: layouts views
-	$(MAKE) check-geometry
-	$(MAKE) signoff
+# With make -k, a failing checker still leaves the sign-off runs to run
+all: layouts views check-geometry signoff
 
 layouts: $(LAYOUTS)
 
@@ -52,7 +51,7 @@ build/gds/%.gds: build/mag/%.mag tools/write_gds.tcl
 
 # The cells are those of signoff/renkit.toml; the list is read when the rule runs, so a
 # configuration that can't be read stops it
-check-geometry:
+check-geometry: layouts
 	@cells=$$(tclsh tools/library_cells.tcl signoff/renkit.toml) || exit 1; \
 	$(MAKE) --no-print-directory $$(printf 'build/gds/%s.gds ' $$cells) || exit 1; \
 	$(PYTHON_EXE) checks/geometry.py $(NO_GROUP:%=--no-group %) $$(printf 'build/gds/%s.gds ' $$cells)
