@@ -54,7 +54,6 @@ class Cell:
     ports: set
     devices: list
     taps: dict
-    bbox: db.Box
     split: dict
 
 
@@ -178,7 +177,7 @@ def trace(layout, top):
     devices += pnp_devices(l2n, layer, shapes, names)
     taps = {kind: tap_polygons(l2n, layer[kind], shapes[kind], names) for kind in ("ptap", "ntap")}
     ports = {net.name for net in circuit.each_net() if net.name}
-    return Cell(top.name, ports, devices, taps, top.bbox(), split)
+    return Cell(top.name, ports, devices, taps, split)
 
 
 def net_names(circuit):
@@ -222,10 +221,25 @@ def mos_device(l2n, device, names):
                     round(device.parameter("L") / DBU_UM), nets, gate)
 
 
+def area_centroid(region):
+    """The area and centroid of a region's polygons, holes included, from their edges."""
+    twice_area = 0
+    moment_x = 0
+    moment_y = 0
+    for polygon in region.each():
+        for edge in polygon.each_edge():
+            cross = edge.p1.x * edge.p2.y - edge.p2.x * edge.p1.y
+            twice_area += cross
+            moment_x += (edge.p1.x + edge.p2.x) * cross
+            moment_y += (edge.p1.y + edge.p2.y) * cross
+    if twice_area == 0:
+        raise CheckError("a device shape has no area")
+    # adding 0.0 turns the -0.0 of a centre on an axis into 0.0, for the printed figures
+    return abs(twice_area) / 2, moment_x / (3 * twice_area) + 0.0, moment_y / (3 * twice_area) + 0.0
+
+
 def measured(kind, width, length, nets, region):
-    area = region.area()
-    cx = sum(polygon.area() * polygon.bbox().center().x for polygon in region.each()) / area
-    cy = sum(polygon.area() * polygon.bbox().center().y for polygon in region.each()) / area
+    area, cx, cy = area_centroid(region)
     return Device(kind, width, length, nets, region.bbox(), area, cx, cy)
 
 
@@ -252,9 +266,11 @@ def pnp_devices(l2n, layer, shapes, names):
 
 
 def inner_point(polygon):
-    # a point surely inside the polygon: the middle of its first trapezoid
+    # the mean of a trapezoid's corners lies inside it, because a trapezoid is convex
     for piece in db.Region(polygon).decompose_trapezoids_to_region().each():
-        return piece.bbox().center()
+        corners = list(piece.each_point_hull())
+        return db.Point(round(sum(point.x for point in corners) / len(corners)),
+                        round(sum(point.y for point in corners) / len(corners)))
 
 
 def wells_edge(nwell, centre):

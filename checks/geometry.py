@@ -18,8 +18,7 @@ def check_group(group, cell):
     failures += found
 
     if group.units[0].is_pnp:
-        array = [device for device in cell.devices
-                 if (device.kind, device.width, device.length) == (group.kind, group.width, group.length)]
+        array = proofs.same_size(group, cell.devices)
         nets, found = proofs.prove_ring(array, cell)
         failures += found
         figures.append(ring_words(nets, found))
@@ -71,14 +70,12 @@ def check_cell(path, no_group):
     # devices outside every group still need their rings
     grouped = {id(device) for group in found for device in group.units}
     loose = [device for device in cell.devices if id(device) not in grouped and not device.is_dummy]
-    if not found or loose:
+    if loose:
         nets, ring_failures = proofs.prove_ring(loose, cell)
         failures += ring_failures
-        if loose:
-            words = ring_words(nets, ring_failures)
-            lines.append(f"{cell.name} ungrouped: {len(loose)} devices; {words}")
-        elif not cell.devices:
-            lines.append(f"{cell.name} ungrouped: no transistor or PNP")
+        lines.append(f"{cell.name} ungrouped: {len(loose)} devices; {ring_words(nets, ring_failures)}")
+    elif not cell.devices:
+        lines.append(f"{cell.name} ungrouped: no transistor or PNP")
 
     for line in lines:
         print(line)

@@ -52,10 +52,15 @@ def lines_of(spans):
     return lines
 
 
+def same_size(group, devices):
+    """The devices of the group's kind and size, its dummies among them."""
+    return [device for device in devices
+            if (device.kind, device.width, device.length) == (group.kind, group.width, group.length)]
+
+
 def rows(group, devices):
     """Every device of the group's kind and size in a row that holds one of its units."""
-    alike = [device for device in devices
-             if (device.kind, device.width, device.length) == (group.kind, group.width, group.length)]
+    alike = same_size(group, devices)
     unit_ids = {id(device) for device in group.units}
     found = []
     for line in lines_of([(device.box.bottom, device.box.top) for device in alike]):
@@ -158,8 +163,7 @@ def prove_ring(devices, cell, kind=None, net_of=lambda device: device.body, what
 
 def prove_pnp_ring(group, cell):
     """The dummies form a complete ring one unit wide around the active core."""
-    array = [device for device in cell.devices
-             if (device.kind, device.width, device.length) == (group.kind, group.width, group.length)]
+    array = same_size(group, cell.devices)
     columns = lines_of([(device.box.left, device.box.right) for device in array])
     lines = lines_of([(device.box.bottom, device.box.top) for device in array])
     place = {}

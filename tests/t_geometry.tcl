@@ -208,3 +208,38 @@ test library_cells_garbled_entry_fails {
     set path [config_case garbled "\[library\]\ncells = \[\"rk_a\", rk_b\]\n"]
     expect_error "*cannot read cell entry rk_b*" {library_cells $path}
 }
+
+# centroid of a shape that is not a rectangle, by hand: an L of 1000 x 200 nm under 200 x 400 nm
+# has area 280000 nm2 and centroid (385.714, 185.714) nm; a 1000 nm square with a 300 nm hole at
+# (100, 100) has area 910000 nm2 and its x at (1e6 x 500 - 9e4 x 250) / 910000 = 524.725 nm
+proc area_centroid {boxes holes} {
+    global python
+    set script {
+import sys
+sys.path.insert(0, "checks")
+import klayout.db as db
+import extract
+region = db.Region()
+for box in eval(sys.argv[1]):
+    region.insert(db.Box(*box))
+for box in eval(sys.argv[2]):
+    region -= db.Region(db.Box(*box))
+area, cx, cy = extract.area_centroid(region.merged())
+print(f"{area:.0f} {cx:.3f} {cy:.3f}")
+}
+    return [exec $python -c $script $boxes $holes]
+}
+
+test geometry_centroid_of_an_l_shape_against_hand_value {
+    lassign [area_centroid {[(0, 0, 1000, 200), (0, 200, 200, 600)]} {[]}] area cx cy
+    expect_equal $area 280000 "area"
+    expect_near $cx 385.714 0.001 "x"
+    expect_near $cy 185.714 0.001 "y"
+}
+
+test geometry_centroid_of_a_shape_with_a_hole_against_hand_value {
+    lassign [area_centroid {[(0, 0, 1000, 1000)]} {[(100, 100, 400, 400)]}] area cx cy
+    expect_equal $area 910000 "area"
+    expect_near $cx 524.725 0.001 "x"
+    expect_near $cy 524.725 0.001 "y"
+}

@@ -37,8 +37,9 @@ dummy.
 
 For every group:
 
-- **Centroid.** The centroid of each side is the gate (or emitter) area-weighted mean of its
-  units' centres. The sides must agree within 5 nm in x and in y. With three or more sides the
+- **Centroid.** The centroid of each side is the area-weighted mean of its units' gate (or
+  emitter) centroids, each taken from the shape's edges, so a gate that is not a rectangle counts
+  right too. The sides must agree within 5 nm in x and in y. With three or more sides the
   worst pair is reported.
 - **Dummies.** Every row that holds a unit of the group (units of the group's size whose gate
   boxes overlap in y) must end at both sides in a dummy whose terminals are on a port. Anywhere
@@ -111,4 +112,5 @@ with only their gates on B and with all terminals on B; dummies whose terminals 
 not connected; a PNP array whole and with one unit moved; a one-sided group, a cell with no
 group, a group under `--no-group`; and a missing, a garbled and an unlabelled GDS. One case
 compares the printed offset with the hand value from the drawn gate centres (x = 4000 and
-10008 nm for GA, 6000 and 8000 nm for GB, so -4 nm).
+10008 nm for GA, 6000 and 8000 nm for GB, so -4 nm). Two more compare the shape centroid with
+hand values for an L (385.714, 185.714 nm) and for a square with a hole (524.725 nm).
