@@ -3,6 +3,7 @@
 source renkit/renkit.tcl
 source renkit/cells.tcl
 source tools/figures.tcl
+source tests/bench_logs.tcl
 source tests/generator_calls.tcl
 
 set mim {mimcap -name m -c 1.0 -aspect 1}
@@ -116,10 +117,4 @@ test "figures: a MIM bench log gives its three figures" {
     expect_equal [dict get $figures c_ratio] 1.00915e+00 c_ratio
 }
 
-test "figures: a MIM bench log without c_ratio fails" {
-    expect_error "*no line*for c_ratio*" {figures::read tests/cases/figures_mim_missing.txt $mim_figures}
-}
-
-test "figures: a MIM bench log with c_ratio garbled fails" {
-    expect_error {*c_ratio is not a number: "1.00915e+00e+00"*} {figures::read tests/cases/figures_mim_garbled.txt $mim_figures}
-}
+bench_log_tests MIM mim $mim_figures c_ratio {*c_ratio is not a number: "1.00915e+00e+00"*}

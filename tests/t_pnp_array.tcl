@@ -3,6 +3,7 @@
 source tests/generator_calls.tcl
 source renkit/renkit.tcl
 source tools/figures.tcl
+source tests/bench_logs.tcl
 
 set pnp {pnp_array -name q -emitter 3.4 -d1 1 -d2 8}
 
@@ -126,17 +127,7 @@ test "figures: a pnp bench log gives its four figures" {
     expect_equal [dict get $figures dveb_ratio] 1.01249e+00 dveb_ratio
 }
 
-test "figures: a pnp bench log without dveb_ratio fails" {
-    expect_error "*no line*for dveb_ratio*" {
-        figures::read tests/cases/figures_pnp_missing.txt $pnp_figures
-    }
-}
-
-test "figures: a pnp bench log with dveb_ratio cut short fails" {
-    expect_error {*dveb_ratio is not a number: "1.01e"*} {
-        figures::read tests/cases/figures_pnp_garbled.txt $pnp_figures
-    }
-}
+bench_log_tests pnp pnp $pnp_figures dveb_ratio {*dveb_ratio is not a number: "1.01e"*}
 
 set pnp_small_figures {veb1_mv dveb_mv n_slope dveb_n_ratio}
 
@@ -146,14 +137,5 @@ test "figures: a small pnp bench log gives its n and ratio" {
     expect_equal [dict get $figures dveb_n_ratio] 1.00036e+00 dveb_n_ratio
 }
 
-test "figures: a small pnp bench log without dveb_n_ratio fails" {
-    expect_error "*no line*for dveb_n_ratio*" {
-        figures::read tests/cases/figures_pnp_small_missing.txt $pnp_small_figures
-    }
-}
-
-test "figures: a small pnp bench log with dveb_n_ratio cut short fails" {
-    expect_error {*dveb_n_ratio is not a number: "1.00036e+"*} {
-        figures::read tests/cases/figures_pnp_small_garbled.txt $pnp_small_figures
-    }
-}
+bench_log_tests "small pnp" pnp_small $pnp_small_figures dveb_n_ratio \
+    {*dveb_n_ratio is not a number: "1.00036e+"*}

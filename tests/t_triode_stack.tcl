@@ -2,6 +2,7 @@
 
 source tests/generator_calls.tcl
 source tools/figures.tcl
+source tests/bench_logs.tcl
 source renkit/renkit.tcl
 source renkit/cells.tcl
 
@@ -90,13 +91,7 @@ test "figures: a triode bench log gives its figures" {
     expect_equal [dict get $figures vds_vov_max] 2.217704e-01 vds_vov_max
 }
 
-test "figures: a triode bench log without r_ratio_min fails" {
-    expect_error "*no line*for r_ratio_min*" {figures::read tests/cases/figures_triode_missing.txt $triode_figures}
-}
-
-test "figures: a triode bench log with r_ratio_min garbled fails" {
-    expect_error "*r_ratio_min is not a number*" {figures::read tests/cases/figures_triode_garbled.txt $triode_figures}
-}
+bench_log_tests triode triode $triode_figures r_ratio_min "*r_ratio_min is not a number*"
 
 # The benches' hand values hold model coefficients of one bin each, so their sizes must be the
 # cell's and fall in the bins that their comments name
