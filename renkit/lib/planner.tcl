@@ -76,9 +76,10 @@ proc renkit::plan_grid {counts rows cols} {
         for {set col 0} {$col < $cols} {incr col} {
             lassign [renkit::slot_xy $row $col $rows $cols] x y
             if {$y < 0 || ($y == 0 && $x <= 0)} continue
-            if {$grid($row,$col) ne ""} continue
             set mirror_row [expr {$rows - 1 - $row}]
             set mirror_col [expr {$cols - 1 - $col}]
+            # a triple's slot may face a free one, and that pair is not free
+            if {$grid($row,$col) ne "" || $grid($mirror_row,$mirror_col) ne ""} continue
             lappend pairs [list [expr {$x * $x + $y * $y}] [expr {atan2($y, $x)}] \
                 $row $col $mirror_row $mirror_col]
         }
