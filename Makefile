@@ -5,6 +5,9 @@ export PDK_ROOT
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(shell tclsh tools/cells.tcl)
+ifneq ($(.SHELLSTATUS),0)
+$(error tools/cells.tcl cannot list the cells of renkit/cells.tcl, see the message above)
+endif
 GENERATORS := $(wildcard renkit/*.tcl renkit/lib/*.tcl)
 
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
@@ -13,12 +16,18 @@ BUILT_SCHEMATICS := $(CELLS:%=$(VIEWS)/xschem/%.sch)
 BUILT_NETLISTS := $(CELLS:%=$(VIEWS)/cells/%.spice)
 EXPORT_INPUTS := tools/export_netlist.sh xschem/xschemrc $(wildcard xschem/*.sym)
 
-# Cells with no matched group by design: the checker proves their rings and dummies only
-NO_GROUP := rk_triode_50k rk_triode_200k rk_mim_0p5 rk_mim_1p0 rk_ring_ptap rk_ring_ntap rk_ring_dnw
+# The PTAT stage is drawn from its own cells and kit devices at the sizes of sizing/sizes.tcl
+SIZES := sizing/sizes.tcl
+STAGE_CELLS := $(filter rk_stage_%,$(CELLS))
+STAGE_SCHEMATIC := $(VIEWS)/xschem/rk_ptat_stage.sch
+STAGE_NETLIST := $(VIEWS)/cells/rk_ptat_stage.spice
 
-.PHONY: all layouts views update-views check-geometry signoff signoff-renkit signoff-rk_bgr test clean
+# Cells with no matched group by design: the checker proves their rings and dummies only
+NO_GROUP := rk_triode_50k rk_triode_200k rk_mim_0p5 rk_mim_1p0 rk_stage_miller rk_ring_ptap rk_ring_ntap rk_ring_dnw
+
+.PHONY: all layouts views update-views check-geometry signoff signoff-renkit signoff-rk_bgr test sizing clean
 .DELETE_ON_ERROR:
-.SECONDARY: $(BUILT_SCHEMATICS)
+.SECONDARY: $(BUILT_SCHEMATICS) $(STAGE_SCHEMATIC)
 
 # With make -k, a failing checker still leaves the sign-off runs to run
 all: layouts views check-geometry signoff
@@ -30,19 +39,26 @@ build/mag/%.mag: $(GENERATORS)
 	$(MAGIC) renkit/build.tcl $* > build/mag/$*.build.log 2>&1 || { cat build/mag/$*.build.log; exit 1; }
 	@test -f $@ || { echo "no layout written for $*"; cat build/mag/$*.build.log; exit 1; }
 
+$(STAGE_CELLS:%=build/mag/%.mag): $(SIZES)
+
 # Schematics and netlists are built under build/views. signoff's rebuilt check holds the
 # committed copies in xschem/ and cells/ equal to them; update-views refreshes those copies.
-views: $(BUILT_NETLISTS)
+views: $(BUILT_NETLISTS) $(STAGE_NETLIST)
 
 $(VIEWS)/xschem/%.sch: $(GENERATORS) xschem/write_schematics.tcl
 	RENKIT_VIEWS=$(VIEWS) tclsh xschem/write_schematics.tcl $*
+
+$(STAGE_CELLS:%=$(VIEWS)/xschem/%.sch): $(SIZES)
+
+$(STAGE_SCHEMATIC): $(GENERATORS) $(SIZES) sizing/lib/circuit.tcl xschem/write_stage.tcl xschem/write_schematics.tcl
+	RENKIT_VIEWS=$(VIEWS) tclsh xschem/write_stage.tcl
 
 $(VIEWS)/cells/%.spice: $(VIEWS)/xschem/%.sch $(EXPORT_INPUTS)
 	tools/export_netlist.sh $< $* $@
 
 update-views: views
-	cp $(BUILT_SCHEMATICS) xschem/
-	cp $(BUILT_NETLISTS) cells/
+	cp $(BUILT_SCHEMATICS) $(STAGE_SCHEMATIC) xschem/
+	cp $(BUILT_NETLISTS) $(STAGE_NETLIST) cells/
 
 build/gds/%.gds: build/mag/%.mag tools/write_gds.tcl
 	@mkdir -p build/gds
@@ -66,6 +82,10 @@ signoff-rk_bgr:
 
 test:
 	tclsh tests/run.tcl
+
+# The sizing study runs outside CI (14 minutes with -workers 7 on eight cores); its report is the record
+sizing:
+	tclsh sizing/run.tcl
 
 clean:
 	rm -rf build

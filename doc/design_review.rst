@@ -17,8 +17,9 @@ Where the covering test does not exist yet, the table names the planned one and 
 plan step that builds it. Plan steps are those of "Renkit architecture", section "Order of
 work", and sizing steps those of its section "Sizing as code". The issue plan is
 issue 2 (skeleton, pair and mirror), issue 3 (PNP array, triode stack, MIM, guard rings),
-issue 4 (geometric checker) and issue 5 (sizing steps 1 and 2). Everything else comes later,
-with plan steps 5 to 10.
+issue 4 (geometric checker) and issue 5 (sizing part 1: the kit's PNP, one stage, N K and the
+subtractions, and the chain's headroom). Everything else comes later, with plan steps 5 to 11.
+The sizing report is "Sizing of the PTAT chain", written by ``tclsh sizing/run.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +37,13 @@ with plan steps 5 to 10.
      - Fit N K, s and the subtraction points to the whole simulated chain by the box method
        at tt, ss and ff. With s = 2, Vref is about 0.59 V. Both sides of a pair stay in one L
        bin.
-     - Planned: sizing step 3 (later) and the ``tempco`` bench with the ``drift`` row (plan
-       step 7).
+     - The sizing report, section "N K, s and the subtraction points": N K and s are fitted
+       together to the simulated chain (four stages and the add/subtract path of kit devices,
+       ideal core and averaging) by the box method at tt, ss and ff. The fit chose N = 15
+       (4/2 um units, one size on both sides, so one model bin), K = 4:1, N K = 60, and s = 2
+       after stages 1 and 2. The drift is 23.6, 31.6 and 38.1 ppm/K at tt, ss and ff at 1.2 V,
+       and Vref at 27 °C is 0.609 to 0.618 V. Planned: the ``tempco`` bench with the ``drift``
+       row (plan step 8).
    * - 2
      - At ss, -40 °C, 1.1 V the R1 node is at 0.75 to 0.79 V, so an nfet gated from Vref has
        negative Vgs and the core falls to leakage.
@@ -57,9 +63,15 @@ with plan steps 5 to 10.
      - A native follower from the pair's drain sets the drain 0.33 to 0.5 V below the
        output, which starves the K mirror at 27 °C and 125 °C.
      - stage dead
-     - The native is placed where its negative Vgs adds headroom (a mirror cascode with a
-       fixed low gate). The OTAs get complementary inputs.
-     - Planned: the headroom table (sizing step 6) and the stage bench (plan step 5).
+     - The native is placed where its negative Vgs adds headroom. In ``rk_ptat_stage`` it is
+       the cascode of the second-stage amplifier with its gate at VSS, so the amplifier's
+       drain sits 3 kT/q up with no bias line. The OTAs get complementary inputs.
+     - The sizing report, section "Headroom": every saturated device of the chain keeps
+       3 kT/q at tt, ss, ff, sf and fs, 1.1 and 1.3 V, -40 to 125 °C (least margin 13 mV,
+       side A of stage 3's pair at fs, 1.1 V, 5 °C). Its section "The native's place, the
+       add/subtract bodies and the bias law" runs the same chain with the native on the
+       mirror's output, as first suggested, and it misses by up to 91 mV (stage 4's cascode
+       at sf, 125 °C). Planned: the stage bench (plan step 7).
    * - 4
      - With bodies at VSS, the divider gives Vref/(1+n) and each subtraction keeps 1/n of
        the PTAT voltage before it.
@@ -69,8 +81,11 @@ with plan steps 5 to 10.
      - The deep n-well ring of ``renkit::ring_draw`` and its cell ``rk_ring_dnw`` (issue 3),
        an nfet in an isolated p-well whose tap PW is its own port. ``signoff run
        signoff/renkit.toml`` passes its DRC and LVS, and the extracted netlist keeps PW apart
-       from the substrate. Planned: the chain bench of added minus subtracted voltage (plan
-       step 5) and ``tempco``.
+       from the substrate. In the sizing report's chain every add/subtract device has its
+       body on its source. With the bodies at VSS instead, the same chain drifts 98.8 to
+       163.2 ppm/K at tt, ss and ff, against 23.6 to 38.1 ppm/K with them tied (section "The
+       native's place, the add/subtract bodies and the bias law"). Planned: the chain bench
+       of added minus subtracted voltage (plan step 7) and ``tempco``.
    * - 5
      - The averaging node is about 80 kohm, so the divider's 0.25 uA moves Vref by 19 mV at
        27 °C and over 100 mV at 125 °C.
@@ -85,7 +100,11 @@ with plan steps 5 to 10.
      - Every block is budgeted at ff, 125 °C, 1.3 V. The divider takes at most 1 uA there or
        is biased from the PTAT current.
      - The ``idd`` row of the locked specification runs at every corner, -40, 27 and
-       125 °C, 1.1 and 1.3 V. Planned: the ``op`` bench (plan step 7).
+       125 °C, 1.1 and 1.3 V. The sizing report's section "Headroom" gives the chain's
+       currents at ff, 125 °C, 1.3 V: 2.218 uA for the four stages against their 2.5 uA
+       line, and 0.066 uA for the add/subtract path against 1.0 uA. The divider's devices
+       (nfet_01v8_lvt, 1/4 um) sit at a fixed Vgs of Vref/2 and stay far under 1 uA. Planned:
+       the ``op`` bench (plan step 8).
    * - 7
      - A core stuck at zero at fs, -40 °C, 1.1 V has no ripple and a high PSRR, and
        ``vref_27`` runs only at 27 °C, so a dead part passes.
@@ -141,7 +160,9 @@ with plan steps 5 to 10.
      - no phase margin figure
      - ``rk_ptat_stage`` is its own cell with OUT and FB ports, wired together by the top
        and opened by the bench.
-     - Planned: the ``loopgain`` bench and the ``stage_pm`` row (plan steps 5 and 7).
+     - The stage's schematic ``xschem/rk_ptat_stage.sch`` and its symbol have OUT and FB as
+       separate ports (issue 5). Planned: the ``loopgain`` bench and the ``stage_pm`` row
+       (plan steps 7 and 8).
    * - 13
      - The plan budgeted 120 minutes of CI against a 60-minute limit.
      - CI over its limit
@@ -221,12 +242,19 @@ block's own bench before the block counts as done.
    the drift budget.
 
 ``rk_ctat`` and the chain bias
-   The PTAT chain's bias is designed first, with a stated temperature law and corner
-   tolerance. Sizing steps 2 and 3 run from its simulated current, never from an assumed
-   (T/300 K) power law. Each stage's bow (distance at 27 °C from the line through -40 °C
-   and 125 °C) stays within 1 mV at tt, ss and ff with that current. The dVEB/R1 current of
-   the triode stack as simulated above falls with temperature and gives 5.5 mV, so it does
-   not meet this rule as drawn.
+   The chain is sized for a bias that rises as T², which gives the least drift of the laws
+   tried (the sizing report, section "The native's place, the add/subtract bodies and the
+   bias law"). The core, or a bias generator of its own, must hold that law. A law is judged
+   by the exponent fitted separately from -40 to 27 °C and from 27 to 125 °C, and both must
+   lie within 0.15 of 2.0 at tt, ss and ff. At exponents 1.85 and 2.15 the chosen chain
+   drifts 18 to 72 ppm/K with an ideal core. With N refitted, a PTAT law reaches 76.1 ppm/K
+   only with Vref at 27 °C at 0.647 to 0.656 V, near the top of its window, and a constant
+   bias 271.8 ppm/K. Once the core exists, the sizing is rerun from its simulated current.
+   The dVEB/R1 current of the triode stack as simulated above falls with temperature, so it
+   does not meet this rule as drawn. This rule also asked for each stage's bow to stay
+   within 1 mV at tt, ss and ff. The fitted stage bows 2.2 to 2.4 mV at tt (the largest
+   distance from the end-to-end line), while the whole chain drifts 23.6 to 38.1 ppm/K, so
+   the bow is not met as written and the stage's own bench (plan step 7) must carry it.
 
 ``rk_ptat_stage``
    Each pair's n-well is tied to the pair's common source, in a well of its own (port B of

@@ -16,3 +16,32 @@ set renkit_cells {
     rk_ring_ntap    {guard_ring -kind ntap -device pfet_01v8_lvt -w 2 -l 1}
     rk_ring_dnw     {guard_ring -kind dnw -device nfet_01v8_lvt -w 2 -l 1}
 }
+
+# The PTAT stage's pair, mirror and Miller cap, at the sizes of the sizing study. A value
+# given as two words is looked up under the stage in sizing/sizes.tcl.
+apply {{path} {
+    upvar 1 renkit_cells renkit_cells
+    if {![file readable $path]} {
+        error "renkit/cells.tcl: the stage sizes $path are missing or unreadable"
+    }
+    if {[catch {source $path} message]} {
+        error "renkit/cells.tcl: cannot read the stage sizes $path: $message"
+    }
+    foreach {cell spec} {
+        rk_stage_pair   {diffpair -device {pair model} -w {pair w} -l {pair l} -ma {pair ma} -sa {pair sa} -mb {pair mb} -sb {pair sb}}
+        rk_stage_mirror {mirror -device {mirror model} -w {mirror w} -l {mirror l} -a {mirror a} -b {mirror b}}
+        rk_stage_miller {mimcap -c {miller c} -aspect 1}
+    } {
+        set arguments [lindex $spec 0]
+        foreach {option value} [lrange $spec 1 end] {
+            if {[llength $value] == 2} {
+                set key $value
+                if {![info exists sizes] || [catch {dict get $sizes stage {*}$key} value]} {
+                    error "renkit/cells.tcl: the stage sizes $path give no stage [join $key .] for $cell"
+                }
+            }
+            lappend arguments $option $value
+        }
+        dict set renkit_cells $cell $arguments
+    }
+}} [file normalize [file join [file dirname [info script]] .. sizing sizes.tcl]]

@@ -38,6 +38,10 @@ proc cell_plan {root cell} {
         fail "cannot read renkit/cells.tcl: $message"
     }
     if {![dict exists $renkit_cells $cell]} {
+        # A schematic drawn from our cells (rk_ptat_stage) has no plan, only a symbol of its name
+        if {[file exists [file join $root xschem $cell.sym]]} {
+            return [dict create cell $cell symbol $cell]
+        }
         fail "$cell is not a cell of renkit/cells.tcl"
     }
     set spec [dict get $renkit_cells $cell]

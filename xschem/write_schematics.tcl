@@ -28,15 +28,21 @@ proc views::next_label {} {
     return [incr labels]
 }
 
-# Pins of a kit symbol, {name x y ...}, read from the kit's symbol file
-proc views::kit_pins {symbol} {
-    variable kit_pins
-    if {[info exists kit_pins($symbol)]} {
-        return $kit_pins($symbol)
+# Pins of a symbol, {name x y ...}, read from the kit's symbol file, or from ours in xschem/
+# for a symbol named without a library folder
+proc views::symbol_pins {symbol} {
+    variable symbol_pins
+    variable root
+    if {[info exists symbol_pins($symbol)]} {
+        return $symbol_pins($symbol)
     }
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech xschem $symbol]
+    if {[file dirname $symbol] eq "."} {
+        set path [file join $root xschem $symbol]
+    } else {
+        set path [file join $::env(PDK_ROOT) sky130A libs.tech xschem $symbol]
+    }
     if {[catch {open $path} handle]} {
-        error "write_schematics: no kit symbol $path"
+        error "write_schematics: no symbol $path"
     }
     set pins {}
     foreach line [split [read $handle] \n] {
@@ -46,19 +52,19 @@ proc views::kit_pins {symbol} {
     }
     close $handle
     if {![llength $pins]} {
-        error "write_schematics: kit symbol $path has no pins"
+        error "write_schematics: symbol $path has no pins"
     }
-    set kit_pins($symbol) $pins
+    set symbol_pins($symbol) $pins
     return $pins
 }
 
-# A kit device at (x, y) with a short wire and a net label on each pin. Pins above or below the
+# A device at (x, y) with a short wire and a net label on each pin. Pins above or below the
 # body get a vertical stub, the others a horizontal one. Stubs to the right are long, so their
 # labels clear the parameter text that the kit symbols print beside the body pin.
 proc views::device {instance x y} {
     lassign $instance name symbol attributes nets
     set lines [list [views::instance $symbol $x $y 0 0 "name=$name $attributes"]]
-    foreach {pin px py} [views::kit_pins $symbol] {
+    foreach {pin px py} [views::symbol_pins $symbol] {
         if {![dict exists $nets $pin]} {
             error "write_schematics: $name has no net on pin $pin of $symbol"
         }
@@ -77,7 +83,7 @@ proc views::device {instance x y} {
             lappend lines [views::label [expr {$px + 120}] $py right $net]
         }
     }
-    if {[dict size $nets] != [llength [views::kit_pins $symbol]] / 3} {
+    if {[dict size $nets] != [llength [views::symbol_pins $symbol]] / 3} {
         error "write_schematics: $name names pins that $symbol does not have: [dict keys $nets]"
     }
     return $lines

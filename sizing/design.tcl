@@ -1,0 +1,38 @@
+# Starting sizes of the chain: the fit varies N, K, s and the subtraction points from here.
+#
+# Pair units are 4 um wide and 4 or 2 um long (the fit tries both), one unit length for both
+# sides so that both sit in one model bin. The mirror and amplifier units are 4/1 um, so
+# their Vgs at fs, 125 degC leaves the pair 3 kT/q of drain voltage. Each mirror unit and each
+# amplifier unit carries one bias unit of current, so the two first-stage drains sit at the same
+# voltage. The native cascode (4/0.6 um, gate at VSS) keeps the amplifier's drain at least
+# 3 kT/q up at fs and ss, -40 degC, and leaves the cascode 3 kT/q at sf, 125 degC. It has two
+# units rather than one, because one left the amplifier 1 to 3 mV short at fs, -40 degC.
+set design {
+    stage {
+        pair {model pfet_01v8_lvt w 4 l 4 ma 1 sa 1 mb 8 sb 1}
+        tail {model pfet_01v8_lvt w 4 l 4 units 4}
+        load {units 1}
+        mirror {model nfet_01v8_lvt w 4 l 1 a 3 b 1}
+        amplifier {model nfet_01v8_lvt w 4 l 1 units 1}
+        cascode {model nfet_03v3_nvt w 4 l 0.6 units 2}
+        miller {c 0.5}
+    }
+    addsub {model nfet_01v8_lvt w 1 l 4}
+    chain {stages 4 subtract_after {1 3}}
+    bias {current 50e-9 law 2}
+    pnp {current 400e-9 law 2}
+}
+
+# One candidate's sizes: side B has N units, the mirror is K:1, and the tail has K + 1 units
+proc sizing::candidate_sizes {design n k after {length 4}} {
+    set sizes $design
+    dict set sizes stage pair mb $n
+    dict set sizes stage pair l $length
+    dict set sizes stage mirror a $k
+    dict set sizes stage mirror b 1
+    dict set sizes stage tail units [expr {$k + 1}]
+    dict set sizes stage load units 1
+    dict set sizes stage amplifier units 1
+    dict set sizes chain subtract_after $after
+    return $sizes
+}

@@ -1,0 +1,122 @@
+# The chain deck's sweep and what we take from it: Vref, offsets and every saturated device's margin
+
+source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [info script]] circuit.tcl]
+
+namespace eval chain {
+    variable boltzmann_over_q 8.617333262e-5
+    variable stages 4
+}
+
+proc chain::vectors {} {
+    variable stages
+    set names {v(vref) v(e) v(ptat) v(half) v(bias)}
+    for {set index 1} {$index <= $stages} {incr index} {
+        lappend names v(i$index) v(o$index)
+        foreach node {s da db x} {
+            lappend names v(xstage$index.$node)
+        }
+        lappend names i(vstage$index)
+    }
+    lappend names i(vaddsub) i(vdivider) i(vbias)
+    return $names
+}
+
+# A DC sweep of temperature of the chain at one corner and supply. It runs from hot to cold,
+# because a cold first point that falls back on the transient op can see temper wrong in the
+# B sources.
+proc chain::deck {title sizes after kit corner vdd data} {
+    set text [sizing::preamble $title $kit $corner]
+    append text "Vdd vdd 0 $vdd\n"
+    append text [circuit::chain $sizes $after] \n
+    append text ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
+    append text "dc temp 125 -40 -5\n"
+    append text "wrdata $data [join [vectors] { }]\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Each saturated device's Vds less 3 kT/q, as a dict of device name to a list over the sweep
+proc chain::margins {table vdd after {place amplifier}} {
+    variable boltzmann_over_q
+    variable stages
+    set temps [dict get $table temp-sweep]
+    set three_vt [lmap temp $temps {expr {3 * $boltzmann_over_q * ($temp + 273.15)}}]
+    set result {}
+    for {set index 1} {$index <= $stages} {incr index} {
+        set s [dict get $table v(xstage$index.s)]
+        set da [dict get $table v(xstage$index.da)]
+        set db [dict get $table v(xstage$index.db)]
+        set x [dict get $table v(xstage$index.x)]
+        set out [dict get $table v(o$index)]
+        dict set result stage$index.tail [lmap a $s v $three_vt {expr {$vdd - $a - $v}}]
+        dict set result stage$index.pair_a [lmap a $s b $da v $three_vt {expr {$a - $b - $v}}]
+        dict set result stage$index.pair_b [lmap a $s b $db v $three_vt {expr {$a - $b - $v}}]
+        if {$place eq "amplifier"} {
+            dict set result stage$index.mirror_out [lmap a $da v $three_vt {expr {$a - $v}}]
+            dict set result stage$index.amplifier [lmap a $x v $three_vt {expr {$a - $v}}]
+            dict set result stage$index.cascode [lmap a $out b $x v $three_vt {expr {$a - $b - $v}}]
+        } else {
+            dict set result stage$index.mirror_out [lmap a $x v $three_vt {expr {$a - $v}}]
+            dict set result stage$index.cascode [lmap a $da b $x v $three_vt {expr {$a - $b - $v}}]
+            dict set result stage$index.amplifier [lmap a $out v $three_vt {expr {$a - $v}}]
+        }
+        dict set result stage$index.load [lmap a $out v $three_vt {expr {$vdd - $a - $v}}]
+        if {$index in $after} {
+            set next [dict get $table v(i[expr {$index + 1}])]
+            dict set result subtract$index.sink [lmap a $next v $three_vt {expr {$a - $v}}]
+            dict set result subtract$index.follower [lmap a $next v $three_vt {expr {$vdd - $a - $v}}]
+        }
+    }
+    return $result
+}
+
+# The least margin and where it is
+proc chain::worst_margin {margins temps} {
+    set worst {}
+    dict for {device values} $margins {
+        foreach value $values temp $temps {
+            if {$worst eq "" || $value < [lindex $worst 0]} {
+                set worst [list $value $device $temp]
+            }
+        }
+    }
+    return $worst
+}
+
+# The ideal bias must carry its law at every point, or the sweep is not to be trusted
+proc chain::check_bias {table sizes} {
+    set current [circuit::require $sizes {bias current}]
+    set law [circuit::require $sizes {bias law}]
+    foreach temp [dict get $table temp-sweep] drawn [dict get $table i(vbias)] {
+        set want [expr {$current * pow(($temp + 273.15) / 300.15, $law)}]
+        if {abs($drawn - $want) > 0.01 * $want} {
+            error "chain: the bias draws [format %.4g $drawn] A at $temp degC, not its law's\
+                [format %.4g $want] A, so the sweep is not sound"
+        }
+    }
+}
+
+proc chain::evaluate {table vdd after sizes} {
+    variable stages
+    check_bias $table $sizes
+    set temps [dict get $table temp-sweep]
+    set vref [dict get $table v(vref)]
+    set result [dict create \
+        drift [fit::box_drift $temps $vref] \
+        vref_27 [fit::at $temps $vref 27] \
+        vref_m40 [fit::at $temps $vref -40] \
+        vref_125 [fit::at $temps $vref 125]]
+    for {set index 1} {$index <= $stages} {incr index} {
+        set offset [lmap a [dict get $table v(o$index)] b [dict get $table v(i$index)] {expr {$a - $b}}]
+        dict set result offset$index [fit::line $temps $offset]
+        dict set result offset${index}_27 [fit::at $temps $offset 27]
+    }
+    set place [circuit::cascode_place [dict get $sizes stage]]
+    lassign [worst_margin [margins $table $vdd $after $place] $temps] margin device temp
+    dict set result margin $margin
+    dict set result margin_device $device
+    dict set result margin_temp $temp
+    return $result
+}

@@ -1,0 +1,213 @@
+# SPICE text of the chain's blocks from kit devices, one instance per unit as Magic extracts them
+
+namespace eval circuit {
+    variable models {
+        pfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt
+        nfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt
+        nfet_03v3_nvt sky130_fd_pr__nfet_03v3_nvt
+        pnp_05v5 sky130_fd_pr__pnp_05v5_W3p40L3p40
+        cap_mim_m3_1 sky130_fd_pr__cap_mim_m3_1
+    }
+}
+
+proc circuit::model {name} {
+    variable models
+    if {![dict exists $models $name]} {
+        error "circuit: no kit device $name (known: [join [dict keys $models] {, }])"
+    }
+    return [dict get $models $name]
+}
+
+proc circuit::require {sizes path} {
+    if {![dict exists $sizes {*}$path]} {
+        error "circuit: the sizes have no [join $path .]"
+    }
+    set value [dict get $sizes {*}$path]
+    return $value
+}
+
+proc circuit::count {sizes path} {
+    set value [require $sizes $path]
+    if {![string is integer -strict $value] || $value < 1} {
+        error "circuit: [join $path .] must be a whole number of at least 1, not \"$value\""
+    }
+    return $value
+}
+
+proc circuit::length {sizes path} {
+    set value [require $sizes $path]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "circuit: [join $path .] must be a positive length, not \"$value\""
+    }
+    return $value
+}
+
+proc circuit::mos {name drain gate source body device w l} {
+    return "X$name $drain $gate $source $body [model $device] w=$w l=$l"
+}
+
+# COUNT strings of SERIES units from TOP to BOTTOM, each unit its own instance
+proc circuit::strings {prefix top bottom gate body device w l count series} {
+    set lines {}
+    for {set string 1} {$string <= $count} {incr string} {
+        set upper $top
+        for {set unit 1} {$unit <= $series} {incr unit} {
+            set lower [expr {$unit == $series ? $bottom : "${prefix}_${string}_$unit"}]
+            lappend lines [mos ${prefix}${string}_$unit $lower $gate $upper $body $device $w $l]
+            set upper $lower
+        }
+    }
+    return $lines
+}
+
+proc circuit::parallel {prefix drain gate source body device w l count} {
+    set lines {}
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        lappend lines [mos $prefix$unit $drain $gate $source $body $device $w $l]
+    }
+    return $lines
+}
+
+# Follower with a built-in offset: a pfet pair of ratio N on a tail from BIAS, an nfet mirror of
+# gain K, and a common-source second stage with its Miller cap, whose amplifier is cascoded by
+# natives with their gates at VSS. Ports VDD VSS IN FB OUT BIAS.
+proc circuit::stage {name sizes} {
+    foreach {part short} {pair p tail t mirror m cascode c amplifier a} {
+        set ${short}w [length $sizes [list $part w]]
+        set ${short}l [length $sizes [list $part l]]
+        set ${short}model [require $sizes [list $part model]]
+    }
+
+    set lines [list ".subckt $name vdd vss in fb out bias"]
+    lappend lines "* tail"
+    lappend lines {*}[parallel tail s bias vdd vdd $tmodel $tw $tl [count $sizes {tail units}]]
+    lappend lines "* pair, side A on IN and side B on FB, well on the common source"
+    lappend lines {*}[strings pa s da in s $pmodel $pw $pl [count $sizes {pair ma}] [count $sizes {pair sa}]]
+    lappend lines {*}[strings pb s db fb s $pmodel $pw $pl [count $sizes {pair mb}] [count $sizes {pair sb}]]
+    set place [cascode_place $sizes]
+    set cunits [count $sizes {cascode units}]
+    set aunits [count $sizes {amplifier units}]
+    lappend lines "* mirror, diode on side B"
+    lappend lines {*}[parallel md db db vss vss $mmodel $mw $ml [count $sizes {mirror b}]]
+    if {$place eq "amplifier"} {
+        lappend lines {*}[parallel mo da db vss vss $mmodel $mw $ml [count $sizes {mirror a}]]
+        lappend lines "* second stage, native cascode with its gate at VSS"
+        lappend lines {*}[parallel amp x da vss vss $amodel $aw $al $aunits]
+        lappend lines {*}[parallel nc out vss x vss $cmodel $cw $cl $cunits]
+    } else {
+        lappend lines "* native cascode on the mirror's output, gate at VSS, kept for comparison"
+        lappend lines {*}[parallel mo x db vss vss $mmodel $mw $ml [count $sizes {mirror a}]]
+        lappend lines {*}[parallel nc da vss x vss $cmodel $cw $cl $cunits]
+        lappend lines "* second stage"
+        lappend lines {*}[parallel amp out da vss vss $amodel $aw $al $aunits]
+    }
+    lappend lines {*}[parallel load out bias vdd vdd $tmodel $tw $tl [count $sizes {load units}]]
+    set side [format %.2f [expr {sqrt([length $sizes {miller c}] * 1000 / 2.0)}]]
+    lappend lines "Xmiller da out [model cap_mim_m3_1] w=$side l=$side"
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+# Where the native cascode sits: on the amplifier (the design) or on the mirror's output
+proc circuit::cascode_place {sizes} {
+    set place [expr {[dict exists $sizes cascode place] ? [dict get $sizes cascode place] : "amplifier"}]
+    if {$place ni {amplifier mirror}} {
+        error "circuit: cascode.place must be amplifier or mirror, not \"$place\""
+    }
+    return $place
+}
+
+# An add/subtract subcircuit of two equal nfets, each {name drain gate source}. Each sits in its
+# own well with its body on its source (the design), or with every body at VSS for comparison.
+proc circuit::addsub_pair {name ports upper lower sizes} {
+    set w [length $sizes {addsub w}]
+    set l [length $sizes {addsub l}]
+    set device [require $sizes {addsub model}]
+    set body [expr {[dict exists $sizes addsub body] ? [dict get $sizes addsub body] : "source"}]
+    if {$body ni {source vss}} {
+        error "circuit: addsub.body must be source or vss, not \"$body\""
+    }
+    set lines [list ".subckt $name $ports"]
+    foreach device_ports [list $upper $lower] {
+        lassign $device_ports role drain gate source
+        set well [expr {$body eq "source" ? $source : "vss"}]
+        lappend lines [mos $role $drain $gate $source $well $device $w $l]
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+# Two equal nfets from VREF make HALF
+proc circuit::divider {name sizes} {
+    return [addsub_pair $name "vref half vss" {top vref vref half} {bottom half half vss} $sizes]
+}
+
+# Source follower whose Vgs is the divider's Vref/2, on a sink that copies the divider's current
+proc circuit::subtract {name sizes} {
+    return [addsub_pair $name "vdd in out half vss" {follower vdd in out} {sink out half vss} $sizes]
+}
+
+# Four stages with Vref/2 added at the input and taken out after the stages in AFTER. The
+# averaging is ideal and the core is one PNP unit and an ideal bias, so the deck studies the
+# chain alone. Nodes: i1..i4 and o1..o4 along the chain, ptat, e (VCTAT), vref, half.
+proc circuit::chain {sizes after} {
+    set stages 4
+    foreach position $after {
+        if {![string is integer -strict $position] || $position < 1 || $position >= $stages} {
+            error "circuit: a subtraction after stage $position is not between stages"
+        }
+    }
+    if {[llength [lsort -unique $after]] != [llength $after]} {
+        error "circuit: two subtractions after one stage ($after)"
+    }
+    set lines {}
+    lappend lines [stage rk_ptat_stage_study [require $sizes stage]]
+    lappend lines [divider rk_divider_study $sizes]
+    lappend lines [subtract rk_subtract_study $sizes]
+    lappend lines "* ideal core: one PNP unit and the stage bias, both as (T/300.15 K)^law"
+    lappend lines "Bcore 0 e I = [require $sizes {pnp current}]*pwr((temper+273.15)/300.15, [require $sizes {pnp law}])"
+    lappend lines "Xd1 0 0 e [model pnp_05v5]"
+    lappend lines "Bbias bias 0 I = [require $sizes {bias current}]*pwr((temper+273.15)/300.15, [require $sizes {bias law}])"
+    lappend lines [mos biasdiode bias bias vddbias vddbias [require $sizes {stage tail model}] \
+        [length $sizes {stage tail w}] [length $sizes {stage tail l}]]
+    lappend lines "Vbias vdd vddbias 0"
+    lappend lines "* ideal averaging"
+    lappend lines "Baverage vref 0 V = 0.5 * (v(e) + v(ptat))"
+    lappend lines "Vaddsub vdd vddaddsub 0"
+    lappend lines "Vdivider vref vrefdivider 0"
+    lappend lines "Xdivider vrefdivider half 0 rk_divider_study"
+    set input half
+    for {set index 1} {$index <= $stages} {incr index} {
+        lappend lines "Vstage$index vdd vddstage$index 0"
+        lappend lines "Xstage$index vddstage$index 0 i$index o$index o$index bias rk_ptat_stage_study"
+        if {$index == 1} {
+            lappend lines "Vinput half i1 0"
+        }
+        if {$index < $stages} {
+            set next i[expr {$index + 1}]
+            if {$index in $after} {
+                lappend lines "Xsubtract$index vddaddsub o$index $next half 0 rk_subtract_study"
+            } else {
+                lappend lines "Vthrough$index o$index $next 0"
+            }
+        }
+    }
+    lappend lines "Vptat o$stages ptat 0"
+    lappend lines [chain_nodeset $after]
+    return [join $lines \n]
+}
+
+# Rough levels for the first Newton step. Without them the sweep's first point can fail
+# plain gmin stepping and fall back on the transient op.
+proc circuit::chain_nodeset {after} {
+    set level 0.28
+    set sets [list v(vref)=0.56 v(half)=0.28 v(e)=0.7 v(bias)=0.6]
+    for {set index 1} {$index <= 4} {incr index} {
+        set out [expr {$level + 0.17}]
+        lappend sets v(xstage$index.s)=[format %.3f [expr {min($level + 0.5, 0.95)}]]
+        lappend sets v(xstage$index.da)=0.4 v(xstage$index.db)=0.4 v(xstage$index.x)=0.2
+        lappend sets v(o$index)=[format %.3f $out]
+        set level [expr {$index in $after ? $out - 0.28 : $out}]
+    }
+    return ".nodeset [join $sets { }]"
+}

@@ -49,6 +49,7 @@ Every package named in the plan is served on this machine, so no substitute is u
 | `cells/` | the netlists exported from the schematics |
 | `benches/` | ngspice benches that signoff runs at every corner |
 | `checks/` | the geometric checker: centroids, dummies and guard rings proved from each cell's GDS (`make check-geometry`) |
+| `sizing/` | the sizing study: Tcl scripts that drive ngspice, numpy re-checks in `sizing/recheck/`, the report `sizing/report.md` and the generated `sizing/sizes.tcl` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | the project's own tests (`tests/run.tcl`), inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the generators, the geometric checker, the bench table and the design-review table |
@@ -72,3 +73,14 @@ is 1:8 only, with a 3.4 or 0.68 um emitter. The MIM cap's value is in pF, made o
 A guard ring cell holds one unit finger of the device, so that LVS sees the ring as its body.
 A bad argument stops the generator with a message and no cell is written. `doc/generators.md`
 describes each generator.
+
+## Sizing
+
+The chain's sizes come from simulation, not from the thesis. `tclsh sizing/run.tcl` runs the
+kit's PNP, one PTAT stage under each bias law, the fit of N K and the Vref/2 subtractions over
+the whole chain at tt, ss and ff, the headroom at five corners and both supply ends, and three
+numpy re-checks. With `-workers 7` it took 14 minutes on eight cores here. It writes its
+decks and sweeps to `build/sizing/`, and then writes `sizing/report.md` and `sizing/sizes.tcl`.
+CI does not run it, because the committed report is the record. A missing tool, kit or corner, a failed run or a
+figure that is not a number stops it before either file is written. The stage schematic
+`xschem/rk_ptat_stage.sch` and its primitive cells are built from `sizing/sizes.tcl`.

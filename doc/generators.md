@@ -38,7 +38,10 @@ which keeps them in one model bin. Geometry comes from the rules named in `renki
 The planner (`renkit::plan_grid`) gives each group point-symmetric pairs of slots, innermost
 first, picking for each pair the group that touches itself least. A group with an odd count
 takes the centre. When two groups are odd, as in K = 9/5, one takes a zero-sum triple of slots
-around the centre and the other its mirror image, and the centre becomes a dummy. Every group's
+around the centre and the other its mirror image, and the centre becomes a dummy. When one of
+the two is a single unit, it takes the centre and the other group a triple alone. A pair of slots
+is handed out only when both of its slots are free, because a triple slot can face a free one
+(a 1:15 pair lost a unit of side B until the planner checked this). Every group's
 centroid therefore lands exactly on the array centre in both axes. A group of four or more units
 is spread over at least two rows. Every row ends in a dummy on each side, and any empty slot is a
 dummy too. Here is the 1:40 pair (side A is one string of five units, side B eight units), top row
@@ -160,8 +163,13 @@ the commit that added the geometric checker (figure `CELL.area_um2`).
 | rk_ring_ptap | nfet_01v8_lvt 2/1 | 1 in a p-tap ring | 10.9 |
 | rk_ring_ntap | pfet_01v8_lvt 2/1 | 1 in an n-tap ring | 11.6 |
 | rk_ring_dnw | nfet_01v8_lvt 2/1 | 1 in a deep n-well ring | 38.2 |
+| rk_stage_pair | pfet_01v8_lvt 4/2 | A 1, B 15 | 409.5 |
+| rk_stage_mirror | nfet_01v8_lvt 4/1 | 4 out, 1 in | 155.5 |
+| rk_stage_miller | cap_mim_m3_1 11.03 x 11.03 um | 2 plates | 262.2 |
 
-The narrow pair, the short mirror and the ring cells take the generators through their least W,
+The three `rk_stage_*` cells are the PTAT stage's own, at the sizes in `sizing/sizes.tcl`
+(their areas are from `signoff run signoff/renkit.toml` on the commit that added them). The
+narrow pair, the short mirror and the ring cells take the generators through their least W,
 their gate-above-row routing and their rings in DRC and LVS. They have no bench. The 200 kohm
 stack is smaller than the 50 kohm one because its units are narrower.
 

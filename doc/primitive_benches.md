@@ -9,6 +9,8 @@ Every matched primitive has a testbench under `benches/renkit/` that prints its 
 | pair_n8_offset | `pair_n8.offset_ratio` | 0.95 to 1.05 |
 | mirror_k9_5_ratio | `mirror_k9_5.ratio_error_pct` | at most 1 % |
 | mirror_k2_ratio | `mirror_k2.ratio_error_pct` | at most 1 % |
+| stage_pair_offset | `stage_pair.offset_ratio` | 0.95 to 1.05 |
+| stage_mirror_ratio | `stage_mirror.ratio_error_pct` | at most 1 % |
 | pnp_1x8_dveb | `pnp_1x8.dveb_ratio` | 0.98 to 1.02 |
 | pnp_1x8_small_dveb | `pnp_1x8_small.dveb_n_ratio` | 0.98 to 1.02 |
 | triode_50k_r_low | `triode_50k.r_ratio_min` | at least 0.7 |
@@ -132,6 +134,26 @@ VT ln 8 at the run's temperature is put across P and N, centred on a common mode
 | rk_triode_200k | ff_hot | 130.5 | 157.6 | 0.774 | 0.899 | 0.506 | 0.567 | 0.0939 | met, met, met |
 | rk_triode_200k | sf | 434.6 | 506.3 | 0.217 | 0.926 | 0.427 | 0.007 | 7.71 | missed, met, missed |
 | rk_triode_200k | fs | 176.5 | 182.8 | 0.943 | 1.038 | 0.243 | 0.458 | 0.126 | met, met, met |
+
+## Bench stage_pair
+
+| cell | corner | offset_ratio | row |
+|---|---|---|---|
+| rk_stage_pair | tt | 1.0065 | met |
+| rk_stage_pair | ss_cold | 1.0080 | met |
+| rk_stage_pair | ff_hot | 1.0099 | met |
+| rk_stage_pair | sf | 1.0065 | met |
+| rk_stage_pair | fs | 1.0064 | met |
+
+## Bench stage_mirror
+
+| cell | corner | ratio_error_pct | row |
+|---|---|---|---|
+| rk_stage_mirror | tt | 6.3e-09 | met |
+| rk_stage_mirror | ss_cold | 7.5e-09 | met |
+| rk_stage_mirror | ff_hot | 1.1e-09 | met |
+| rk_stage_mirror | sf | 4.1e-09 | met |
+| rk_stage_mirror | fs | 7.5e-09 | met |
 
 ## How this page is made
 

@@ -169,7 +169,10 @@ simulated netlist keeps the pfet as one multi-finger device.
 ## Conclusion
 
 The four rows stay unmet. Their best figures over the three attempts are below, with the sf
-figures from the fingers form. The split form misses sf in every attempt.
+figures from the fingers form. The split form misses sf in every attempt. Each attempt has a
+record of its own (`attempt1.md` to `attempt3.md` here), and each of the four rows in
+`signoff/renkit.toml` names the three records as `out_of_reach`, which signoff reports as
+unmet and out of reach.
 
 | row | ss_cold | closest at ss_cold | sf |
 |---|---|---|---|
