@@ -83,7 +83,7 @@ signoff-rk_bgr:
 test:
 	tclsh tests/run.tcl
 
-# The sizing study runs outside CI (14 minutes with -workers 7 on eight cores); its report is the record
+# The sizing study runs outside CI (12 minutes with -workers 7 on eight cores); its report is the record
 sizing:
 	tclsh sizing/run.tcl
 

@@ -83,6 +83,11 @@ proc sizing::chain_step {out kit corners} {
     variable screen_count
     sizing::check_corners $kit $corners
     sizing::check_corners $kit $headroom_corners
+    foreach corner $corners {
+        if {$corner ni $headroom_corners} {
+            error "sizing: the chain is fitted at corners of [join $headroom_corners {, }] only, not $corner"
+        }
+    }
     set folder [sizing::step_folder $out chain]
 
     # N at K = 3 over every placement, then K = 2, 3 and 4 at both pair lengths where s = 2
@@ -119,8 +124,10 @@ proc sizing::chain_step {out kit corners} {
     set ranked [lsort -real -index 1 [lmap entry $feasible {list $entry [dict get $entry worst_drift]}]]
     set screened [lmap pair [lrange $ranked 0 [expr {$screen_count - 1}]] {dict get [lindex $pair 0] sizes}]
     set headroom {}
+    set screen_runs {}
     foreach vdd {1.1 1.3} {
         set runs [chain_runs [file join $folder screen] $kit $headroom_corners $vdd $screened]
+        dict set screen_runs $vdd $runs
         dict for {name by_corner} $runs {
             dict for {corner evaluation} $by_corner {
                 set margin [dict get $evaluation margin]
@@ -146,11 +153,13 @@ proc sizing::chain_step {out kit corners} {
     set sizes [dict get $best sizes]
     set after [dict get $best after]
 
-    # the chosen sizes at every supply, and at the edges of the bias law's band
+    # the chosen sizes at every supply (the screen ran them at 1.1 and 1.3 V), and at the edges
+    # of the bias law's band
     set supply_runs {}
     foreach vdd {1.1 1.3} {
-        dict set supply_runs $vdd [dict get [chain_runs [file join $folder supply] $kit $corners \
-            $vdd [list $sizes]] [dict get $best name]]
+        foreach corner $corners {
+            dict set supply_runs $vdd $corner [dict get $screen_runs $vdd [dict get $best name] $corner]
+        }
     }
     dict set supply_runs 1.2 [dict get $results [dict get $best name]]
     set law_runs {}
@@ -168,13 +177,8 @@ proc sizing::chain_step {out kit corners} {
         set data [dict get $supply_runs 1.2 $corner data]
         set table [sizing::table $data {temp-sweep v(vref)}]
         set path [file join $folder vref_$corner.csv]
-        set handle [open $path w]
-        puts $handle temp_c,vref_v
-        foreach pair [lsort -real -index 0 [lmap t [dict get $table temp-sweep] v [dict get $table v(vref)] {list $t $v}]] {
-            puts $handle [join $pair ,]
-        }
-        close $handle
-        dict set csv $corner $path
+        dict set csv $corner [sizing::write_sweep $path vref_v [dict get $table temp-sweep] \
+            [dict get $table v(vref)]]
     }
 
     set result [dict create best $best sizes $sizes supply $supply_runs law $law_runs \
@@ -263,8 +267,8 @@ proc sizing::chain_section {result corners} {
         lappend lines "| T^$law | [join [lmap c $corners {format %.1f [dict get $runs $c drift]}] { | }] |"
     }
     lappend lines ""
-    lappend lines "Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/scan/*.sp`, `screen/*.sp`,\
-        `supply/*.sp` and `law*/*.sp`). Not run here: the sf and fs corners of the drift (the\
+    lappend lines "Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/scan/*.sp`, `screen/*.sp`\
+        and `law*/*.sp`). Not run here: the sf and fs corners of the drift (the\
         specification's drift row names tt, ss and ff), mismatch, a real core, real averaging OTAs and\
         the buffer."
     return [join $lines \n]

@@ -56,12 +56,7 @@ proc sizing::pnp_step {out kit corners} {
             }
 
             set csv [file join $folder veb_${corner}_$label.csv]
-            set handle [open $csv w]
-            puts $handle temp_c,veb_v
-            foreach pair [fit::sweep $temps $veb] {
-                puts $handle [format %g,%.9f {*}$pair]
-            }
-            close $handle
+            write_sweep $csv veb_v $temps $veb
 
             set line [fit::line $temps $veb]
             dict set result $corner $label [dict create \

@@ -52,18 +52,21 @@ proc sizing::slope_factor_deck {kit corner device} {
     set deck [preamble "slope factor of [dict get $device model], $corner" $kit $corner]
 
     # diode connected, body on source
+    # each source's current is read through a zero-volt source in series with it
     if {[string match p* [dict get $device model]]} {
         append deck "Vdd vdd 0 $slope_supply\n"
         foreach {side scale} [list high "*$slope_ratio" low "/$slope_ratio"] {
             append deck "B$side $side 0 I = $law$scale\n"
-            append deck "X$side $side $side vdd vdd $model $size\n"
+            append deck "V$side vdd s$side 0\n"
+            append deck "X$side $side $side s$side s$side $model $size\n"
         }
         set gate_high "$slope_supply - v(high)"
         set gate_low "$slope_supply - v(low)"
     } else {
         foreach {side scale} [list high "*$slope_ratio" low "/$slope_ratio"] {
             append deck "B$side 0 $side I = $law$scale\n"
-            append deck "X$side $side $side 0 0 $model $size\n"
+            append deck "V$side s$side 0 0\n"
+            append deck "X$side $side $side s$side s$side $model $size\n"
         }
         set gate_high "v(high)"
         set gate_low "v(low)"
@@ -71,7 +74,7 @@ proc sizing::slope_factor_deck {kit corner device} {
 
     append deck "\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
     append deck "dc temp -40 125 5\nlet vgs_high = $gate_high\nlet vgs_low = $gate_low\n"
-    append deck "wrdata vgs_$corner.txt vgs_high vgs_low\n.endc\n.end\n"
+    append deck "wrdata vgs_$corner.txt vgs_high vgs_low i(vhigh) i(vlow)\n.endc\n.end\n"
     return $deck
 }
 
@@ -92,8 +95,23 @@ proc sizing::slope_factor_step {out kit corners {device {}}} {
 
     set result [dict create device $device]
     foreach corner $corners {
-        set table [table [file join $folder vgs_$corner.txt] {temp-sweep vgs_high vgs_low}]
+        set table [table [file join $folder vgs_$corner.txt] {temp-sweep vgs_high vgs_low i(vhigh) i(vlow)}]
         set temps [dict get $table temp-sweep]
+
+        # both sources must follow the law at the right ratio, or n is read at another bias
+        foreach side {high low} {
+            set law [fit::exponent $temps [lmap i [dict get $table i(v$side)] {expr {abs($i)}}] -40 125]
+            if {abs($law - [dict get $device exponent]) > 0.01} {
+                error "slope_factor: at $corner the $side source follows T^[format %.3f $law],\
+                    not T^[dict get $device exponent]"
+            }
+        }
+        foreach high [dict get $table i(vhigh)] low [dict get $table i(vlow)] temp $temps {
+            if {abs(abs($high / $low) / ($slope_ratio ** 2) - 1) > 1e-3} {
+                error "slope_factor: at $corner, $temp °C the two currents are\
+                    [format %.5g [expr {abs($high / $low)}]] apart, not $slope_ratio squared"
+            }
+        }
         set slopes {}
         foreach temp $temps high [dict get $table vgs_high] low [dict get $table vgs_low] {
             set thermal [expr {$boltzmann * ($temp + $fit::kelvin) / $charge}]
@@ -101,12 +119,7 @@ proc sizing::slope_factor_step {out kit corners {device {}}} {
         }
 
         set csv [file join $folder slope_factor_$corner.csv]
-        set handle [open $csv w]
-        puts $handle temp_c,n
-        foreach pair [fit::sweep $temps $slopes] {
-            puts $handle [format %g,%.6f {*}$pair]
-        }
-        close $handle
+        write_sweep $csv n $temps $slopes
 
         dict set result $corner [dict create \
             n_m40 [fit::at $temps $slopes -40] \

@@ -71,13 +71,7 @@ proc sizing::stage_step {out kit corners sizes} {
                 hot [fit::at $temps $offset 125] slope [dict get $line slope] \
                 intercept [dict get $line intercept_0k] bow [dict get $line bow]]
             set path [file join $folder offset_law[string map {. p} $law]_$corner.csv]
-            set handle [open $path w]
-            puts $handle temp_c,offset_v
-            foreach pair [lsort -real -index 0 [lmap t $temps v $offset {list $t $v}]] {
-                puts $handle [join $pair ,]
-            }
-            close $handle
-            dict set result csv $law $corner $path
+            dict set result csv $law $corner [sizing::write_sweep $path offset_v $temps $offset]
         }
     }
 

@@ -116,3 +116,27 @@ test "chain judge: a margin just under zero goes, and the worst drift is the lar
     expect_equal [dict get $entry feasible] 1 "feasible at zero margin"
     expect_near [dict get $entry worst_drift] 30.0 1e-12 "worst drift in another corner order"
 }
+
+test "chain step: a fit corner outside the five screened ones is refused before any run" {
+    set out [scratch sizing_chain_corner]
+    expect_error "*fitted at corners of tt, ss, ff, sf, fs only, not ll*" {sizing::chain_step $out sky130A {tt ll}}
+    expect_equal [glob -nocomplain -directory [file join $out chain] *] {} "files written"
+}
+
+test "write_sweep: a shuffled sweep comes out sorted, and a missing point is refused" {
+    set out [scratch sizing_write_sweep]
+    set temps [chain_test::grid]
+    set values [lmap temp $temps {expr {0.5 + 1e-4 * $temp}}]
+    set path [sizing::write_sweep [file join $out sweep.csv] vref_v $temps $values]
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    expect_equal [lindex $lines 0] temp_c,vref_v "header"
+    expect_equal [lindex $lines 1] -40,0.496 "first row"
+    expect_equal [lindex $lines end] 125,0.5125 "last row"
+    set index [lsearch -exact $temps 60]
+    expect_error "*misses 60 degC*" {
+        sizing::write_sweep [file join $out short.csv] vref_v [lreplace $temps $index $index] \
+            [lreplace $values $index $index]
+    }
+}

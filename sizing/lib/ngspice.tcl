@@ -1,6 +1,7 @@
 # Running ngspice decks for the sizing scripts, and reading what they print
 
 source [file join [file dirname [info script]] .. .. tools figures.tcl]
+source [file join [file dirname [info script]] fit.tcl]
 
 namespace eval sizing {
     variable kit sky130A
@@ -241,4 +242,15 @@ proc sizing::run_corners {folder prefix corners deck} {
         dict set jobs ${prefix}_$corner [{*}$deck $corner]
     }
     return [run_decks $folder $jobs]
+}
+
+# A sweep as CSV, sorted by temperature, with the header temp_c,COLUMN
+proc sizing::write_sweep {path column temps values} {
+    set handle [open $path w]
+    puts $handle temp_c,$column
+    foreach pair [fit::sweep $temps $values] {
+        puts $handle [format %g,%.9g {*}$pair]
+    }
+    close $handle
+    return $path
 }

@@ -119,7 +119,7 @@ The bias law sets the slope of every offset, so the core must hold it (a T^2 law
 | T^1.85 | 34.3 | 50.9 | 18.2 |
 | T^2.15 | 45.0 | 37.0 | 72.0 |
 
-Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/scan/*.sp`, `screen/*.sp`, `supply/*.sp` and `law*/*.sp`). Not run here: the sf and fs corners of the drift (the specification's drift row names tt, ss and ff), mismatch, a real core, real averaging OTAs and the buffer.
+Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/scan/*.sp`, `screen/*.sp` and `law*/*.sp`). Not run here: the sf and fs corners of the drift (the specification's drift row names tt, ss and ff), mismatch, a real core, real averaging OTAs and the buffer.
 
 ## Headroom
 
