@@ -22,12 +22,17 @@ STAGE_CELLS := $(filter rk_stage_%,$(CELLS))
 STAGE_SCHEMATIC := $(VIEWS)/xschem/rk_ptat_stage.sch
 STAGE_NETLIST := $(VIEWS)/cells/rk_ptat_stage.spice
 
+# The CTAT core and its start-up are drawn from kit devices at the sizes of sizing/ctat_sizes.tcl
+CTAT_SIZES := sizing/ctat_sizes.tcl
+CTAT_SCHEMATICS := $(VIEWS)/xschem/rk_ctat.sch $(VIEWS)/xschem/rk_startup.sch
+CTAT_NETLISTS := $(VIEWS)/cells/rk_ctat.spice $(VIEWS)/cells/rk_startup.spice
+
 # Cells with no matched group by design: the checker proves their rings and dummies only
 NO_GROUP := rk_triode_50k rk_triode_200k rk_mim_0p5 rk_mim_1p0 rk_stage_miller rk_ring_ptap rk_ring_ntap rk_ring_dnw
 
-.PHONY: all layouts views update-views check-geometry signoff signoff-renkit signoff-rk_bgr test sizing clean
+.PHONY: all layouts views update-views check-geometry signoff signoff-renkit signoff-rk_bgr signoff-rk_blocks test sizing clean
 .DELETE_ON_ERROR:
-.SECONDARY: $(BUILT_SCHEMATICS) $(STAGE_SCHEMATIC)
+.SECONDARY: $(BUILT_SCHEMATICS) $(STAGE_SCHEMATIC) $(CTAT_SCHEMATICS)
 
 # With make -k, a failing checker still leaves the sign-off runs to run
 all: layouts views check-geometry signoff
@@ -43,7 +48,7 @@ $(STAGE_CELLS:%=build/mag/%.mag): $(SIZES)
 
 # Schematics and netlists are built under build/views. signoff's rebuilt check holds the
 # committed copies in xschem/ and cells/ equal to them; update-views refreshes those copies.
-views: $(BUILT_NETLISTS) $(STAGE_NETLIST)
+views: $(BUILT_NETLISTS) $(STAGE_NETLIST) $(CTAT_NETLISTS)
 
 $(VIEWS)/xschem/%.sch: $(GENERATORS) xschem/write_schematics.tcl
 	RENKIT_VIEWS=$(VIEWS) tclsh xschem/write_schematics.tcl $*
@@ -53,12 +58,15 @@ $(STAGE_CELLS:%=$(VIEWS)/xschem/%.sch): $(SIZES)
 $(STAGE_SCHEMATIC): $(GENERATORS) $(SIZES) sizing/lib/circuit.tcl xschem/write_stage.tcl xschem/write_schematics.tcl
 	RENKIT_VIEWS=$(VIEWS) tclsh xschem/write_stage.tcl
 
+$(CTAT_SCHEMATICS) &: $(GENERATORS) $(CTAT_SIZES) sizing/lib/circuit.tcl xschem/write_ctat.tcl xschem/write_schematics.tcl
+	RENKIT_VIEWS=$(VIEWS) tclsh xschem/write_ctat.tcl
+
 $(VIEWS)/cells/%.spice: $(VIEWS)/xschem/%.sch $(EXPORT_INPUTS)
 	tools/export_netlist.sh $< $* $@
 
 update-views: views
-	cp $(BUILT_SCHEMATICS) $(STAGE_SCHEMATIC) xschem/
-	cp $(BUILT_NETLISTS) $(STAGE_NETLIST) cells/
+	cp $(BUILT_SCHEMATICS) $(STAGE_SCHEMATIC) $(CTAT_SCHEMATICS) xschem/
+	cp $(BUILT_NETLISTS) $(STAGE_NETLIST) $(CTAT_NETLISTS) cells/
 
 build/gds/%.gds: build/mag/%.mag tools/write_gds.tcl
 	@mkdir -p build/gds
@@ -72,13 +80,16 @@ check-geometry: layouts
 	$(MAKE) --no-print-directory $$(printf 'build/gds/%s.gds ' $$cells) || exit 1; \
 	$(PYTHON_EXE) checks/geometry.py $(NO_GROUP:%=--no-group %) $$(printf 'build/gds/%s.gds ' $$cells)
 
-signoff: signoff-renkit signoff-rk_bgr
+signoff: signoff-renkit signoff-rk_bgr signoff-rk_blocks
 
 signoff-renkit: layouts views
 	signoff run signoff/renkit.toml
 
 signoff-rk_bgr:
 	signoff run signoff/rk_bgr.toml
+
+signoff-rk_blocks: layouts views
+	signoff run signoff/rk_blocks.toml
 
 test:
 	tclsh tests/run.tcl

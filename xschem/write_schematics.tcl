@@ -145,8 +145,22 @@ proc views::write {cell} {
         error "write_schematics: cell $cell names generator $generator, which has no plan"
     }
     set plan [renkit::${generator}_plan [concat [lrange $spec 1 end] [list -name $cell]]]
+    views::save $cell [views::schematic $cell $generator $plan]
+}
 
-    # Write beside the target and rename, so a failed run leaves no half file
+# One of our cells as an instance, which must be in the cell table
+proc views::cell {name symbol cell pins} {
+    global renkit_cells
+    if {![dict exists $renkit_cells $cell]} {
+        error "write_schematics: no cell $cell in renkit/cells.tcl"
+    }
+    return [list $name $symbol "cell=$cell" $pins]
+}
+
+# Writes CELL.sch under RENKIT_VIEWS, or under xschem/ of the project. The text goes beside the
+# target and is renamed, so a failed run leaves no half file.
+proc views::save {cell text} {
+    variable root
     set views $root
     if {[info exists ::env(RENKIT_VIEWS)]} {
         set views $::env(RENKIT_VIEWS)
@@ -154,7 +168,7 @@ proc views::write {cell} {
     file mkdir [file join $views xschem]
     set path [file join $views xschem $cell.sch]
     set handle [open $path.tmp w]
-    puts -nonewline $handle [views::schematic $cell $generator $plan]
+    puts -nonewline $handle $text
     close $handle
     file rename -force $path.tmp $path
     puts "wrote $path"

@@ -40,15 +40,6 @@ proc stage::units {prefix count model w l pins} {
     return $result
 }
 
-# One of our cells, which must be in the cell table
-proc stage::cell {name symbol cell pins} {
-    global renkit_cells
-    if {![dict exists $renkit_cells $cell]} {
-        error "write_stage: no cell $cell in renkit/cells.tcl"
-    }
-    return [list $name $symbol "cell=$cell" $pins]
-}
-
 # Rows of the schematic, top row first, as in circuit::stage
 proc stage::rows {sizes} {
     variable sizes_file
@@ -67,12 +58,12 @@ proc stage::rows {sizes} {
         [units Mload [circuit::count $sizes {load units}] $tail_model $tail_w $tail_l \
             {D OUT G BIAS S VDD B VDD}]]
     set input [list \
-        [cell Xpair rk_diffpair.sym rk_stage_pair {GA IN GB FB DA DA DB DB S S B S}] \
-        [cell Xmiller rk_mimcap.sym rk_stage_miller {TOP DA BOT OUT}]]
+        [views::cell Xpair rk_diffpair.sym rk_stage_pair {GA IN GB FB DA DA DB DB S S B S}] \
+        [views::cell Xmiller rk_mimcap.sym rk_stage_miller {TOP DA BOT OUT}]]
     lappend input {*}[units Mcascode [circuit::count $sizes {cascode units}] $cascode_model \
         [circuit::length $sizes {cascode w}] [circuit::length $sizes {cascode l}] \
         {D OUT G VSS S X B VSS}]
-    set sink [list [cell Xmirror rk_mirror.sym rk_stage_mirror {IN DB OUT DA S VSS B VSS}]]
+    set sink [list [views::cell Xmirror rk_mirror.sym rk_stage_mirror {IN DB OUT DA S VSS B VSS}]]
     lappend sink {*}[units Mamplifier [circuit::count $sizes {amplifier units}] $amplifier_model \
         [circuit::length $sizes {amplifier w}] [circuit::length $sizes {amplifier l}] \
         {D X G DA S VSS B VSS}]
@@ -125,17 +116,7 @@ proc stage::write {} {
     variable cell
     set text [schematic [read_sizes]]
 
-    set views $::views::root
-    if {[info exists ::env(RENKIT_VIEWS)]} {
-        set views $::env(RENKIT_VIEWS)
-    }
-    file mkdir [file join $views xschem]
-    set path [file join $views xschem $cell.sch]
-    set handle [open $path.tmp w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $path.tmp $path
-    puts "wrote $path"
+    views::save $cell $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
