@@ -8,7 +8,7 @@ Renkit primitives. Before any of it was built, the plan ("Renkit architecture") 
 a design review ("Design review of the Renkit plan"), and its thirteen faults changed the
 plan. We keep them here with the test or run that covers each one. A second review (issue 7)
 added four cases, which we simulated. They are listed below, followed by the rules that the
-blocks not yet built must meet.
+blocks not yet built must meet and the four faults that the review of the changed plan found.
 
 Faults of the first review
 --------------------------
@@ -58,7 +58,12 @@ The sizing report is "Sizing of the PTAT chain", written by ``tclsh sizing/run.t
        0.55 V, so rows ``triode_*_r_low`` and ``triode_*_in_triode`` are open in
        ``signoff/pending``. The fix holds where the emitter sits at -40 °C (0.60 to 0.80 V),
        and the CTAT core must choose R1's bias knowing that the p half is weak when cold.
-       Planned: the headroom table, sizing step 6. See also case 2 below.
+       In ``rk_ctat`` (issue 9) the native half is six units of 0.42/0.5 um, where the
+       native's threshold is about 0.25 V lower than at 0.9 um, and the lvt half four units of
+       4/0.35 um that carry a small share of R1. The core conducts at every corner, -40 to
+       125 °C and 1.1 to 1.3 V in ``signoff run signoff/rk_blocks.toml`` (rows ``ctat_idd``
+       and ``startup_started``), and the sizing report's section "Headroom of the CTAT core"
+       gives both halves' overdrive and Vds against it. See also case 2 below.
    * - 3
      - A native follower from the pair's drain sets the drain 0.33 to 0.5 V below the
        output, which starves the K mirror at 27 °C and 125 °C.
@@ -111,8 +116,11 @@ The sizing report is "Sizing of the PTAT chain", written by ``tclsh sizing/run.t
      - dead part signed off
      - Rows ``alive`` (0.45 to 0.75 V), ``started`` (5 mV from the operating point) and
        ``settled`` (2 mV ripple) at every corner, temperature and supply.
-     - The three rows are in the locked specification. Planned: the
-       ``op`` and ``startup`` benches (plan step 7).
+     - The three rows are in the locked specification. For the core alone, the ``startup``
+       bench of ``signoff/rk_blocks.toml`` (issue 9) ramps VDD in 10 us and holds the core
+       current at 100 us within 2 % of the same deck's operating point at every corner,
+       -40, 27 and 125 °C, 1.1 and 1.3 V (row ``startup_started``, worst 0.16 % on the
+       schematic). Planned: the bandgap's ``op`` and ``startup`` benches (plan step 8).
    * - 8
      - A native dummy with only its gate at VSS is on (threshold about -0.28 V) and draws
        microamps.
@@ -206,6 +214,13 @@ mV of lost swing (the review estimated 80 mV). Winning back the swing through N 
 ln(N K) 1.7 times larger (N K near 760). Scaling the 27 °C offset the same way gives about 0.37
 V a stage, which would put Vref far above 0.66 V with s = 2.
 
+Issue 9 built the core (``doc/ctat.md``) and judged its law by the exponents of each half-range
+(rows ``ctat_law_cold`` and ``ctat_law_hot``). With the lvt half as a small share of R1 and the
+native's gate on a replica that carries a copy of the core current, the schematic reaches 1.977
+and 1.768 at tt but 1.579 (cold) at ss and 1.499 (hot) at ff. Gates derived from VREF, and a
+generator with a PNP term for the chain, did no better at all three corners (``studies/ctat``,
+three recorded attempts), so the two rows are open as out of reach.
+
 **Pair wells at VDD make the chain follow the supply.** In a follower the pair's common source
 follows the input, so a VDD step lands entirely on the well-to-source bias. With the source at
 0.8 V and the well 0.3 to 0.5 V above it, the 1:50 pair's offset fell 12 mV per volt at
@@ -251,10 +266,12 @@ block's own bench before the block counts as done.
    only with Vref at 27 °C at 0.647 to 0.656 V, near the top of its window, and a constant
    bias 271.8 ppm/K. Once the core exists, the sizing is rerun from its simulated current.
    The dVEB/R1 current of the triode stack as simulated above falls with temperature, so it
-   does not meet this rule as drawn. This rule also asked for each stage's bow to stay
-   within 1 mV at tt, ss and ff. The fitted stage bows 2.2 to 2.4 mV at tt (the largest
-   distance from the end-to-end line), while the whole chain drifts 23.6 to 38.1 ppm/K, so
-   the bow is not met as written and the stage's own bench (plan step 7) must carry it.
+   does not meet this rule as drawn. The built core (issue 9) meets the band at tt only (see
+   case 2), and its mirror unit is 8/4 um where the chain's tails are 4/4 um. This rule also
+   asked for each stage's bow to stay within 1 mV at tt, ss and ff. The fitted stage bows 2.2
+   to 2.4 mV at tt (the largest distance from the end-to-end line), while the whole chain
+   drifts 23.6 to 38.1 ppm/K, so the bow is not met as written and the stage's own bench
+   (plan step 7) must carry it.
 
 ``rk_ptat_stage``
    Each pair's n-well is tied to the pair's common source, in a well of its own (port B of
@@ -271,3 +288,55 @@ block's own bench before the block counts as done.
 
 Every sizing deck sets ``.options reltol=1e-6``. With the default tolerance the planning
 deck's offsets are off by up to 0.65 mV, enough to turn the 4/4 bow of +0.1 mV into -0.4 mV.
+
+Faults of the second round
+--------------------------
+
+After the second review's cases, the plan gained a bias law for the core, source-tied pair wells,
+linear averaging OTAs and a VREF load range. Its review found four more faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - A fixed Vref-derived gate on the native gives no power law: the exponent below 27 °C
+       exceeds the one above by at least 3.7, and a 1:50 pair on that bias bows 13 to 24 mV.
+     - drift of at least 240 ppm/K
+     - Judge the law on each half-range, and give the chain its own bias generator where no
+       gate scheme holds it.
+     - Rows ``ctat_law_cold`` and ``ctat_law_hot`` of ``signoff/rk_blocks.toml`` (issue 9),
+       1.85 to 2.15 at tt, ss and ff. On the schematic they reach the band at tt only (ss
+       1.579 cold, ff 1.499 hot) and stand as out of reach with three attempts in
+       ``studies/ctat``. A fixed 1.0 V gate on the design's R1 gives 1.751 / 1.149 at tt
+       there (attempt 1).
+   * - 15
+     - R1's gate from Vref closes a positive loop through the averaging, with a gain of 0.59
+       at -40 °C, which multiplies every Vref error 2.4 times.
+     - sigma times 2.4, PSRR 7.7 dB lower
+     - Hold d(ln I)/dVREF of the chain's bias to 3 per volt at every corner and temperature,
+       and put the gate path into the sigma and PSRR budgets.
+     - Row ``ctat_vref_gain`` of ``signoff/rk_blocks.toml`` (issue 9). The core's replica
+       carries a copy of its own current, so no device sees VREF and the row reads 0 at every
+       corner. Planned: the whole-loop bench at R1's gate (plan step 8, fault 19).
+   * - 16
+     - Linearised OTAs lose supply rejection (31 dB at the averaging node) and an
+       nfet_01v8_lvt pair cannot conduct at a 0.4 V input.
+     - psrr rows; OTA dead at 0.4 V
+     - Native input pairs with cascoded loads as the candidate, the 0.4 to 0.8 V input range
+       as a requirement, and at least 50 dB at the averaging node.
+     - Planned: the OTA study of sizing part 2 (issue 10, its step 5), with the node's
+       rejection at DC and 1 kHz and the OTAs' headroom table.
+   * - 17
+     - A class-A buffer on 1 uA goes to the rail when it sinks 0.5 uA, and sinking that much
+       when cold would cost 3.8 uA when hot.
+     - idd 11.6 uA or VREF at the rail
+     - VREF sources 0 to 0.5 uA and sinks nothing, from 1 to 100 pF, and the buffer gets a
+       loop-gain bench at both capacitance ends.
+     - Planned: the buffer's benches and the ``op``, ``tempco`` and ``startup`` runs at the
+       ends of VREF's load (plan step 8; ``bench:vref_load`` in ``signoff/pending``).

@@ -14,7 +14,7 @@ so the layout and the schematic agree unit for unit and LVS proves every dummy's
 
 On a fresh machine with the tools below, two commands do everything:
 
-    make        # builds every layout and netlist, runs the geometric checker, then signoff on both configurations
+    make        # builds every layout and netlist, runs the geometric checker, then signoff on all three configurations
     make test   # runs the project's own tests; the last line is "N passed, N failed"
 
 CI runs `.ci/run`, which installs the Debian packages it calls (and KLayout's Python module into
@@ -47,12 +47,13 @@ Every package named in the plan is served on this machine, so no substitute is u
 | `renkit/` | one generator a file, `renkit.tcl` that loads them, the shared library in `renkit/lib/` (rules, argument checks, planner, drawing, routing) and `cells.tcl`, the table of cells that are built |
 | `xschem/` | one symbol per generator, the generated cell schematics and the schematic writer |
 | `cells/` | the netlists exported from the schematics |
-| `benches/` | ngspice benches that signoff runs at every corner |
+| `benches/` | ngspice benches that signoff runs at every corner, with the post scripts that turn their sweeps into figures |
 | `checks/` | the geometric checker: centroids, dummies and guard rings proved from each cell's GDS (`make check-geometry`) |
-| `sizing/` | the sizing study: Tcl scripts that drive ngspice, numpy re-checks in `sizing/recheck/`, the report `sizing/report.md` and the generated `sizing/sizes.tcl` |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `sizing/` | the sizing study: Tcl scripts that drive ngspice, numpy re-checks in `sizing/recheck/`, the report `sizing/report.md` and the generated `sizing/sizes.tcl`, and the CTAT core's chosen sizes in `sizing/ctat_sizes.tcl` |
+| `studies/` | study decks that are not signed-off blocks: the second review's cases, the triode attempts and the CTAT core's bias law |
+| `signoff/` | the three sign-off configurations (`renkit.toml` for the primitives, `rk_blocks.toml` for the bandgap's blocks on their own benches, `rk_bgr.toml` for the bandgap), the locked limits and the pending list |
 | `tests/` | the project's own tests (`tests/run.tcl`), inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the generators, the geometric checker, the bench table and the design-review table |
+| `doc/` | the generators, the geometric checker, the bench table, the PTAT stage, the CTAT core and the design-review table |
 
 Built files (layouts, GDS, extraction, logs) go to `build/` and are never committed.
 
@@ -84,3 +85,11 @@ decks and sweeps to `build/sizing/`, and then writes `sizing/report.md` and `siz
 CI does not run it, because the committed report is the record. A missing tool, kit or corner, a failed run or a
 figure that is not a number stops it before either file is written. The stage schematic
 `xschem/rk_ptat_stage.sch` and its primitive cells are built from `sizing/sizes.tcl`.
+
+## The CTAT core
+
+`rk_ctat` (the PNP 1:8 core with its triode R1 and error amplifier) and `rk_startup` are drawn
+from kit devices and the primitives' cells at the sizes of `sizing/ctat_sizes.tcl`, which
+`xschem/write_ctat.tcl` turns into their schematics. `signoff/rk_blocks.toml` holds them to
+their own rows on the schematic until they are laid out. `doc/ctat.md` describes the design and
+its results, and `studies/ctat` the attempts at the chain's bias law.

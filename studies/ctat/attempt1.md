@@ -1,0 +1,19 @@
+# Law attempt 1: R1's native gate derived from VREF
+
+Run: `tclsh studies/ctat/run.tcl` (decks `attempt1_fixed_gate.sp`, `attempt2_native_sink.sp` and
+`attempt3_lvt_sink.sp`), on the design's R1 (six native units of 0.42/0.5 um and four lvt units of
+4/0.35 um) with an ideal mirror and amplifier. The exponent x of I proportional to T^x is fitted
+from -40 to 27 °C (cold) and from 27 to 125 °C (hot). The band is 1.85 to 2.15.
+
+| gate scheme | tt cold / hot | ss cold / hot | ff cold / hot |
+|---|---|---|---|
+| fixed 1.0 V gate | 1.751 / 1.149 | 2.173 / 1.271 | 1.445 / 1.039 |
+| replica on a native sink with its gate on VREF | 0.458 / 1.097 | 0.303 / 1.088 | 0.618 / 1.020 |
+| replica on an lvt sink (0.42/8 um) with its gate on VREF | 1.661 / 1.594 | 1.728 / 1.781 | 1.532 / 1.370 |
+
+A fixed gate leaves the native near threshold when cold and deep in inversion when hot, so the
+law flattens as it warms (the design review's fault 14). A replica at a fixed overdrive gives a
+current that barely rises, because the native's mobility falls about as T^-1.8. The lvt sink is
+closest, with d(ln I)/dVREF of 1.5 to 2.9 per volt at 27 °C, but it spreads by 0.4 between ff and
+ss when hot, and the native sink needs 60 units of 0.42/0.9 um in series to stay near the core's
+current. None holds both halves inside the band at all three corners.
