@@ -3,13 +3,43 @@
 
 source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
-set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set usage "usage: tclsh studies/ctat/run.tcl ?-kit sky130A? ?-corners {tt ss ff}? ?-decks {FILE ...}?"
+set options [dict create -kit sky130A -corners {tt ss ff} -decks [lsort [glob -nocomplain -directory $here attempt*.sp]]]
+if {[llength $argv] % 2} {
+    puts stderr $usage
+    exit 2
+}
+foreach {option value} $argv {
+    if {![dict exists $options $option]} {
+        puts stderr "run: unknown option $option\n$usage"
+        exit 2
+    }
+    dict set options $option $value
+}
+set kit [dict get $options -kit]
+set library [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
 if {![file exists $library]} {
-    puts stderr "run: no kit models at $library"
+    puts stderr "run: no kit $kit with combined models at $library"
     exit 1
 }
+foreach corner [dict get $options -corners] {
+    if {$corner ni {tt ss ff sf fs}} {
+        puts stderr "run: no corner $corner (tt ss ff sf fs)"
+        exit 1
+    }
+}
+set decks [dict get $options -decks]
+if {![llength $decks]} {
+    puts stderr "run: no deck to run"
+    exit 1
+}
+foreach deck $decks {
+    if {![file isfile $deck]} {
+        puts stderr "run: no deck $deck"
+        exit 1
+    }
+}
 set out [file join $root build studies ctat]
-set decks [lsort [glob -directory $here attempt*.sp]]
 
 proc run_deck {deck corner} {
     global out here library
@@ -41,7 +71,7 @@ proc run_deck {deck corner} {
 }
 
 foreach deck $decks {
-    foreach corner {tt ss ff} {
+    foreach corner [dict get $options -corners] {
         if {[catch {run_deck $deck $corner} line]} {
             puts stderr $line
             exit 1

@@ -9,7 +9,9 @@ is a signed-off block. R1 has the design's sizes in every deck (`core_ideal.inc`
     tclsh studies/ctat/run.tcl
 
 runs every `attempt*.sp` at tt, ss and ff in `build/studies/ctat/` and prints the two exponents of
-each, with d(ln I)/dVREF where a deck prints it. It took under a minute here.
+each, with d(ln I)/dVREF where a deck prints it. It took under a minute here. `-corners`, `-decks`
+and `-kit` narrow or move the run. A missing kit, deck or corner, or a run that writes no sweep,
+stops it with a message.
 
 | deck | scheme | record |
 |---|---|---|
