@@ -216,10 +216,11 @@ V a stage, which would put Vref far above 0.66 V with s = 2.
 
 Issue 9 built the core (``doc/ctat.md``) and judged its law by the exponents of each half-range
 (rows ``ctat_law_cold`` and ``ctat_law_hot``). With the lvt half as a small share of R1 and the
-native's gate on a replica that carries a copy of the core current, the schematic reaches 1.977
-and 1.768 at tt but 1.579 (cold) at ss and 1.499 (hot) at ff. Gates derived from VREF, and a
-generator with a PNP term for the chain, did no better at all three corners (``studies/ctat``,
-three recorded attempts), so the two rows are open as out of reach.
+native's gate on a replica that carries the core current, the schematic reaches 1.345 and 1.459
+at tt, 1.020 (cold) at ss and 1.324 (hot) at ff. A first version with a separately fed replica
+met the band at tt, but failed the line row by 51 %/V at fs and -40 °C. Gates derived from VREF,
+and a generator with a PNP term for the chain, did no better at all three corners
+(``studies/ctat``, three recorded attempts), so the two rows are open as out of reach.
 
 **Pair wells at VDD make the chain follow the supply.** In a follower the pair's common source
 follows the input, so a VDD step lands entirely on the well-to-source bias. With the source at
@@ -266,11 +267,11 @@ block's own bench before the block counts as done.
    only with Vref at 27 °C at 0.647 to 0.656 V, near the top of its window, and a constant
    bias 271.8 ppm/K. Once the core exists, the sizing is rerun from its simulated current.
    The dVEB/R1 current of the triode stack as simulated above falls with temperature, so it
-   does not meet this rule as drawn. The built core (issue 9) meets the band at tt only (see
-   case 2), and its mirror unit is 8/4 um where the chain's tails are 4/4 um. This rule also
-   asked for each stage's bow to stay within 1 mV at tt, ss and ff. The fitted stage bows 2.2
-   to 2.4 mV at tt (the largest distance from the end-to-end line), while the whole chain
-   drifts 23.6 to 38.1 ppm/K, so the bow is not met as written and the stage's own bench
+   does not meet this rule as drawn. The built core (issue 9) misses the band at all three
+   corners (see case 2), and its mirror unit is 12/6 um where the chain's tails are 4/4 um. This
+   rule also asked for each stage's bow to stay within 1 mV at tt, ss and ff. The fitted stage
+   bows 2.2 to 2.4 mV at tt (the largest distance from the end-to-end line), while the whole
+   chain drifts 23.6 to 38.1 ppm/K, so the bow is not met as written and the stage's own bench
    (plan step 7) must carry it.
 
 ``rk_ptat_stage``
@@ -311,8 +312,8 @@ linear averaging OTAs and a VREF load range. Its review found four more faults.
      - Judge the law on each half-range, and give the chain its own bias generator where no
        gate scheme holds it.
      - Rows ``ctat_law_cold`` and ``ctat_law_hot`` of ``signoff/rk_blocks.toml`` (issue 9),
-       1.85 to 2.15 at tt, ss and ff. On the schematic they reach the band at tt only (ss
-       1.579 cold, ff 1.499 hot) and stand as out of reach with three attempts in
+       1.85 to 2.15 at tt, ss and ff. On the schematic the core's law is 1.0 to 1.5 (ss 1.020
+       cold, ff 1.324 hot), and the rows stand as out of reach with three attempts in
        ``studies/ctat``. A fixed 1.0 V gate on the design's R1 gives 1.751 / 1.149 at tt
        there (attempt 1).
    * - 15

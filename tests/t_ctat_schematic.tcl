@@ -53,12 +53,13 @@ test ctat_writer_design {
         [dict get $ctat_sizes startup sense ratio] "sense units"
 }
 
-foreach {case from to pattern} {
-    missing_key {^\s*replica \{.*\}$} {} {*no replica*}
-    zero_count {l 0.5 series 6} {l 0.5 series 0} {*at least 1*}
-    bad_length {w 0.42 l 0.5 series 6} {w 0.42 l 0.5x series 6} {*positive length*}
-    unknown_cell {cell rk_mim_0p5} {cell rk_mim_nokit} {*no cell rk_mim_nokit*}
-} {
+set native_line {^\s*native .*$}
+foreach {case from to pattern} [list \
+    missing_key {^\s*replica \{.*\}$} {} {*no replica*} \
+    zero_count $native_line "    native {model nfet_03v3_nvt w 0.42 l 0.5 series 0}" {*at least 1*} \
+    bad_length $native_line "    native {model nfet_03v3_nvt w 0.42 l 0.5x series 6}" {*positive length*} \
+    unknown_cell {cell rk_mim_0p5} {cell rk_mim_nokit} {*no cell rk_mim_nokit*} \
+] {
     test ctat_writer_refuses_$case [list apply {{case from to pattern} {
         lassign [ctat_test::write $case [ctat_test::edited $from $to]] status output folder
         if {$status == 0} {

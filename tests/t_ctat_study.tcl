@@ -45,6 +45,6 @@ test "ctat study: the self-biased attempt runs at tt" {
     if {![regexp {attempt4_self_biased\s+tt\s+cold\s+(\S+)\s+hot\s+(\S+)} $output -> cold hot]} {
         error "no exponents in \"$output\""
     }
-    expect_near $cold 1.892 0.01 "cold exponent"
-    expect_near $hot 1.746 0.01 "hot exponent"
+    expect_near $cold 1.343 0.01 "cold exponent"
+    expect_near $hot 1.461 0.01 "hot exponent"
 }

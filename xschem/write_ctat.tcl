@@ -67,16 +67,16 @@ proc ctat::series {prefix count sizes path top gate bottom body} {
     return $result
 }
 
-# Rows of rk_ctat, top row first
+# Rows of rk_ctat, top row first. Branch A feeds D1 through the replica string, and branch B
+# feeds R1 through an equal string, so both mirror outputs sit at the same drain voltage.
 proc ctat::core_rows {sizes} {
     set branch [circuit::count $sizes {mirror branch}]
     set mirror [concat \
-        [parallel MA $branch $sizes mirror VCTAT BIAS VDD VDD] \
-        [parallel MB $branch $sizes mirror R BIAS VDD VDD] \
-        [parallel MC [circuit::count $sizes {mirror replica}] $sizes mirror G BIAS VDD VDD] \
+        [parallel MA $branch $sizes mirror G BIAS VDD VDD] \
+        [parallel MB $branch $sizes mirror GB BIAS VDD VDD] \
         [parallel MT [circuit::count $sizes {mirror tail}] $sizes mirror TB BIAS VDD VDD]]
 
-    # amplifier: native pair on R and VCTAT, load diode on the R side, output BIAS
+    # amplifier: pair on R and VCTAT, load diode on the R side, output BIAS
     set pair [circuit::count $sizes {amplifier pair series}]
     set amplifier [concat \
         [parallel MLA 1 $sizes {amplifier load} DA DA VDD VDD] \
@@ -91,8 +91,11 @@ proc ctat::core_rows {sizes} {
         [series MN [circuit::count $sizes {native series}] $sizes native R G M VSS] \
         [parallel MP [circuit::count $sizes {pfet units}] $sizes pfet E2 VSS M M]]
 
-    # replica of the native half, diode connected, its source on VCTAT
-    set replica [series MR [circuit::count $sizes {replica series}] $sizes replica G G VCTAT VSS]
+    # replica of the native half on branch A, and its twin on branch B
+    set strings [circuit::count $sizes {replica series}]
+    set replica [concat \
+        [series MR $strings $sizes replica G G VCTAT VSS] \
+        [series MH $strings $sizes replica GB GB R VSS]]
 
     set fixed [list \
         [views::cell XQ rk_pnp_array.sym [circuit::require $sizes {pnp cell}] {E1 VCTAT E2 E2 B VSS C VSS}] \

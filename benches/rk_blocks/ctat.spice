@@ -6,8 +6,8 @@ ctat: bias law, VREF sensitivity, balance, line and supply current of rk_ctat wi
 .include cells/rk_mim_0p5.spice
 
 * The core and its start-up share Vdd, so idd_ua counts both. The chain unit on BIAS has its own
-* copy of the supply and its drain held at VCTAT, so it carries exactly a mirror unit's share of
-* branch A and its current is not counted.
+* copy of the supply and its drain held at branch A's drain G, so it carries exactly a mirror
+* unit's share of branch A and its current is not counted.
 .param vref=0.6
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
@@ -16,9 +16,9 @@ Xstartup vdd 0 bias rk_startup
 
 * chain unit
 Eunit supply 0 vdd 0 1
-Edrain drain 0 vctat 0 1
+Edrain drain 0 xctat.g 0 1
 Vunit unit drain 0
-Xunit unit bias supply supply sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1
+Xunit unit bias supply supply sky130_fd_pr__pfet_01v8_lvt L=6 W=12 nf=1
 
 .control
 set num_threads=1

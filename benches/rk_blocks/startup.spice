@@ -14,10 +14,10 @@ Vref vref 0 {vref}
 Xctat vdd 0 vref vctat bias rk_ctat
 Xstartup vstart 0 bias rk_startup
 
-* chain unit with its drain at VCTAT, as in the ctat bench
-Edrain drain 0 vctat 0 1
+* chain unit with its drain at branch A's, as in the ctat bench
+Edrain drain 0 xctat.g 0 1
 Vunit unit drain 0
-Xunit unit bias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1
+Xunit unit bias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=12 nf=1
 
 * Gear integration: with the trapezoidal rule the current into the chain unit rings by a third
 * of its value long after the start, while the device current itself is steady.

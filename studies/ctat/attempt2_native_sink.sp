@@ -4,6 +4,7 @@
 .options reltol=1e-6 seed=1
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include core_ideal.inc
+Va a e1 0
 .include replica.inc
 Vref vref 0 0.6
 Vsink sd 0 0.6

@@ -5,8 +5,9 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include core_ideal.inc
 .include replica.inc
-.param nx=35 k=0.58
-Brep 0 g I = 0.375 * i(vsense) + 1n
+* branch A reaches D1 through the replica
+Va a g 0
+.param nx=35 k=0.003
 Vref vref 0 0.6
 Bx bx 0 V = v(vref) / nx
 Xd3 0 bx e3 sky130_fd_pr__pnp_05v5_W3p40L3p40

@@ -1,5 +1,6 @@
 * PNP 1:8 with an ideal mirror and amplifier, and R1 at the design's sizes; shared by the attempt decks
-* One controlled current feeds D1 and R1's top and holds them equal, with a 1 nA floor against the
+* One controlled current feeds node A (branch A, which a deck joins to D1's emitter E1 directly or
+* through the replica) and R1's top, and holds E1 and R1's top equal, with a 1 nA floor against the
 * zero state. R1 is six native units of 0.42/0.5 um from R to M and four lvt units of 4/0.35 um
 * from M to E2 in a well on M, gate at VSS.
 .param gain=0.1
@@ -13,7 +14,7 @@ Xd2e 0 0 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 Xd2f 0 0 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 Xd2g 0 0 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 Xd2h 0 0 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-Bdrive 0 e1 I = max(gain * (v(e1) - v(r)), 0) + 1n
+Bdrive 0 a I = max(gain * (v(e1) - v(r)), 0) + 1n
 Bcopy 0 top I = max(gain * (v(e1) - v(r)), 0) + 1n
 Vsense top r 0
 

@@ -8,12 +8,12 @@ a fraction of VREF.
 
 | core under the generator | nx, k | tt cold / hot | ss cold / hot | ff cold / hot |
 |---|---|---|---|---|
-| attempt 2's core | 35, 0.58 | 2.285 / 2.072 | 1.826 / 2.233 | 2.229 / 1.818 |
+| the design's (attempt 2, ideal mirror and amplifier) | 35, 0.003 | 2.084 / 2.026 | 1.756 / 2.035 | 2.200 / 1.891 |
 
-nx and k were chosen by a least-worst search over the three corners' sweeps of attempt 2. The
-generator multiplies the core current by a factor that is the same at every corner, so it can't
-remove the core's spread between ss and ff, and the worst half stays 0.23 from 2. The route only
-pays on a core whose law holds over the corners, such as the deep-inversion sizes of attempt 2,
-and it then needs a fraction of VREF of a few tens of millivolts that can sink the PNP's base
-current. No such divider is built here. A stack of source-tied pfets that divides VREF that
-finely sits in deep subthreshold, where it carries picoamperes at -40 °C.
+nx and k were chosen by a least-worst search over the three corners' sweeps of attempt 2's ideal
+core. The generator multiplies the core current by a factor that is the same at every corner, so
+it can't remove the core's spread between ss and ff, and the worst half stays 0.24 from 2. The
+route only pays on a core whose law holds over the corners, and it then needs a fraction of VREF
+of a few tens of millivolts that can sink the PNP's base current. No such divider is built here.
+A stack of source-tied pfets that divides VREF that finely sits in deep subthreshold, where it
+carries picoamperes at -40 °C.
