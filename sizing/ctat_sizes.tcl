@@ -3,7 +3,7 @@ set ctat_sizes {
     pnp {cell rk_pnp_1x8}
     mirror {model pfet_01v8_lvt w 12 l 6 branch 8 tail 2}
     amplifier {
-        pair {model nfet_01v8_lvt w 1 l 2 series 1}
+        pair {model nfet_01v8_lvt w 4 l 2 series 1}
         load {model pfet_01v8_lvt w 12 l 6}
         tail {model nfet_01v8_lvt w 1 l 4}
     }
