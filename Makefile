@@ -94,7 +94,7 @@ signoff-rk_blocks: layouts views
 test:
 	tclsh tests/run.tcl
 
-# The sizing study runs outside CI (12 minutes with -workers 7 on eight cores); its report is the record
+# The sizing study runs outside CI (17 minutes with -workers 5 on eight cores); its report is the record
 sizing:
 	tclsh sizing/run.tcl
 

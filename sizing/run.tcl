@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here pnp.tcl]
 source [file join $here headroom.tcl]
+source [file join $here core_headroom.tcl]
 source [file join $here stage.tcl]
 source [file join $here variants.tcl]
 
@@ -65,6 +66,7 @@ proc sizing::run_all {options} {
     set sizes [dict get $chain result sizes]
     set stage [sizing::stage_step $out $kit $corners $sizes]
     set headroom [sizing::headroom_step $out $kit $sizes]
+    set core_headroom [sizing::core_headroom_step $out $kit]
     set variants [sizing::variants_step $out $kit $corners $sizes]
 
     # numpy re-checks at tt
@@ -89,14 +91,14 @@ proc sizing::run_all {options} {
         [list --csv [dict get $chain result csv $corner] --drift $drift] \
         {drift_ppm_per_k difference_ppm_per_k}]
 
-    set report [report_text $command $corners $sizes $pnp $chain $stage $headroom $variants \
+    set report [report_text $command $corners $sizes $pnp $chain $stage $headroom $core_headroom $variants \
         [list $corner $label $pnp_check $nk $stage_check $drift $drift_check]]
     write_atomic [dict get $options -report] $report
     write_atomic [dict get $options -sizes] [sizes_text $sizes $command]
     return $report
 }
 
-proc sizing::report_text {command corners sizes pnp chain stage headroom variants checks} {
+proc sizing::report_text {command corners sizes pnp chain stage headroom core_headroom variants checks} {
     lassign $checks corner label pnp_check nk stage_check drift drift_check
     set best [dict get $chain result best]
     set stage_sizes [dict get $sizes stage]
@@ -127,6 +129,8 @@ proc sizing::report_text {command corners sizes pnp chain stage headroom variant
     lappend lines [dict get $chain section]
     lappend lines ""
     lappend lines [dict get $headroom section]
+    lappend lines ""
+    lappend lines [dict get $core_headroom section]
     lappend lines ""
     lappend lines [dict get $variants section]
     lappend lines ""

@@ -79,8 +79,9 @@ describes each generator.
 
 The chain's sizes come from simulation, not from the thesis. `tclsh sizing/run.tcl` runs the
 kit's PNP, one PTAT stage under each bias law, the fit of N K and the Vref/2 subtractions over
-the whole chain at tt, ss and ff, the headroom at five corners and both supply ends, and three
-numpy re-checks. With `-workers 7` it took 12 minutes on eight cores here. It writes its
+the whole chain at tt, ss and ff, the headroom of the chain and of the CTAT core at five corners
+and both supply ends, and three numpy re-checks. With `-workers 5` it took 17 minutes on eight
+cores here. It writes its
 decks and sweeps to `build/sizing/`, and then writes `sizing/report.md` and `sizing/sizes.tcl`.
 CI does not run it, because the committed report is the record. A missing tool, kit or corner, a failed run or a
 figure that is not a number stops it before either file is written. The stage schematic

@@ -28,13 +28,15 @@ does not move with VDD. We use natives of 0.5 um because their threshold there i
 lower than at 0.7 um or longer (-0.03 V against 0.22 V at 0.9 um with the source at 0.75 V, tt,
 -40 °C, from `studies/ctat/native_vth.sp`), which keeps G under 1.0 V at 1.1 V and -40 °C.
 
-The amplifier is a five-transistor OTA with an nfet_01v8_lvt input pair (1/2 um) on a tail of two
+The amplifier is a five-transistor OTA with an nfet_01v8_lvt input pair (4/2 um) on a tail of two
 mirror units, and pfet loads of the mirror's own unit, so the OTA's two drains run at the gate
 line's current density and level. The pair is low-threshold rather than native because a native
 pair leaves its output device no drain voltage at -40 °C and 1.1 V, where VCTAT is 0.78 V and the
-gate line about 0.5 V. A 0.5 pF `rk_mim_0p5` from BIAS to VDD adds to the mirror's gates on the
-gate line. The loop gain of the core is not run yet; the start-up transients come within 0.1 % of
-the operating point by 100 us at every corner, temperature and supply of the `startup` rows.
+gate line about 0.5 V. The pair's width sets where its common source sits, and 4/2 um keeps both
+the tail at 125 °C and the output device at -40 °C above 3 kT/q (1/2 um left the tail 28 mV short
+at fs, 1.1 V, 125 °C). A 0.5 pF `rk_mim_0p5` from BIAS to VDD adds to the mirror's gates on the
+gate line. The loop gain of the core is not run yet; the start-up transients come within 0.012 %
+of the operating point by 100 us at every corner, temperature and supply of the `startup` rows.
 Sizes live in `sizing/ctat_sizes.tcl`, which `xschem/write_ctat.tcl` turns into both schematics.
 
 The mirror unit is 12/6 um. Wider units leak at fs and 125 °C, where the gate line would have to
@@ -69,16 +71,19 @@ on the exported netlists. The worst value of each row over its corners:
 
 | row | limit | worst | where | met |
 |---|---|---|---|---|
-| `ctat_law_cold` | 1.85 to 2.15 | 1.020 | ss, 1.2 V (tt 1.345, ff 1.459) | no |
-| `ctat_law_hot` | 1.85 to 2.15 | 1.324 | ff, 1.2 V (tt 1.459, ss 1.468) | no |
-| `ctat_vref_gain` | at most 3 /V | 2.5e-9 /V | sf, 125 °C | yes |
-| `ctat_balance` | at most 1 mV | 0.60 mV | fs, 125 °C, 1.1 V | yes |
-| `ctat_line` | at most 2 %/V | 1.72 %/V | fs, 125 °C | yes |
-| `ctat_idd` | at most 2.6 uA | 2.09 uA | ff, 125 °C, 1.3 V | yes |
-| `startup_started` | at most 2 % | 0.083 % | fs, -40 °C, 1.1 V | yes |
+| `ctat_law_cold` | 1.85 to 2.15 | 1.019 | ss, 1.2 V (tt 1.344, ff 1.458) | no |
+| `ctat_law_hot` | 1.85 to 2.15 | 1.327 | ff, 1.2 V (tt 1.462, ss 1.472) | no |
+| `ctat_vref_gain` | at most 3 /V | 2.2e-7 /V | ss, 27 °C | yes |
+| `ctat_balance` | at most 1 mV | 0.63 mV | fs, 125 °C, 1.3 V | yes |
+| `ctat_line` | at most 2 %/V | 0.94 %/V | fs, 125 °C | yes |
+| `ctat_idd` | at most 2.6 uA | 2.11 uA | ff, 125 °C, 1.3 V | yes |
+| `startup_started` | at most 2 % | 0.012 % | fs, -40 °C, 1.1 V | yes |
 | `startup_quiet` | at most 50 nA | 47.5 nA | ff, 125 °C, 1.3 V | yes |
 
-The core current is about 405 nA a branch at 27 °C and tt. The law rows are out of reach with
+The core current is about 405 nA a branch at 27 °C and tt. The sizing report's section "Headroom
+of the CTAT core" gives every node and margin at five corners and both supplies. The amplifier's
+pfet loads are the one shortfall there: at fs and 125 °C the mirror needs only about 85 mV of
+gate voltage, so the loads, whose Vsd equals it, sit below 3 kT/q while the rows still hold. The law rows are out of reach with
 three recorded attempts (`studies/ctat/attempt1.md` to `attempt3.md`). A law of 1.0 to 1.5 is
 nearer PTAT than T², and the sizing report's table of laws gives 76 ppm/K for a PTAT bias with N
 refitted, so the chain must be refitted to this core's law, or a generator that holds T² over the
@@ -95,11 +100,11 @@ itself is steady.
 
 | figure | tt, 1.2 V, 27 °C | ss, 1.1 V, -40 °C |
 |---|---|---|
-| law cold, Tcl fit and numpy fit of the same sweep | 1.3420 and 1.3420 | 1.0169 and 1.0169 |
-| law hot, Tcl fit and numpy fit | 1.4603 and 1.4603 | 1.4692 and 1.4692 |
-| line, bench and two separate operating points | 0.1536 and 0.1540 %/V | 0.4201 and 0.4200 %/V |
-| VREF sensitivity, bench and two separate operating points | 0 and 0 /V | 8.8e-7 and 0 /V |
-| start-up error, bench and the transient against a separate operating point | 4.9e-6 and 3.9e-5 % | 0.0224 and 0.0225 % |
+| law cold, Tcl fit and numpy fit of the same sweep | 1.3411 and 1.3411 | 1.0153 and 1.0153 |
+| law hot, Tcl fit and numpy fit | 1.4633 and 1.4633 | 1.4735 and 1.4735 |
+| line, bench and two separate operating points | 0.1166 and 0.1164 %/V | 0.3191 and 0.3192 %/V |
+| VREF sensitivity, bench and two separate operating points | 0 and 0 /V | 0 and 0 /V |
+| start-up error, bench and the transient against a separate operating point | 5.4e-7 and 3.9e-5 % | 0.0043 and 0.0042 % |
 
 Note that the VREF check compares zero with zero, because no device of this core sees VREF. The
 sensitivity function itself is held to hand values in `tests/t_law.tcl`, and attempt 3 of
@@ -108,7 +113,9 @@ sensitivity function itself is held to hand values in `tests/t_law.tcl`, and att
 ## Not done yet
 
 Layout of both cells, mismatch, the loop gain of the core's own loop and its step response, and
-the chain on this BIAS line are not run. Swapping the capacitor corners in the start-up bench
+the chain on this BIAS line are not run. The `ctat` bench reads the inner nets R and G (the
+balance and the chain unit's drain), so both must be labelled in the layout's top cell before the
+rows can run on the extracted netlist. Swapping the capacitor corners in the start-up bench
 changed no figure, so whether that swap reaches cap_mim_m3_1 is unchecked. The chain was sized
 with 4/4 um tail units at 50 nA, and the core's mirror unit is 12/6 um at about 51 nA, so the
 stage's tail unit must follow the core's before the chain is hung on BIAS.

@@ -242,6 +242,64 @@ The divider's devices sit at a fixed Vgs of Vref/2, so the add/subtract path is 
 
 Made by `tclsh sizing/run.tcl` (decks `build/sizing/headroom/headroom_*.sp`). The core, the averaging OTAs and the buffer are ideal here, so their own nodes and currents are not in these tables.
 
+## Headroom of the CTAT core
+
+The CTAT core (`rk_ctat`) and its start-up (`rk_startup`) run as exported from xschem, with VREF held at 0.6 V by an ideal source and nothing else on BIAS. They run at tt, ss, ff, sf and fs at 1.1 and 1.3 V, with the temperature swept from 125 down to -40 °C in 5 °C steps. As for the chain, a saturated device's margin is its Vds (Vsd for a pfet) less 3 kT/q, and the table gives the least margin over the sweep in mV with the temperature where it falls. MA1, MB1 and MT1 are the mirror outputs onto G, GB and TB. MLA1 and MLB1 are the amplifier's loads, MPA1 and MPB1 its input pair and MTT1 its tail. In the start-up, the copy stack MS1..MS12 from VDD to SD and the pull-up stack MU1..MU32 from VDD to SU each count as one device.
+
+The least margin of all is -19 mV (MLB1 at fs, 1.3 V, 125 °C).
+These fall short of 3 kT/q somewhere in the sweep: MLA1 (fs/1.1, fs/1.3), MLB1 (fs/1.1, fs/1.3). MLA1 is diode connected, so its margin is its own Vsg less 3 kT/q.
+
+| device | tt/1.1 | ss/1.1 | ff/1.1 | sf/1.1 | fs/1.1 | tt/1.3 | ss/1.3 | ff/1.3 | sf/1.3 | fs/1.3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| MA1 | 146 (-40) | 109 (-40) | 171 (-40) | 192 (-40) | 65 (-40) | 346 (-40) | 309 (-40) | 371 (-40) | 392 (-40) | 265 (-40) |
+| MB1 | 146 (-40) | 109 (-40) | 171 (-40) | 192 (-40) | 65 (-40) | 346 (-40) | 309 (-40) | 371 (-40) | 392 (-40) | 265 (-40) |
+| MT1 | 536 (-40) | 522 (-40) | 547 (-40) | 553 (-40) | 511 (-40) | 736 (-40) | 722 (-40) | 747 (-40) | 753 (-40) | 712 (-40) |
+| MLA1 | 138 (125) | 200 (125) | 77 (125) | 287 (125) | -15 (125) | 138 (125) | 200 (125) | 77 (125) | 287 (125) | -14 (125) |
+| MLB1 | 140 (125) | 202 (125) | 77 (125) | 289 (125) | -18 (125) | 139 (125) | 201 (125) | 77 (125) | 288 (125) | -19 (125) |
+| MPA1 | 201 (-40) | 147 (-40) | 253 (-40) | 32 (-40) | 370 (-40) | 399 (-40) | 345 (-40) | 452 (-40) | 230 (-40) | 568 (-40) |
+| MPB1 | 200 (-40) | 144 (-40) | 252 (-40) | 31 (-40) | 368 (-40) | 399 (-40) | 343 (-40) | 451 (-40) | 229 (-40) | 568 (-40) |
+| MTT1 | 45 (125) | 31 (125) | 60 (125) | 64 (125) | 26 (125) | 47 (125) | 33 (125) | 61 (125) | 66 (125) | 28 (125) |
+| MS1..MS12 | 638 (-40) | 622 (-40) | 653 (-40) | 658 (-40) | 612 (-40) | 839 (-40) | 823 (-40) | 853 (-40) | 859 (-40) | 813 (-40) |
+| MSD1 | 178 (125) | 188 (125) | 167 (125) | 158 (125) | 196 (125) | 178 (125) | 187 (125) | 167 (125) | 157 (125) | 196 (125) |
+| MU1..MU32 | 992 (125) | 992 (125) | 992 (125) | 994 (125) | 988 (125) | 1188 (125) | 1188 (125) | 1188 (125) | 1191 (125) | 1182 (125) |
+
+The sense sinks MSM1..MSM16 and the kick device MK1 are not saturated by design. Once the core runs, the sinks are meant to hold SU close to VSS, so they sit in triode and MK1, whose gate is SU, stays off. The table gives the highest V(SU) over the sweep, which is the sinks' Vds and the Vgs of MK1, and the highest Vgs less Vth of MK1, both in mV.
+V(SU) is highest at fs, 1.3 V, -40 °C (29 mV). MK1 stays at least 366 mV below its threshold everywhere.
+
+| figure | tt/1.1 | ss/1.1 | ff/1.1 | sf/1.1 | fs/1.1 | tt/1.3 | ss/1.3 | ff/1.3 | sf/1.3 | fs/1.3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| V(SU) | 5.3 (-20) | 5.2 (125) | 5.9 (-40) | 3.1 (125) | 10.0 (20) | 13.9 (-40) | 11.8 (-40) | 14.1 (-40) | 5.7 (-40) | 29.3 (-40) |
+| MK1, Vgs less Vth | -402 (125) | -426 (125) | -378 (125) | -369 (125) | -433 (125) | -398 (125) | -422 (125) | -374 (125) | -366 (125) | -427 (125) |
+
+R1 must stay in triode. Its native half MN1..MN6 runs from R to M with its gate on G, and its lvt half MP1..MP4 runs from M to E2 with its gate on VSS and its well on M. We take the native half's Vov as V(G) - V(M) less the Vth of its bottom unit MN6, and the lvt half's as V(M) less the magnitude of the Vth of MP1, both as ngspice reports them at each point. A half is in triode while Vds/Vov stays below 1.
+
+| half | tt/1.1 | ss/1.1 | ff/1.1 | sf/1.1 | fs/1.1 | tt/1.3 | ss/1.3 | ff/1.3 | sf/1.3 | fs/1.3 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| native MN1..MN6, least Vov (mV) | 218 (-40) | 202 (-40) | 245 (-40) | 258 (-40) | 208 (-40) | 218 (-40) | 202 (-40) | 245 (-40) | 258 (-40) | 208 (-40) |
+| native MN1..MN6, largest Vds/Vov | 0.192 (-40) | 0.207 (-40) | 0.171 (-40) | 0.158 (-40) | 0.202 (-40) | 0.192 (-40) | 0.207 (-40) | 0.171 (-40) | 0.158 (-40) | 0.202 (-40) |
+| lvt MP1..MP4, least Vov (mV) | 277 (-40) | 161 (-40) | 395 (-40) | 112 (-40) | 326 (125) | 277 (-40) | 161 (-40) | 395 (-40) | 112 (-40) | 326 (125) |
+| lvt MP1..MP4, largest Vds/Vov | 0.007 (125) | 0.016 (125) | 0.004 (125) | 0.044 (125) | 0.003 (125) | 0.007 (125) | 0.016 (125) | 0.004 (125) | 0.044 (125) | 0.003 (125) |
+
+Every named node over all corners, supplies and temperatures:
+
+| node | lowest (V) | where | highest (V) | where |
+|---|---|---|---|---|
+| BIAS | 0.417 | sf, 1.1 V, -40 °C | 1.216 | fs, 1.3 V, 125 °C |
+| DA | 0.419 | sf, 1.1 V, -40 °C | 1.211 | fs, 1.3 V, 125 °C |
+| E2 | 0.384 | ss, 1.1 V, 125 °C | 0.742 | ff, 1.3 V, -40 °C |
+| G | 0.555 | sf, 1.1 V, 125 °C | 0.975 | fs, 1.3 V, -40 °C |
+| GB | 0.555 | sf, 1.1 V, 125 °C | 0.975 | fs, 1.3 V, -40 °C |
+| M | 0.387 | ss, 1.1 V, 125 °C | 0.743 | ff, 1.3 V, -40 °C |
+| R | 0.457 | ss, 1.1 V, 125 °C | 0.785 | ff, 1.3 V, -40 °C |
+| TB | 0.426 | sf, 1.3 V, 125 °C | 0.528 | fs, 1.1 V, -40 °C |
+| TS | 0.129 | fs, 1.1 V, 125 °C | 0.329 | sf, 1.3 V, -40 °C |
+| VCTAT | 0.457 | ss, 1.1 V, 125 °C | 0.785 | ff, 1.3 V, -40 °C |
+| SD | 0.260 | sf, 1.3 V, 125 °C | 0.427 | fs, 1.1 V, -40 °C |
+| SU | 0.002 | sf, 1.1 V, -40 °C | 0.029 | fs, 1.3 V, -40 °C |
+
+Made by `tclsh sizing/run.tcl` through `sizing::core_headroom_step` (decks `build/sizing/core_headroom/core_headroom_*.sp`).
+Not run here: mismatch, the chain on BIAS and the averaging OTAs.
+
 ## The native's place, the add/subtract bodies and the bias law
 
 The design review's fault 3 asks for the native nfet_03v3_nvt where its negative Vgs adds headroom, and suggests a cascode on the mirror's output with its gate at a fixed low voltage. We tried that place first, with the same sizes and the gate at VSS. The native's |Vgs| sets the mirror output's drain, and it grows with temperature and at the fast n corners, while the second stage's Vgs, which sets the cascode's drain, falls in both. So the cascode runs out of drain voltage when hot, and at the slow n corners the mirror's output runs out when cold. On the second stage's amplifier, still with its gate at VSS, the native keeps the amplifier's drain 3 kT/q up for nothing and leaves the first stage's drains at the mirror's level. Least margin (Vds less 3 kT/q) of the chosen chain with the native moved to the mirror's output:

@@ -8,7 +8,7 @@ and `signoff run signoff/rk_blocks.toml` for the schematic of `rk_ctat` (rows `c
 |---|---|---|---|
 | first version: replica on E1 fed with 3/8 of the core current, nine units (schematic, 1.2 V) | 1.977 / 1.768 | 1.579 / 1.957 | 1.869 / 1.499 |
 | design: branch A reaches D1 through the replica, six units (ideal mirror and amplifier) | 1.343 / 1.461 | 1.042 / 1.568 | 1.458 / 1.325 |
-| design (schematic, 1.2 V) | 1.345 / 1.459 | 1.020 / 1.468 | 1.459 / 1.324 |
+| design (schematic, 1.2 V) | 1.344 / 1.462 | 1.019 / 1.472 | 1.458 / 1.327 |
 
 The first version met the law at tt, but its replica was fed by a mirror unit of its own, whose
 drain sat 0.15 V above the branches'. At -40 °C its natives drop towards weak inversion, where the
