@@ -4,7 +4,6 @@ mim_0p5: capacitance of rk_mim_0p5 between TOP and BOT from an AC run
 
 * Hand value from the plan: 2 plates of 11.03 um, 2 fF/um2 times (w + dw)(l + dw)
 * for each plate, dw = 0.15 um
-.param vdd=1.2
 .param plates=2
 .param side=11.03
 .param ca=2e-15

@@ -4,7 +4,6 @@ mirror_k2: current ratio of rk_mirror_k2 against K = 2 at matched drain voltages
 
 * pfet_01v8 has the highest threshold of the mirror devices. At 20 nA its diode input sits at a
 * VSG of 1.0 V at ss, -40 C, which leaves 0.1 V of the 1.1 V supply for the input current source.
-.param vdd=1.2
 .param k=2
 .param iin=20n
 

@@ -4,7 +4,6 @@ mirror_k9_5: current ratio of rk_mirror_k9_5 against K = 9/5 at matched drain vo
 
 * 200 nA is the PTAT stage's side current at 27 C in the plan's pair measurements, and the
 * mirror of a stage carries that current.
-.param vdd=1.2
 .param k={9/5}
 .param iin=200n
 

@@ -5,7 +5,6 @@ pair_n40: subthreshold gate offset of rk_pair_n40 against n VT ln 40
 * Side A is one string of five units, so it acts as one unit at 5 ibias, and each of the
 * eight side B units carries ibias/8. The slope run sits at the geometric mean of the two,
 * ibias sqrt(5/8), the middle of the offset's span in ln I.
-.param vdd=1.2
 .param ratio=40 unita=5 unitb=0.125
 .param ibias=5n
 .param imid={ibias*sqrt(unita*unitb)}

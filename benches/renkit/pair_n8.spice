@@ -5,7 +5,6 @@ pair_n8: subthreshold gate offset of rk_pair_n8 against n VT ln 8
 * Side A is one unit at ibias, and each of the eight side B units carries ibias/8. The slope
 * run sits at the geometric mean of the two, ibias sqrt(1/8), the middle of the offset's span
 * in ln I.
-.param vdd=1.2
 .param ratio=8 unita=1 unitb=0.125
 .param ibias=5n
 .param imid={ibias*sqrt(unita*unitb)}

@@ -6,7 +6,6 @@ pnp_1x8: VEB difference of rk_pnp_1x8 at equal emitter currents against VT ln 8
 * planned D1 current at 27 C, near the bottom of the ratio's curve against current. The row takes
 * dVEB over VT ln 8. The slope factor n of one kit unit, from VEB against ln I at the geometric
 * mean of the two unit currents, is printed beside it.
-.param vdd=1.2
 .param ibias=400n
 .param imid={ibias/sqrt(8)}
 .param ilow={0.95*imid} ihigh={1.05*imid}

@@ -5,7 +5,6 @@ pnp_1x8_small: VEB difference of rk_pnp_1x8_small at equal emitter currents agai
 * D1 is one unit at ibias and each of the eight D2 units carries ibias/8. The 0.68 um model has
 * an emission coefficient of 1.028, so dVEB is compared with n VT ln 8, where n comes from one
 * kit unit's slope of VEB against ln I at the geometric mean of the two unit currents.
-.param vdd=1.2
 .param ibias=100n
 .param imid={ibias/sqrt(8)}
 .param ilow={0.95*imid} ihigh={1.05*imid}

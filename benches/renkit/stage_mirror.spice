@@ -4,7 +4,6 @@ stage_mirror: current ratio of rk_stage_mirror against K = 4 at matched drain vo
 
 * 50 nA is the diode current of a PTAT stage at 27 C in the sizing study, and the output
 * carries four times that.
-.param vdd=1.2
 .param k=4
 .param iin=50n
 

@@ -5,7 +5,6 @@ stage_pair: subthreshold gate offset of rk_stage_pair against n VT ln 15
 * Side A is one unit at ibias, and each of the fifteen side B units carries ibias/15. The slope
 * run sits at the geometric mean of the two, ibias sqrt(1/15), the middle of the offset's span
 * in ln I.
-.param vdd=1.2
 .param ratio=15 unita=1 unitb={1/15}
 .param ibias=5n
 .param imid={ibias*sqrt(unita*unitb)}

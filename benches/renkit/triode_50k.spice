@@ -6,7 +6,6 @@ triode_50k: resistance of rk_triode_50k at 0.45 to 0.8 V common mode against its
 * P and N at the run's temperature, centred on the common mode. The native's gate sits vgn above
 * M and never above VDD. With 0.3 V it stays under 1.1 V over the whole sweep. The pfet's gate is
 * at VSS.
-.param vdd=1.2
 .param vgn=0.3
 .param wnat=0.6 lnat=0.55 snat=2
 .param wpfet=1.2 lpfet=0.35 spfet=1
