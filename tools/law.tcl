@@ -144,7 +144,6 @@ proc law::exponents {temps currents} {
     return $result
 }
 
-# Problems of the two exponents against TARGET plus or minus HALFWIDTH, inclusive
 # Exponents of a two-column sweep file, temperature and current; ngspice writes currents with
 # either sign, so their magnitudes are fitted
 proc law::sweep_exponents {path} {
@@ -152,6 +151,7 @@ proc law::sweep_exponents {path} {
     return [exponents [lmap row $rows {lindex $row 0}] [lmap row $rows {expr {abs([lindex $row 1])}}]]
 }
 
+# Problems of the two exponents against TARGET plus or minus HALFWIDTH, inclusive
 proc law::band_check {exponents target halfwidth} {
     if {![finite $target]} {
         error "law: target \"$target\" is not a finite number"
