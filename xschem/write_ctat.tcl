@@ -173,13 +173,4 @@ proc ctat::write {} {
     }
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv]} {
-        puts stderr "usage: tclsh xschem/write_ctat.tcl"
-        exit 2
-    }
-    if {[catch {ctat::write} message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+views::main [info script] ctat::write

@@ -157,6 +157,22 @@ proc views::cell {name symbol cell pins} {
     return [list $name $symbol "cell=$cell" $pins]
 }
 
+# Entry of a writer that takes no arguments: COMMAND runs when SCRIPT is the one tclsh started
+proc views::main {script command} {
+    global argv0 argv
+    if {![info exists argv0] || [file normalize $argv0] ne [file normalize $script]} {
+        return
+    }
+    if {[llength $argv]} {
+        puts stderr "usage: tclsh xschem/[file tail $script]"
+        exit 2
+    }
+    if {[catch {uplevel #0 $command} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
+
 # Writes CELL.sch under RENKIT_VIEWS, or under xschem/ of the project. The text goes beside the
 # target and is renamed, so a failed run leaves no half file.
 proc views::save {cell text} {

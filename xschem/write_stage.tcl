@@ -119,13 +119,4 @@ proc stage::write {} {
     views::save $cell $text
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv]} {
-        puts stderr "usage: tclsh xschem/write_stage.tcl"
-        exit 2
-    }
-    if {[catch {stage::write} message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+views::main [info script] stage::write

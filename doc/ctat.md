@@ -33,7 +33,7 @@ mirror units, and pfet loads of the mirror's own unit, so the OTA's two drains r
 line's current density and level. The pair is low-threshold rather than native because a native
 pair leaves its output device no drain voltage at -40 °C and 1.1 V, where VCTAT is 0.78 V and the
 gate line about 0.5 V. The pair's width sets where its common source sits, and 4/2 um keeps both
-the tail at 125 °C and the output device at -40 °C above 3 kT/q (1/2 um left the tail 28 mV short
+the tail at 125 °C and the output device at -40 °C above 3 kT/q (1/2 um, commit 14fbd33, left the tail 28 mV short
 at fs, 1.1 V, 125 °C). A 0.5 pF `rk_mim_0p5` from BIAS to VDD adds to the mirror's gates on the
 gate line. The loop gain of the core is not run yet; the start-up transients come within 0.012 %
 of the operating point by 100 us at every corner, temperature and supply of the `startup` rows.
