@@ -27,6 +27,9 @@ CTAT_SIZES := sizing/ctat_sizes.tcl
 CTAT_SCHEMATICS := $(VIEWS)/xschem/rk_ctat.sch $(VIEWS)/xschem/rk_startup.sch
 CTAT_NETLISTS := $(VIEWS)/cells/rk_ctat.spice $(VIEWS)/cells/rk_startup.spice
 
+# The chain benches of rk_blocks are written from the same sizes
+BENCH_DECKS := $(VIEWS)/benches/stage_loop.spice $(VIEWS)/benches/stage_step.spice $(VIEWS)/benches/chain_step.spice
+
 # Cells with no matched group by design: the checker proves their rings and dummies only
 NO_GROUP := rk_triode_50k rk_triode_200k rk_mim_0p5 rk_mim_1p0 rk_stage_miller rk_ring_ptap rk_ring_ntap rk_ring_dnw
 
@@ -48,7 +51,10 @@ $(STAGE_CELLS:%=build/mag/%.mag): $(SIZES)
 
 # Schematics and netlists are built under build/views. signoff's rebuilt check holds the
 # committed copies in xschem/ and cells/ equal to them; update-views refreshes those copies.
-views: $(BUILT_NETLISTS) $(STAGE_NETLIST) $(CTAT_NETLISTS)
+views: $(BUILT_NETLISTS) $(STAGE_NETLIST) $(CTAT_NETLISTS) $(BENCH_DECKS)
+
+$(BENCH_DECKS) &: $(SIZES) sizing/lib/circuit.tcl benches/rk_blocks/decks.tcl benches/rk_blocks/write_decks.tcl
+	tclsh benches/rk_blocks/write_decks.tcl $(VIEWS)/benches
 
 $(VIEWS)/xschem/%.sch: $(GENERATORS) xschem/write_schematics.tcl
 	RENKIT_VIEWS=$(VIEWS) tclsh xschem/write_schematics.tcl $*
@@ -67,6 +73,7 @@ $(VIEWS)/cells/%.spice: $(VIEWS)/xschem/%.sch $(EXPORT_INPUTS)
 update-views: views
 	cp $(BUILT_SCHEMATICS) $(STAGE_SCHEMATIC) $(CTAT_SCHEMATICS) xschem/
 	cp $(BUILT_NETLISTS) $(STAGE_NETLIST) $(CTAT_NETLISTS) cells/
+	cp $(BENCH_DECKS) benches/rk_blocks/
 
 build/gds/%.gds: build/mag/%.mag tools/write_gds.tcl
 	@mkdir -p build/gds

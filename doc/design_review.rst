@@ -341,3 +341,54 @@ linear averaging OTAs and a VREF load range. Its review found four more faults.
        loop-gain bench at both capacitance ends.
      - Planned: the buffer's benches and the ``op``, ``tempco`` and ``startup`` runs at the
        ends of VREF's load (plan step 8; ``bench:vref_load`` in ``signoff/pending``).
+
+Faults of the third round
+-------------------------
+
+Sizing part 1 fitted the chain at DC, and runs on that chain showed that its stage oscillates.
+The plan gained a nulling element, large-step runs and new budget lines, and the review of the
+changed sections found six faults. Issue 16 enters the three that concern the stage's loop; the
+others (19, 20 and 23) come with issue 17. Figures below are from ``signoff sim
+signoff/rk_blocks.toml BENCH --schematic`` on the stage schematic, 30 points each (tt, ss, ff,
+sf, fs at -40, 27 and 125 °C, 1.1 and 1.3 V). The compensations tried are in
+``studies/stage_loop/attempts.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The sized stage oscillates: -50 to -61 degrees of phase margin with 0.5 pF, and no cap
+       from 0.25 to 4 pF mends it.
+     - chain dead
+     - A nulling element in series with the Miller cap, now 0.25 pF.
+     - Rows ``stage_pm`` (at least 45 degrees) and ``stage_gm`` (at least 10 dB) of
+       ``signoff/rk_blocks.toml`` on the ``stage_loop`` bench, each stage at its chain level
+       with its real load: least 46.0 degrees (fs, 125 °C) and 15.7 dB (ss, -40 °C). The
+       fault ``stage_miller_deleted`` removes the cap, and ``stage_pm`` falls to 22 degrees
+       (tt, 125 °C, in a trial copy). The sizing fit drops any candidate under 45 degrees.
+   * - 21
+     - A strong-inversion triode nulling element tracks the wrong way: set to 1 Mohm when hot
+       it is 0.45 Mohm when cold.
+     - oscillation when cold
+     - A weak-inversion nfet_01v8_lvt whose gate sits one replica Vgs above a copy of DA's
+       level, fed by a small copy of the bias line, so its resistance is about VT over that
+       copy's current (about 2 Mohm at 27 °C, falling as 1/T).
+     - The same rows at -40 and 125 °C.
+   * - 22
+     - The Miller two-stage can relax by charge relocation when its output swings low.
+     - settled, start-up
+     - A smaller Miller cap behind a larger nulling resistance, so that DA's swing kicks OUT
+       less than the next stage can absorb; more second-stage current and a 1 pF cap with
+       1 Mohm were tried and relax, or exceed the chain's current budget.
+     - Rows ``chain_ripple`` (at most 2 mV), ``chain_started`` (at most 5 mV) and
+       ``stage_ripple`` (at most 1 mV), all missed and pending. The closed chain settles within
+       1.04 mV everywhere but fs, -40 °C, where it relaxes (471 mV) while the divider's middle
+       node wanders. After a 0.2 V step the stage keeps a 2 MHz ripple of about 12 mV at ss,
+       125 °C and ff, 27 °C. More second-stage current cures both in the study but exceeds the
+       chain's current budget. The thesis' final stage (figure 2.7) is not simulated yet.

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] lib chain.tcl]
 source [file join [file dirname [info script]] design.tcl]
+source [file join [file dirname [info script]] loop.tcl]
 
 namespace eval sizing {
     variable vref_window {0.54 0.66}
@@ -149,7 +150,30 @@ proc sizing::chain_step {out kit corners} {
         error "sizing: none of the $screen_count least drifting candidates keeps every margin at\
             [join $headroom_corners {, }], 1.1 and 1.3 V: [join [lmap {name worst} $headroom {string cat "$name [format %.0f [expr {1000 * [lindex $worst 0]}]] mV ([lrange $worst 1 end])"}] {; }]"
     }
-    set best [fit::best $passing worst_drift name]
+
+    # the stage loop at every corner, temperature end and supply; among those that keep the
+    # phase margin, the least drifting, or one within 5 ppm/K that drifts less at sf and fs
+    set margins [loop_screen [file join $folder loop] $kit $headroom_corners \
+        [lmap entry $passing {dict get $entry sizes}]]
+    set stable [loop_passing $passing $margins]
+    if {![llength $stable]} {
+        error "sizing: no candidate that keeps its headroom keeps a phase margin of\
+            $sizing::pm_limit degrees: [join [lmap entry $passing {
+                loop_summary [dict get $entry name] $margins
+            }] {; }]"
+    }
+    set skewed {}
+    foreach entry $stable {
+        set name [dict get $entry name]
+        set worst 0.0
+        foreach vdd {1.1 1.3} {
+            foreach corner {sf fs} {
+                set worst [expr {max($worst, [dict get $screen_runs $vdd $name $corner drift])}]
+            }
+        }
+        dict set skewed $name $worst
+    }
+    set best [prefer_skewed $stable $skewed]
     set sizes [dict get $best sizes]
     set after [dict get $best after]
 
@@ -181,9 +205,15 @@ proc sizing::chain_step {out kit corners} {
             [dict get $table v(vref)]]
     }
 
+    set skewed_best [lmap vdd {1.1 1.3} {
+        list $vdd [dict get $screen_runs $vdd [dict get $best name] sf drift] \
+            [dict get $screen_runs $vdd [dict get $best name] fs drift]
+    }]
     set result [dict create best $best sizes $sizes supply $supply_runs law $law_runs \
-        judged $judged csv $csv screen $headroom]
-    return [dict create result $result section [chain_section $result $corners]]
+        judged $judged csv $csv screen $headroom margins $margins skewed $skewed \
+        skewed_best $skewed_best]
+    return [dict create result $result section [chain_section $result $corners] \
+        loop_section [loop_section $result]]
 }
 
 proc sizing::chain_section {result corners} {
@@ -203,8 +233,9 @@ proc sizing::chain_section {result corners} {
         and 4 (N 5 to 16) with pair units of 4/4 and 4/2 um, in each of the three placements. A\
         candidate stays when its Vref at 27 °C lies in 0.54 to 0.66 V at tt, ss and ff and its\
         saturated devices all keep 3 kT/q there. The $screen_count with the least worst-corner box\
-        drift then run at tt, ss, ff, sf and fs at 1.1 and 1.3 V, and the least drifting of those whose\
-        margins all hold is chosen."
+        drift then run at tt, ss, ff, sf and fs at 1.1 and 1.3 V. Of those whose margins all hold and\
+        whose stages all keep 45 degrees of phase margin (section \"Stage loop\"), the least drifting\
+        is chosen, or one within 5 ppm/K of it that drifts less at sf and fs."
     lappend lines ""
     lappend lines "| placement (after stage) | s | best N, K, pair L (um) | worst drift (ppm/K) | Vref at 27 °C, [join $corners { / }] (V) | least margin at 1.2 V (mV) | holds the window and margins |"
     lappend lines "|---|---|---|---|---|---|---|"
@@ -268,8 +299,8 @@ proc sizing::chain_section {result corners} {
     }
     lappend lines ""
     lappend lines "Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/scan/*.sp`, `screen/*.sp`\
-        and `law*/*.sp`). Not run here: the sf and fs corners of the drift (the\
-        specification's drift row names tt, ss and ff), mismatch, a real core, real averaging OTAs and\
+        and `law*/*.sp`). The drift at sf and fs is in section \"Stage loop\" (the specification's\
+        drift row names tt, ss and ff). Not run here: mismatch, a real core, real averaging OTAs and\
         the buffer."
     return [join $lines \n]
 }

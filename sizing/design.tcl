@@ -7,6 +7,10 @@
 # voltage. The native cascode (4/0.6 um, gate at VSS) keeps the amplifier's drain at least
 # 3 kT/q up at fs and ss, -40 degC, and leaves the cascode 3 kT/q at sf, 125 degC. It has two
 # units rather than one, because one left the amplifier 1 to 3 mV short at fs, -40 degC.
+#
+# The Miller cap is 0.25 pF in series with a weak-inversion nfet of about 2 Mohm at 27 degC
+# (studies/stage_loop). A larger cap gives wider small-signal margins, but the closed chain then
+# relaxes after a supply ramp.
 set design {
     stage {
         pair {model pfet_01v8_lvt w 4 l 4 ma 1 sa 1 mb 8 sb 1}
@@ -15,7 +19,8 @@ set design {
         mirror {model nfet_01v8_lvt w 4 l 1 a 3 b 1}
         amplifier {model nfet_01v8_lvt w 4 l 1 units 1}
         cascode {model nfet_03v3_nvt w 4 l 0.6 units 2}
-        miller {c 0.5}
+        miller {c 0.25}
+        nulling {model nfet_01v8_lvt w 1 l 1 units 1 replica 1 source_w 2 source_l 7 level_w 1}
     }
     addsub {model nfet_01v8_lvt w 1 l 4}
     chain {stages 4 subtract_after {1 3}}

@@ -40,7 +40,7 @@ proc sizing::sizes_text {sizes command} {
     foreach key {stage addsub chain bias pnp} {
         if {$key eq "stage"} {
             lappend lines "    stage \{"
-            foreach part {pair tail load mirror amplifier cascode miller} {
+            foreach part {pair tail load mirror amplifier cascode miller nulling} {
                 lappend lines "        $part [list [dict get $sizes stage $part]]"
             }
             lappend lines "    \}"
@@ -127,6 +127,8 @@ proc sizing::report_text {command corners sizes pnp chain stage headroom core_he
     lappend lines [dict get $stage section]
     lappend lines ""
     lappend lines [dict get $chain section]
+    lappend lines ""
+    lappend lines [dict get $chain loop_section]
     lappend lines ""
     lappend lines [dict get $headroom section]
     lappend lines ""

@@ -12,6 +12,9 @@ proc sizing::variants_step {out kit corners sizes} {
     # native cascode on the mirror's output instead of on the amplifier
     set mirror $sizes
     dict set mirror stage cascode place mirror
+
+    # a DC comparison, and the nulling element, which carries no DC current, needs the amplifier's cascode
+    dict unset mirror stage nulling
     set cascode {}
     foreach vdd {1.1 1.3} {
         set runs [chain_runs [file join $folder cascode] $kit $headroom_corners $vdd [list $mirror]]

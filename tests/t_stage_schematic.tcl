@@ -4,7 +4,7 @@ source sizing/lib/circuit.tcl
 
 namespace eval stage_test {
     variable cell rk_ptat_stage
-    variable labels {s da db x}
+    variable labels {s da db x mz ng y}
     variable mim sky130_fd_pr__cap_mim_m3_1
     variable terminals {d g s b}
 }
@@ -222,6 +222,8 @@ test "stage: the committed netlists agree with circuit::stage" {
     foreach side {a b} {
         incr want [expr {[circuit::count $sizes [list pair m$side]] * [circuit::count $sizes [list pair s$side]]}]
     }
+    # nulling element, its replica, the bias copy and the level device
+    incr want [expr {[circuit::count $sizes {nulling units}] + [circuit::count $sizes {nulling replica}] + 2}]
     expect_equal [stage_test::compare cells/rk_ptat_stage.spice [stage_test::cells]] $want "transistors"
 }
 

@@ -59,7 +59,7 @@ proc stage::rows {sizes} {
             {D OUT G BIAS S VDD B VDD}]]
     set input [list \
         [views::cell Xpair rk_diffpair.sym rk_stage_pair {GA IN GB FB DA DA DB DB S S B S}] \
-        [views::cell Xmiller rk_mimcap.sym rk_stage_miller {TOP DA BOT OUT}]]
+        [views::cell Xmiller rk_mimcap.sym rk_stage_miller {TOP MZ BOT OUT}]]
     lappend input {*}[units Mcascode [circuit::count $sizes {cascode units}] $cascode_model \
         [circuit::length $sizes {cascode w}] [circuit::length $sizes {cascode l}] \
         {D OUT G VSS S X B VSS}]
@@ -67,7 +67,24 @@ proc stage::rows {sizes} {
     lappend sink {*}[units Mamplifier [circuit::count $sizes {amplifier units}] $amplifier_model \
         [circuit::length $sizes {amplifier w}] [circuit::length $sizes {amplifier l}] \
         {D X G DA S VSS B VSS}]
-    return [list $supply $input $sink]
+    return [list $supply $input $sink [nulling $sizes]]
+}
+
+# The nulling element from DA to the Miller cap and its replica, as in circuit::nulling
+proc stage::nulling {sizes} {
+    set model [circuit::require $sizes {nulling model}]
+    set w [circuit::length $sizes {nulling w}]
+    set l [circuit::length $sizes {nulling l}]
+    set result [units Mnull [circuit::count $sizes {nulling units}] $model $w $l {D DA G NG S MZ B VSS}]
+    lappend result {*}[units Mnsource 1 [circuit::require $sizes {tail model}] \
+        [circuit::length $sizes {nulling source_w}] [circuit::length $sizes {nulling source_l}] \
+        {D NG G BIAS S VDD B VDD}]
+    lappend result {*}[units Mnreplica [circuit::count $sizes {nulling replica}] $model $w $l \
+        {D NG G NG S Y B VSS}]
+    lappend result {*}[units Mnlevel 1 [circuit::require $sizes {amplifier model}] \
+        [circuit::length $sizes {nulling level_w}] [circuit::length $sizes {amplifier l}] \
+        {D Y G Y S VSS B VSS}]
+    return $result
 }
 
 proc stage::schematic {sizes} {
@@ -80,12 +97,13 @@ proc stage::schematic {sizes} {
         set $key [circuit::count $sizes [list pair $key]]
     }
     set summary [format "pair rk_stage_pair (N = %g), mirror rk_stage_mirror (K = %d/%d),\
-        %d tail, %d load, %d amplifier and %d native cascode units, Miller rk_stage_miller (%g pF)" \
+        %d tail, %d load, %d amplifier and %d native cascode units, Miller rk_stage_miller (%g pF)\
+        behind a nulling element of %d nfet_01v8_lvt unit" \
         [expr {double($mb) * $sa / ($ma * $sb)}] \
         [circuit::count $sizes {mirror a}] [circuit::count $sizes {mirror b}] \
         [circuit::count $sizes {tail units}] [circuit::count $sizes {load units}] \
         [circuit::count $sizes {amplifier units}] [circuit::count $sizes {cascode units}] \
-        [circuit::length $sizes {miller c}]]
+        [circuit::length $sizes {miller c}] [circuit::count $sizes {nulling units}]]
 
     set body {}
     lappend body [views::text 0 -160 0.5 $cell]

@@ -103,9 +103,35 @@ proc circuit::stage {name sizes} {
     }
     lappend lines {*}[parallel load out bias vdd vdd $tmodel $tw $tl [count $sizes {load units}]]
     set side [format %.2f [expr {sqrt([length $sizes {miller c}] * 1000 / 2.0)}]]
-    lappend lines "Xmiller da out [model cap_mim_m3_1] w=$side l=$side"
+    if {[dict exists $sizes nulling]} {
+        if {$place ne "amplifier"} {
+            error "circuit: the nulling element needs the native cascode on the amplifier"
+        }
+        lappend lines {*}[nulling $sizes]
+        lappend lines "Xmiller mz out [model cap_mim_m3_1] w=$side l=$side"
+    } else {
+        lappend lines "Xmiller da out [model cap_mim_m3_1] w=$side l=$side"
+    }
     lappend lines ".ends $name"
     return [join $lines \n]
+}
+
+# The Miller cap's nulling element: nfets from DA to the cap in weak inversion, whose gate sits
+# one replica Vgs above a copy of DA's level. A small copy of the bias line feeds the replica, so
+# the channel resistance at zero Vds, VT over the copied current, follows 1/gm of the amplifier.
+# The level device is the amplifier's unit scaled to the copy's current.
+proc circuit::nulling {sizes} {
+    set model [require $sizes {nulling model}]
+    set w [length $sizes {nulling w}]
+    set l [length $sizes {nulling l}]
+    set lines [list "* nulling element and its replica"]
+    lappend lines {*}[parallel nz da ng mz vss $model $w $l [count $sizes {nulling units}]]
+    lappend lines [mos nsource ng bias vdd vdd [require $sizes {tail model}] \
+        [length $sizes {nulling source_w}] [length $sizes {nulling source_l}]]
+    lappend lines {*}[parallel nreplica ng ng y vss $model $w $l [count $sizes {nulling replica}]]
+    lappend lines [mos nlevel y y vss vss [require $sizes {amplifier model}] \
+        [length $sizes {nulling level_w}] [length $sizes {amplifier l}]]
+    return $lines
 }
 
 # Where the native cascode sits: on the amplifier (the design) or on the mirror's output

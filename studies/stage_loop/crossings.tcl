@@ -1,0 +1,78 @@
+#!/usr/bin/env tclsh
+# The stage_loop and chain_step benches at the crossings: ss cold and ff hot at 1.1 V, each with
+# the MIM cap at its low and high corner. ngspice runs in its own mode, as rk_blocks sets it.
+
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here .. ..]]
+source [file join $root tools loop.tcl]
+
+if {![info exists ::env(PDK_ROOT)]} {
+    puts stderr "crossings: PDK_ROOT is not set"
+    exit 1
+}
+set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+if {![file isdirectory $kit]} {
+    puts stderr "crossings: no kit at $kit"
+    exit 1
+}
+set folder [file join $root build studies stage_loop crossings]
+file mkdir $folder
+set handle [open [file join $folder .spiceinit] w]
+puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+close $handle
+
+proc header {fet cap} {
+    global kit
+    set lines {}
+    foreach parameter {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+        lappend lines ".param $parameter"
+    }
+    foreach file [list parameters_fet_$fet parameters_res_nom parameters_cap_$cap models_global \
+            models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include [file join $kit continuous $file.spice]"
+    }
+    return [join $lines \n]
+}
+
+proc deck {bench fet cap temp vdd} {
+    global root
+    set handle [open [file join $root benches rk_blocks $bench.spice]]
+    set text [read $handle]
+    close $handle
+    set text [regsub -line {^\.lib .*$} $text "[header $fet $cap]\n.temp $temp\n.param vdd=$vdd\n.option seed=1"]
+    return [string map [list ".include cells/" ".include $root/cells/"] $text]
+}
+
+set results {}
+foreach {fet temp} {ss -40 ff 125} {
+    foreach cap {low high} {
+        foreach bench {stage_loop chain_step} {
+            set name ${bench}_${fet}_${temp}_cap_$cap
+            set run [file join $folder $name]
+            file mkdir $run
+            set handle [open [file join $run run.sp] w]
+            puts $handle [deck $bench $fet $cap $temp 1.1]
+            close $handle
+            if {[catch {exec env SPICE_USERINIT_DIR=$folder sh -c "cd [list $run] && ngspice -b run.sp" 2>@1} log]} {
+                puts stderr "crossings: $name failed"
+                exit 1
+            }
+            if {$bench eq "stage_loop"} {
+                set stages {}
+                for {set k 1} {$k <= 4} {incr k} {
+                    lappend stages [loop::margins [loop::response [file join $run loop${k}_v.txt] [file join $run loop${k}_i.txt]]]
+                }
+                set least [loop::least $stages]
+                set line [format "least phase margin %.1f deg (stage %d), least gain margin %.1f dB" \
+                    [dict get $least pm_deg] [dict get $least pm_deg_stage] [dict get $least gm_db]]
+            } else {
+                if {![regexp -line {^ripple_mv = (\S+)} $log -> ripple] || ![regexp -line {^error_mv = (\S+)} $log -> error]} {
+                    puts stderr "crossings: $name printed no figures"
+                    exit 1
+                }
+                set line [format "ripple %.3g mV, error %.3g mV" $ripple $error]
+            }
+            puts "$fet, $temp degC, 1.1 V, MIM $cap, $bench: $line"
+        }
+    }
+}

@@ -1,0 +1,189 @@
+# The chain benches' decks, the sizing's stage loop screen and the nulling element
+
+source sizing/chain.tcl
+
+proc stage_loop_sizes {} {
+    source sizing/sizes.tcl
+    return $sizes
+}
+
+# Files of a two-pole response A0 / ((1 + jf/100) (1 + jf/P2)). The current run's load side
+# takes a millionth of the injected current, so Middlebrook's combination is Tv within 1e-6.
+proc stage_loop_write {dir stem p2} {
+    set vhandle [open [file join $dir ${stem}_v.txt] w]
+    set ihandle [open [file join $dir ${stem}_i.txt] w]
+    for {set i 0} {$i <= 200} {incr i} {
+        set f [expr {10.0 ** (-1.0 + $i / 20.0)}]
+        set a [expr {$f / 100.0}]
+        set b [expr {$f / $p2}]
+        set re [expr {1.0 - $a * $b}]
+        set im [expr {$a + $b}]
+        set norm [expr {($re * $re + $im * $im) / 3000.0}]
+        puts $vhandle [format "%.12e %.12e %.12e 1.0 0.0" $f [expr {-$re / $norm}] [expr {$im / $norm}]]
+        puts $ihandle [format "%.12e 1.0 0.0 1e-6 0.0" $f]
+    }
+    close $vhandle
+    close $ihandle
+}
+
+proc stage_loop_entry {name drift} {
+    return [dict create name $name worst_drift $drift sizes {}]
+}
+
+proc stage_loop_margins {values} {
+    set result {}
+    foreach {name pm} $values {
+        dict set result $name pm [list $pm tt 1.1 -40 1]
+    }
+    return $result
+}
+
+# decks
+
+test "decks: the committed bench decks equal the ones written from sizing/sizes.tcl" {
+    set dir [scratch stage_loop_decks]
+    exec tclsh benches/rk_blocks/write_decks.tcl $dir
+    foreach name {stage_loop stage_step chain_step} {
+        set handle [open [file join $dir $name.spice]]
+        set built [read $handle]
+        close $handle
+        set handle [open benches/rk_blocks/$name.spice]
+        set committed [read $handle]
+        close $handle
+        expect_equal [expr {$built eq $committed}] 1 "$name.spice"
+    }
+}
+
+test "decks: every stage under test has its probe, and the probes start at zero" {
+    set text [join [decks::stage_loop rk_ptat_stage [stage_loop_sizes]] \n]
+    for {set index 1} {$index <= 4} {incr index} {
+        foreach line [list "Vz$index tfb$index tout$index dc 0 ac 0" "Iz$index 0 tfb$index dc 0 ac 0" \
+                "Xdut$index vdd 0 tin$index tfl$index tout$index tbias rk_ptat_stage"] {
+            if {[string first $line $text] < 0} {error "no line \"$line\""}
+        }
+    }
+}
+
+test "decks: stage 3 sits at the second follower's output and stage 4 at stage 3's output" {
+    set text [join [decks::stage_loop rk_ptat_stage [stage_loop_sizes]] \n]
+    foreach line {"Ein3 tin3 0 i3 0 1" "Ein4 tin4 0 o3 0 1" "Ein1 tin1 0 half 0 1"} {
+        if {[string first $line $text] < 0} {error "no line \"$line\""}
+    }
+}
+
+test "decks: sizes without an add/subtract device are refused" {
+    set sizes [stage_loop_sizes]
+    dict unset sizes addsub
+    expect_error "*the sizes have no addsub*" {decks::all $sizes}
+}
+
+test "decks: the writer stops on a missing sizes file and writes no deck" {
+    set dir [scratch stage_loop_writer]
+    file mkdir [file join $dir benches rk_blocks] [file join $dir sizing lib]
+    file copy benches/rk_blocks/write_decks.tcl benches/rk_blocks/decks.tcl [file join $dir benches rk_blocks]
+    file copy sizing/lib/circuit.tcl [file join $dir sizing lib]
+    if {![catch {exec tclsh [file join $dir benches rk_blocks write_decks.tcl] [file join $dir out]} message]} {
+        error "the writer passed without sizes"
+    }
+    if {![string match "*no readable sizes file*" $message]} {error "unclear message: $message"}
+    expect_equal [glob -nocomplain [file join $dir out *.spice]] {} "decks written"
+}
+
+# nulling element
+
+test "circuit: the Miller cap sits behind the nulling element, whose gate is the replica's" {
+    set text [circuit::stage s [dict get [stage_loop_sizes] stage]]
+    foreach line {"Xmiller mz out" "Xnz1 da ng mz vss" "Xnreplica1 ng ng y vss" "Xnlevel y y vss vss" "Xnsource ng bias vdd vdd"} {
+        if {[string first $line $text] < 0} {error "no \"$line\" in the stage"}
+    }
+}
+
+test "circuit: a nulling element with the cascode on the mirror is refused" {
+    set stage [dict get [stage_loop_sizes] stage]
+    dict set stage cascode place mirror
+    expect_error "*nulling element needs the native cascode on the amplifier*" {circuit::stage s $stage}
+}
+
+test "circuit: a nulling element without its bias copy is refused" {
+    set stage [dict get [stage_loop_sizes] stage]
+    dict unset stage nulling source_l
+    expect_error "*nulling.source_l*" {circuit::stage s $stage}
+}
+
+# screen
+
+test "screen: a least margin just above 45 degrees stays and just under is dropped" {
+    set entries [list [stage_loop_entry a 10] [stage_loop_entry b 11]]
+    set kept [sizing::loop_passing $entries [stage_loop_margins {a 45.01 b 44.99}]]
+    expect_equal [lmap entry $kept {dict get $entry name}] a
+    set kept [sizing::loop_passing $entries [stage_loop_margins {a 44.99 b 45.01}]]
+    expect_equal [lmap entry $kept {dict get $entry name}] b
+}
+
+test "screen: a candidate with no margin is an error" {
+    expect_error "*no stage loop margin for b*" {
+        sizing::loop_passing [list [stage_loop_entry a 10] [stage_loop_entry b 11]] [stage_loop_margins {a 50}]
+    }
+}
+
+test "screen: within 5 ppm/K the less skewed drift wins, in both orders" {
+    set a [stage_loop_entry a 20.0]
+    set b [stage_loop_entry b 24.0]
+    expect_equal [dict get [sizing::prefer_skewed [list $a $b] {a 90 b 60}] name] b
+    expect_equal [dict get [sizing::prefer_skewed [list $b $a] {a 90 b 60}] name] b
+    expect_equal [dict get [sizing::prefer_skewed [list $b $a] {a 60 b 90}] name] a
+}
+
+test "screen: a candidate just past 5 ppm/K keeps out however little it drifts at sf and fs" {
+    set a [stage_loop_entry a 20.0]
+    set b [stage_loop_entry b 25.01]
+    expect_equal [dict get [sizing::prefer_skewed [list $b $a] {a 90 b 10}] name] a
+}
+
+test "screen: kit nokit and corner zz are refused with no deck written" {
+    set dir [scratch stage_loop_screen]
+    set sizes [stage_loop_sizes]
+    expect_error "*no kit nokit*" {sizing::loop_screen $dir nokit {tt} [list $sizes]}
+    expect_error "*corner zz does not exist*" {sizing::loop_screen $dir sky130A {zz} [list $sizes]}
+    expect_equal [glob -nocomplain -directory $dir *.sp] {} "decks written"
+}
+
+test "screen: a run with no AC data is an error" {
+    set dir [scratch stage_loop_empty]
+    expect_error "*does not exist*" {sizing::loop_figures $dir deck_}
+}
+
+test "screen: the least over four synthetic stages is read from their files" {
+    set dir [scratch stage_loop_files]
+    foreach k {1 2 3 4} p2 {4e5 2e5 3e5 5e5} {
+        stage_loop_write $dir deck_loop$k $p2
+    }
+    set least [sizing::loop_figures $dir deck_]
+    expect_equal [dict get $least pm_deg_stage] 2 "stage of the least margin"
+    foreach k {1 2 3 4} p2 {2e5 4e5 3e5 1.5e5} {
+        stage_loop_write $dir deck_loop$k $p2
+    }
+    expect_equal [dict get [sizing::loop_figures $dir deck_] pm_deg_stage] 4 "stage of the least margin"
+}
+
+test "decks: the loop and step benches hold Vref, and the ramp bench closes the chain" {
+    set decks [decks::all [stage_loop_sizes]]
+    foreach name {stage_loop stage_step} {
+        if {[string first "Vvref vref 0 0.612" [dict get $decks $name]] < 0} {error "$name does not hold Vref"}
+        if {[string first "Baverage" [dict get $decks $name]] >= 0} {error "$name closes the chain"}
+    }
+    set ramp [dict get $decks chain_step]
+    foreach line {"Baverage vref 0 V = 0.5 * (v(e) + v(o4))" "Vramp ramp 0 dc 1 pwl(0 0 10u 1)" "I = v(ramp)*"} {
+        if {[string first $line $ramp] < 0} {error "chain_step lacks \"$line\""}
+    }
+}
+
+test "screen: a candidate with a run that never crosses unity is dropped, whatever its other margins" {
+    set margins [stage_loop_margins {a 60 b 50}]
+    dict set margins a failed [list {fs 1.1 -40 "loop: |T| stays below unity"}]
+    set kept [sizing::loop_passing [list [stage_loop_entry a 10] [stage_loop_entry b 11]] $margins]
+    expect_equal [lmap entry $kept {dict get $entry name}] b
+    if {![string match "a: no unity crossing at fs, 1.1, -40" [sizing::loop_summary a $margins]]} {
+        error "unclear summary: [sizing::loop_summary a $margins]"
+    }
+}

@@ -79,13 +79,14 @@ describes each generator.
 
 The chain's sizes come from simulation, not from the thesis. `tclsh sizing/run.tcl` runs the
 kit's PNP, one PTAT stage under each bias law, the fit of N K and the Vref/2 subtractions over
-the whole chain at tt, ss and ff, the headroom of the chain and of the CTAT core at five corners
-and both supply ends, and three numpy re-checks. With `-workers 5` it took 17 minutes on eight
-cores here. It writes its
+the whole chain at tt, ss and ff, the stage loop of the screened candidates at five corners, both
+temperature ends and both supply ends, the headroom of the chain and of the CTAT core, and three
+numpy re-checks. It writes its
 decks and sweeps to `build/sizing/`, and then writes `sizing/report.md` and `sizing/sizes.tcl`.
 CI does not run it, because the committed report is the record. A missing tool, kit or corner, a failed run or a
 figure that is not a number stops it before either file is written. The stage schematic
-`xschem/rk_ptat_stage.sch` and its primitive cells are built from `sizing/sizes.tcl`.
+`xschem/rk_ptat_stage.sch`, its primitive cells and the chain benches of `benches/rk_blocks`
+(written by `benches/rk_blocks/write_decks.tcl`) are built from `sizing/sizes.tcl`.
 
 ## The CTAT core
 
@@ -93,4 +94,6 @@ figure that is not a number stops it before either file is written. The stage sc
 from kit devices and the primitives' cells at the sizes of `sizing/ctat_sizes.tcl`, which
 `xschem/write_ctat.tcl` turns into their schematics. `signoff/rk_blocks.toml` holds them to
 their own rows on the schematic until they are laid out. `doc/ctat.md` describes the design and
-its results, and `studies/ctat` the attempts at the chain's bias law.
+its results, and `studies/ctat` the attempts at the chain's bias law. The same configuration
+holds the PTAT stage to its loop, step and chain rows (`doc/ptat_stage.md`, and the compensations
+tried in `studies/stage_loop`).

@@ -6,7 +6,8 @@ K holds apart, so the offset is about n(T) (kT/q) ln(N K). Side A of the pair ta
 K/(K + 1) of the tail current on one unit, and side B takes FB and carries the rest on N units. The
 mirror's diode sits on side B and its K units on side A. The first stage's output (DA) drives a
 common-source nfet whose drain is cascoded by native nfet_03v3_nvt devices with their gates at
-VSS, and a pfet from the bias line loads OUT. A MIM cap from DA to OUT sets the dominant pole.
+VSS, and a pfet from the bias line loads OUT. A MIM cap from OUT back to DA, through a
+nulling element, sets the dominant pole.
 
 The native's negative Vgs is what lets the cascode work with its gate on VSS. It holds the
 amplifier's drain (X) at 3 kT/q or more with no bias line, and the first stage's drains stay at
@@ -43,18 +44,54 @@ holds the exported stage netlist, with its cells, equal to the netlist the study
 | amplifier | nfet_01v8_lvt | 1 unit of 4/1 um |
 | cascode | nfet_03v3_nvt | 2 units of 4/0.6 um, gates at VSS |
 | load | pfet_01v8_lvt | 1 unit of 4/4 um |
-| Miller cap | `rk_stage_miller` | 0.5 pF |
+| Miller cap | `rk_stage_miller` | 0.25 pF |
+| nulling element | nfet_01v8_lvt | 1 unit of 1/1 um from DA to the cap, gate on NG |
+| its replica | nfet_01v8_lvt | 1 unit of 1/1 um from NG to Y, diode connected |
+| DA's level copy | nfet_01v8_lvt | 1/1 um from Y to VSS, diode connected |
+| bias copy | pfet_01v8_lvt | 2/7 um from VDD to NG, gate on BIAS |
 
-The bias is 50 nA a unit at 27 °C and must rise as T², so one stage draws 300 nA at 27 °C. The
-stage has no layout and no bench of its own yet. The Miller cap's value is a placeholder until
-the loop-gain bench sizes it.
+The bias is 50 nA a unit at 27 °C and must rise as T², so one stage draws 300 nA at 27 °C, and
+the nulling element's bias copy about 14 nA more. The stage has no layout yet.
 
-## Hand checks of the sizing figures
+## Compensation
 
-Two kinds of figure in the sizing report have no numpy re-check, so we worked one of each by
-hand from the report's own tables. The least headroom margin, 13 mV at side A of stage 3's pair
-(fs, 1.1 V), follows from the node table at 27 °C: the common source at 0.481 V less DA at
-0.390 V is 91 mV, and 3 kT/q at 300 K is 77.6 mV, so 13.4 mV. A stage's current at ff, 125 °C,
-1.3 V is six bias units (five tail, one load) of 50 nA times (398.15/300.15)², which is 528 nA.
-The report reads 550 to 557 nA, about 5 % more, because the tail and load pfets sit at a far
-larger Vds than the bias diode they copy.
+A plain Miller cap cannot hold this stage. The second stage runs on one 50 nA unit, so its gm
+(about 1.4 uS) puts the right-half-plane zero below the crossover, and the stage of sizing part 1
+had -50 to -61 degrees of phase margin. The cap therefore sits behind a nulling resistance of
+about 2 Mohm at 27 °C. That resistance is the channel of an nfet in weak inversion at zero Vds,
+VT over its forward current. Its gate (NG) sits one Vgs above Y, which a level device holds at
+DA's voltage, and a small pfet copy of the bias line feeds both. The forward current therefore
+follows the bias as T², and the resistance falls as 1/T, the way 1/gm of the amplifier does.
+
+The cap is small on purpose. After a supply ramp every stage swings to a rail, and each time DA
+crosses its range the cap moves OUT. With 1 pF and 1 Mohm the margins were wide, yet the closed
+chain kept relaxing between the rails (`studies/stage_loop/attempts.md`). With 0.25 pF and
+2 Mohm it settles in the study deck at every corner. The bias copy's length (7 um) sets the resistance, and the
+margins peak near it, so it must not be changed without rerunning `stage_loop`.
+
+| bench | what it runs | rows |
+|---|---|---|
+| `stage_loop` | each of the four stages at its level in the chain, loop opened at FB by a Middlebrook probe, with the subtract follower and the next stage as its load | `stage_pm` (at least 45 deg), `stage_gm` (at least 10 dB) |
+| `stage_step` | stage 1 as a follower, its input stepped by +0.2 V and -0.2 V at 5 us and back at 40 us | `stage_ripple` (at most 1 mV from 80 to 100 us) |
+| `chain_step` | the four stages and the add/subtract path with the core and averaging ideal, VDD ramped from 0 in 10 us | `chain_ripple` (at most 2 mV), `chain_started` (at most 5 mV against the operating point) |
+
+The decks are written by `benches/rk_blocks/write_decks.tcl` from `sizing/sizes.tcl`. On the
+schematic (`signoff sim signoff/rk_blocks.toml BENCH --schematic`, 30 points) the least phase
+margin is 46.0 degrees (fs, 125 °C, 1.1 V) and the least gain margin 15.7 dB (ss, -40 °C). The
+closed chain settles within 1.04 mV of its operating point at every point but fs, -40 °C, where
+it keeps relaxing between the rails (471 mV peak to peak). There the divider's middle node is
+weakly held and wanders by 0.1 V, which moves every subtraction. After a 0.2 V input step the
+stage keeps a 2 MHz ripple of about 12 mV at ss, 125 °C and at ff, 27 °C, and at fs, -40 °C it
+has not recovered from the -0.2 V step after 60 us (9.6 mV). `stage_ripple`, `chain_ripple` and
+`chain_started` are therefore not met yet. With the add/subtract devices at 4/1 um instead of
+1/4 um every one of these points settles to under 0.1 uV (`studies/stage_loop`), so the cure is
+the add/subtract path with a divider that settles when cold, which is still to be built.
+
+Two things about the benches' operating point. First, signoff starts ngspice with
+ngbehavior=hsa, and in that mode gmin and source stepping fail for these decks at several cold
+points, where the transient op then lands on a dead state. `signoff/rk_blocks.toml` therefore
+unsets ngbehavior for its benches. Second, the closed chain has a second operating point with
+every stage off and Vref near 0.29 V. `stage_loop` and `stage_step` hold Vref at 0.612 V (its
+value at tt, 27 °C), which moves each stage's input level by a few mV and leaves one operating
+point. `chain_step` needs the closed chain, so it follows the operating point down in temperature
+from 125 °C, as the sizing decks do, and reads it at the run's temperature.

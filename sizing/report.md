@@ -4,15 +4,15 @@ This report is written by `tclsh sizing/run.tcl -kit sky130A -corners "tt ss ff"
 
 | figure | value |
 |---|---|
-| pair | N = 15 (side A 1 unit, side B 15 units of pfet_01v8_lvt 4/2 um) |
-| mirror | K = 4:1 (nfet_01v8_lvt 4/1 um units) |
-| N K | 60 |
+| pair | N = 28 (side A 1 unit, side B 28 units of pfet_01v8_lvt 4/4 um) |
+| mirror | K = 2:1 (nfet_01v8_lvt 4/1 um units) |
+| N K | 56 |
 | subtractions s | 2, after stage 1 and 2 |
 | bias law of the chain | (T/300.15 K)^2, 50 nA a unit at 27 °C |
-| drift and Vref at 27 °C, tt, 1.2 V, ideal core | 23.6 ppm/K, 0.6131 V |
-| drift and Vref at 27 °C, ss, 1.2 V, ideal core | 31.6 ppm/K, 0.6092 V |
-| drift and Vref at 27 °C, ff, 1.2 V, ideal core | 38.1 ppm/K, 0.6175 V |
-| least headroom margin, five corners, 1.1 and 1.3 V | 13 mV (stage3.pair_a, fs, 1.1 V, 5.0 °C) |
+| drift and Vref at 27 °C, tt, 1.2 V, ideal core | 22.5 ppm/K, 0.6079 V |
+| drift and Vref at 27 °C, ss, 1.2 V, ideal core | 40.6 ppm/K, 0.6041 V |
+| drift and Vref at 27 °C, ff, 1.2 V, ideal core | 25.7 ppm/K, 0.6122 V |
+| least headroom margin, five corners, 1.1 and 1.3 V | 12 mV (stage3.cascode, sf, 1.1 V, 70.0 °C) |
 
 ## Kit PNP
 
@@ -40,33 +40,33 @@ Made by `tclsh sizing/pnp.tcl -kit sky130A -corners "tt ss ff" -out build/sizing
 
 ## One stage's offset
 
-One stage at the chosen sizes (N = 15, K = 4) runs as a follower, OUT on FB, with IN at 0.28 V and VDD at 1.2 V. Its bias is 50 nA a unit at 27 °C, so side A carries 200 nA on one unit and side B 3.3 nA a unit, and the unit current scales as (T/300.15 K)^law. Law 0 is a constant bias, law 1 a PTAT bias standing for a plain core, and law 2 the bias the chain is fitted with. The intercept is the least-squares line's value at 0 K, and the bow the largest signed distance from the end-to-end line.
+One stage at the chosen sizes (N = 28, K = 2) runs as a follower, OUT on FB, with IN at 0.28 V and VDD at 1.2 V. Its bias is 50 nA a unit at 27 °C, so side A carries 100 nA on one unit and side B 1.8 nA a unit, and the unit current scales as (T/300.15 K)^law. Law 0 is a constant bias, law 1 a PTAT bias standing for a plain core, and law 2 the bias the chain is fitted with. The intercept is the least-squares line's value at 0 K, and the bow the largest signed distance from the end-to-end line.
 
 | law | corner | offset at -40 / 27 / 125 °C (V) | slope (mV/K) | intercept at 0 K (mV) | bow (mV) |
 |---|---|---|---|---|---|
-| T^0 | tt | 0.1922 / 0.2153 / 0.2506 | 0.354 | 111.9 | -1.37 |
-| T^0 | ss | 0.1904 / 0.2129 / 0.2484 | 0.351 | 110.0 | -1.63 |
-| T^0 | ff | 0.1942 / 0.2180 / 0.2537 | 0.361 | 113.0 | -1.38 |
-| T^1 | tt | 0.1891 / 0.2153 / 0.2564 | 0.408 | 94.8 | -1.55 |
-| T^1 | ss | 0.1873 / 0.2129 / 0.2538 | 0.403 | 93.7 | -1.75 |
-| T^1 | ff | 0.1910 / 0.2180 / 0.2599 | 0.418 | 95.0 | -1.59 |
-| T^2 | tt | 0.1862 / 0.2153 / 0.2633 | 0.467 | 76.6 | -2.38 |
-| T^2 | ss | 0.1844 / 0.2129 / 0.2602 | 0.460 | 76.2 | -2.44 |
-| T^2 | ff | 0.1880 / 0.2180 / 0.2673 | 0.481 | 75.7 | -2.54 |
+| T^0 | tt | 0.1887 / 0.2121 / 0.2467 | 0.351 | 109.5 | -1.04 |
+| T^0 | ss | 0.1869 / 0.2097 / 0.2445 | 0.349 | 107.6 | -1.29 |
+| T^0 | ff | 0.1906 / 0.2147 / 0.2496 | 0.357 | 110.7 | -1.03 |
+| T^1 | tt | 0.1858 / 0.2121 / 0.2524 | 0.404 | 92.8 | -1.24 |
+| T^1 | ss | 0.1841 / 0.2097 / 0.2499 | 0.399 | 91.8 | -1.47 |
+| T^1 | ff | 0.1876 / 0.2147 / 0.2558 | 0.413 | 93.1 | -1.22 |
+| T^2 | tt | 0.1830 / 0.2121 / 0.2592 | 0.462 | 75.0 | -2.13 |
+| T^2 | ss | 0.1813 / 0.2097 / 0.2562 | 0.454 | 74.8 | -2.26 |
+| T^2 | ff | 0.1848 / 0.2147 / 0.2631 | 0.475 | 74.2 | -2.19 |
 
-A steeper law gives a steeper offset and a deeper bow. Which law the chain needs is decided on the whole chain, where the PNP's own bow counts too (section "The native's place, the add/subtract bodies and the bias law"). The slope factor n(T) of one pair unit, diode connected with its body on its source, at the geometric mean of the two sides' unit currents (25.8 nA at 27 °C, scaled as T^2), from its own deck:
+A steeper law gives a steeper offset and a deeper bow. Which law the chain needs is decided on the whole chain, where the PNP's own bow counts too (section "The native's place, the add/subtract bodies and the bias law"). The slope factor n(T) of one pair unit, diode connected with its body on its source, at the geometric mean of the two sides' unit currents (13.4 nA at 27 °C, scaled as T^2), from its own deck:
 
 | corner | n at -40 °C | n at 27 °C | n at 125 °C |
 |---|---|---|---|
-| tt | 2.271 | 1.985 | 1.750 |
-| ss | 2.259 | 1.973 | 1.764 |
-| ff | 2.279 | 1.993 | 1.627 |
+| tt | 2.278 | 1.999 | 1.778 |
+| ss | 2.268 | 1.985 | 1.780 |
+| ff | 2.286 | 2.011 | 1.699 |
 
 Made by `tclsh sizing/run.tcl` (decks `build/sizing/stage/stage_law*_*.sp` and `build/sizing/slope_factor/slope_factor_*.sp`). Not run here: sf and fs, other inputs than 0.28 V, and mismatch.
 
 ## N K, s and the subtraction points
 
-Four equal stages and the add/subtract path run at schematic level from kit devices, one instance a unit, against one PNP unit. The core and the averaging are ideal: the PNP and the stage bias carry (T/300.15 K)^2 from ideal sources, and Vref = (VCTAT + VPTAT)/2 is a B source, so these figures are the chain's own. Every add/subtract device has its body on its source. All four stages share one N K. The fit runs at 1.2 V. It scans N from 6 to 22 at K = 3 with 4/4 um pair units for s = 1 and 3, and for s = 2 it scans K = 2 (N 10 to 34), 3 (N 6 to 22) and 4 (N 5 to 16) with pair units of 4/4 and 4/2 um, in each of the three placements. A candidate stays when its Vref at 27 °C lies in 0.54 to 0.66 V at tt, ss and ff and its saturated devices all keep 3 kT/q there. The 12 with the least worst-corner box drift then run at tt, ss, ff, sf and fs at 1.1 and 1.3 V, and the least drifting of those whose margins all hold is chosen.
+Four equal stages and the add/subtract path run at schematic level from kit devices, one instance a unit, against one PNP unit. The core and the averaging are ideal: the PNP and the stage bias carry (T/300.15 K)^2 from ideal sources, and Vref = (VCTAT + VPTAT)/2 is a B source, so these figures are the chain's own. Every add/subtract device has its body on its source. All four stages share one N K. The fit runs at 1.2 V. It scans N from 6 to 22 at K = 3 with 4/4 um pair units for s = 1 and 3, and for s = 2 it scans K = 2 (N 10 to 34), 3 (N 6 to 22) and 4 (N 5 to 16) with pair units of 4/4 and 4/2 um, in each of the three placements. A candidate stays when its Vref at 27 °C lies in 0.54 to 0.66 V at tt, ss and ff and its saturated devices all keep 3 kT/q there. The 12 with the least worst-corner box drift then run at tt, ss, ff, sf and fs at 1.1 and 1.3 V. Of those whose margins all hold and whose stages all keep 45 degrees of phase margin (section "Stage loop"), the least drifting is chosen, or one within 5 ppm/K of it that drifts less at sf and fs.
 
 | placement (after stage) | s | best N, K, pair L (um) | worst drift (ppm/K) | Vref at 27 °C, tt / ss / ff (V) | least margin at 1.2 V (mV) | holds the window and margins |
 |---|---|---|---|---|---|---|
@@ -90,155 +90,200 @@ The 12 screened at both supplies and five corners (names give N, K, the pair uni
 | n15_k4_l2_after1-2 | 38.1 | 13 | stage3.pair_a, fs, 1.1 V, 5.0 °C |
 | n32_k2_l4_after2-3 | 38.5 | -56 | stage2.tail, sf, 1.1 V, -20.0 °C |
 | n30_k2_l4_after1-2 | 39.1 | 15 | stage3.amplifier, fs, 1.3 V, -40.0 °C |
-| n28_k2_l4_after1-2 | 40.5 | 12 | stage3.cascode, sf, 1.1 V, 70.0 °C |
-| n14_k4_l2_after1-2 | 43.3 | 10 | stage3.pair_a, fs, 1.1 V, 5.0 °C |
+| n28_k2_l4_after1-2 | 40.6 | 12 | stage3.cascode, sf, 1.1 V, 70.0 °C |
+| n14_k4_l2_after1-2 | 43.4 | 10 | stage3.pair_a, fs, 1.1 V, 5.0 °C |
 | n16_k4_l2_after1-3 | 43.6 | -16 | stage3.tail, sf, 1.1 V, -40.0 °C |
 | n28_k2_l4_after1-3 | 43.9 | -14 | stage3.tail, sf, 1.1 V, -40.0 °C |
 
-The chosen chain is N = 15 (side B has 15 units of side A's one, 4/2 um each), K = 4:1 and N K = 60, with s = 2 subtractions after stage 1 and 2. Its drift at each supply:
+The chosen chain is N = 28 (side B has 28 units of side A's one, 4/4 um each), K = 2:1 and N K = 56, with s = 2 subtractions after stage 1 and 2. Its drift at each supply:
 
 | VDD | drift tt (ppm/K) | drift ss (ppm/K) | drift ff (ppm/K) | Vref at 27 °C, tt (V) | Vref at 27 °C, ss (V) | Vref at 27 °C, ff (V) |
 |---|---|---|---|---|---|---|
-| 1.1 V | 23.4 | 32.4 | 37.4 | 0.6122 | 0.6083 | 0.6166 |
-| 1.2 V | 23.6 | 31.6 | 38.1 | 0.6131 | 0.6092 | 0.6175 |
-| 1.3 V | 23.6 | 30.7 | 38.9 | 0.6140 | 0.6101 | 0.6184 |
+| 1.1 V | 23.9 | 41.6 | 25.8 | 0.6070 | 0.6032 | 0.6114 |
+| 1.2 V | 22.5 | 40.6 | 25.7 | 0.6079 | 0.6041 | 0.6122 |
+| 1.3 V | 21.2 | 39.4 | 25.5 | 0.6088 | 0.6050 | 0.6131 |
 
 Each stage's offset at 27 °C and its end-to-end slope, tt, 1.2 V:
 
 | stage | offset at 27 °C (V) | slope (mV/K) | bow (mV) |
 |---|---|---|---|
-| 1 | 0.2153 | 0.466 | -2.35 |
-| 2 | 0.2153 | 0.468 | -2.32 |
-| 3 | 0.2156 | 0.470 | -2.19 |
-| 4 | 0.2153 | 0.466 | -2.25 |
+| 1 | 0.2120 | 0.461 | -2.11 |
+| 2 | 0.2121 | 0.462 | -2.08 |
+| 3 | 0.2123 | 0.463 | -1.99 |
+| 4 | 0.2120 | 0.460 | -2.03 |
 
 The bias law sets the slope of every offset, so the core must hold it (a T^2 law is the chain's target). At the edges of a band of 0.15 either side, with the PNP on the same law:
 
 | law | drift tt (ppm/K) | drift ss (ppm/K) | drift ff (ppm/K) |
 |---|---|---|---|
-| T^1.85 | 34.3 | 50.9 | 18.2 |
-| T^2.15 | 45.0 | 37.0 | 72.0 |
+| T^1.85 | 43.8 | 63.3 | 22.7 |
+| T^2.15 | 32.9 | 25.8 | 56.6 |
 
-Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/scan/*.sp`, `screen/*.sp` and `law*/*.sp`). Not run here: the sf and fs corners of the drift (the specification's drift row names tt, ss and ff), mismatch, a real core, real averaging OTAs and the buffer.
+Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/scan/*.sp`, `screen/*.sp` and `law*/*.sp`). The drift at sf and fs is in section "Stage loop" (the specification's drift row names tt, ss and ff). Not run here: mismatch, a real core, real averaging OTAs and the buffer.
+
+## Stage loop
+
+Each stage is run again at its level in the chain (Vref held at 0.612 V, its value at tt, 27 °C), with its loop opened at FB by a Middlebrook probe (two AC runs) and its real load: the subtract follower where one follows and the next stage with its own loop closed (deck text from `benches/rk_blocks/decks.tcl`, the same as the `stage_loop` bench). The Miller cap is 0.25 pF in series with 1 nfet_01v8_lvt of 1/1 um, whose gate sits one replica Vgs above a copy of DA's level, fed by a pfet_01v8_lvt of 2/7 um from the bias line. The fit drops a candidate whose least phase margin over the four stages falls under 45 degrees at tt, ss, ff, sf or fs, -40 or 125 °C, 1.1 or 1.3 V, and where two candidates lie within 5 ppm/K of each other at tt, ss and ff it takes the one that drifts less at sf and fs.
+
+| candidate | least phase margin (deg) | where (corner, V, °C, stage) | least gain margin (dB) | where | worst drift at sf and fs (ppm/K) |
+|---|---|---|---|---|---|
+| n14_k4_l2_after1-2 | 46.9 | fs, 1.1, 125, 4 | 15.5 | ss, 1.3, -40, 3 | 111.1 |
+| n15_k4_l2_after1-2 | 46.8 | fs, 1.1, 125, 4 | 15.7 | ss, 1.3, -40, 3 | 124.2 |
+| n28_k2_l4_after1-2 | 66.2 | fs, 1.1, 125, 4 | 14.0 | ss, 1.1, -40, 3 | 100.9 |
+| n30_k2_l4_after1-2 | 66.0 | fs, 1.1, 125, 4 | 13.9 | ss, 1.1, -40, 3 | 114.3 |
+
+The chosen chain, n28_k2_l4_after1-2, at each point (least over the four stages):
+
+| corner | VDD (V) | temperature (°C) | phase margin (deg) | gain margin (dB) | crossover (kHz) | DC loop gain (dB) |
+|---|---|---|---|---|---|---|
+| tt | 1.1 | -40 | 100.8 (stage 3) | 14.8 (stage 3) | 778 | 75.1 |
+| tt | 1.1 | 125 | 71.1 (stage 4) | 17.5 (stage 3) | 779 | 74.9 |
+| tt | 1.3 | -40 | 101.1 (stage 3) | 14.9 (stage 3) | 787 | 75.4 |
+| tt | 1.3 | 125 | 71.9 (stage 3) | 17.4 (stage 3) | 796 | 75.5 |
+| ss | 1.1 | -40 | 97.0 (stage 3) | 14.0 (stage 3) | 878 | 75.1 |
+| ss | 1.1 | 125 | 71.8 (stage 4) | 17.4 (stage 3) | 777 | 76.7 |
+| ss | 1.3 | -40 | 98.5 (stage 3) | 14.2 (stage 3) | 887 | 75.3 |
+| ss | 1.3 | 125 | 72.9 (stage 3) | 17.3 (stage 3) | 802 | 77.3 |
+| ff | 1.1 | -40 | 101.8 (stage 3) | 15.5 (stage 3) | 701 | 73.1 |
+| ff | 1.1 | 125 | 70.2 (stage 4) | 17.4 (stage 1) | 781 | 71.4 |
+| ff | 1.3 | -40 | 101.8 (stage 3) | 15.5 (stage 3) | 715 | 73.5 |
+| ff | 1.3 | 125 | 70.9 (stage 4) | 17.3 (stage 1) | 796 | 72.2 |
+| sf | 1.1 | -40 | 93.4 (stage 3) | 14.8 (stage 3) | 954 | 76.1 |
+| sf | 1.1 | 125 | 75.2 (stage 4) | 17.2 (stage 3) | 787 | 76.4 |
+| sf | 1.3 | -40 | 93.5 (stage 3) | 14.4 (stage 3) | 1194 | 76.3 |
+| sf | 1.3 | 125 | 77.3 (stage 4) | 17.0 (stage 3) | 832 | 77.0 |
+| fs | 1.1 | -40 | 99.2 (stage 1) | 16.4 (stage 1) | 634 | 56.0 |
+| fs | 1.1 | 125 | 66.2 (stage 4) | 17.6 (stage 4) | 781 | 60.8 |
+| fs | 1.3 | -40 | 96.1 (stage 1) | 16.8 (stage 1) | 583 | 56.7 |
+| fs | 1.3 | 125 | 66.9 (stage 4) | 17.4 (stage 4) | 791 | 62.0 |
+
+Drift of the chosen chain at the skewed corners, which the specification's drift row does not bind:
+
+| VDD | drift sf (ppm/K) | drift fs (ppm/K) |
+|---|---|---|
+| 1.1 V | 51.1 | 99.1 |
+| 1.3 V | 49.8 | 100.9 |
+
+Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/loop/*.sp`). The compensations tried before this one, with their margins and their recovery after a supply ramp, are in `studies/stage_loop/attempts.md`. Not run here: the large-step benches (`stage_step`, `chain_step`), which run in signoff on the schematic, and mismatch.
 
 ## Headroom
 
 The chosen chain runs at tt, ss, ff, sf and fs at 1.1 and 1.3 V, from -40 to 125 °C in 5 °C steps, with the same ideal core and averaging as the fit. For each saturated device the table gives the least margin over the sweep, Vds less 3 kT/q in mV, and the temperature where it falls. Tail and load are the pfet current sources, pair A and B the two sides from the common source to their drains, mirror out the mirror's output (its drain is DA), amplifier the second stage's nfet (drain X) and cascode the native from OUT to X. A sink and a follower of the add/subtract path follow each subtraction.
 
-The least margin of all is 13 mV (stage3.pair_a at fs, 1.1 V, 5.0 °C).
+The least margin of all is 12 mV (stage3.cascode at sf, 1.1 V, 70.0 °C).
 
 | device | tt/1.1 | ss/1.1 | ff/1.1 | sf/1.1 | fs/1.1 | tt/1.3 | ss/1.3 | ff/1.3 | sf/1.3 | fs/1.3 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| stage1.tail | 174 (-40) | 94 (-40) | 255 (-40) | 44 (-40) | 310 (-40) | 372 (-40) | 291 (-40) | 453 (-40) | 239 (-40) | 508 (-40) |
-| stage1.pair_a | 245 (125) | 301 (125) | 191 (125) | 406 (125) | 91 (125) | 246 (125) | 303 (125) | 192 (125) | 408 (125) | 92 (125) |
-| stage1.pair_b | 245 (125) | 302 (125) | 189 (125) | 405 (125) | 92 (125) | 246 (125) | 303 (125) | 190 (125) | 406 (125) | 93 (125) |
-| stage1.mirror_out | 185 (125) | 208 (125) | 162 (125) | 152 (125) | 220 (125) | 185 (125) | 209 (125) | 163 (125) | 153 (125) | 221 (125) |
-| stage1.amplifier | 81 (-40) | 49 (-40) | 113 (-40) | 131 (-40) | 30 (-40) | 80 (-40) | 48 (-40) | 113 (-40) | 131 (-40) | 29 (-40) |
-| stage1.cascode | 150 (125) | 180 (125) | 122 (125) | 91 (125) | 223 (125) | 152 (125) | 182 (125) | 123 (125) | 92 (125) | 224 (125) |
-| stage1.load | 427 (125) | 432 (125) | 420 (125) | 437 (125) | 405 (125) | 626 (125) | 631 (125) | 619 (125) | 636 (125) | 604 (125) |
-| subtract1.sink | 132 (-40) | 130 (-40) | 134 (-40) | 128 (-40) | 136 (-40) | 134 (-40) | 132 (-40) | 136 (-40) | 131 (-40) | 137 (-40) |
-| subtract1.follower | 729 (125) | 732 (125) | 725 (125) | 734 (125) | 718 (125) | 927 (125) | 930 (125) | 923 (125) | 932 (125) | 916 (125) |
-| stage2.tail | 287 (-40) | 206 (-40) | 367 (-40) | 155 (-40) | 422 (-40) | 484 (-40) | 403 (-40) | 564 (-40) | 351 (-40) | 619 (-40) |
-| stage2.pair_a | 207 (125) | 262 (125) | 153 (125) | 367 (125) | 57 (125) | 209 (125) | 265 (125) | 156 (125) | 369 (125) | 59 (125) |
-| stage2.pair_b | 207 (125) | 263 (125) | 152 (125) | 366 (125) | 58 (125) | 209 (125) | 266 (125) | 154 (125) | 368 (125) | 60 (125) |
+| stage1.tail | 169 (-40) | 89 (-40) | 249 (-40) | 39 (-40) | 304 (-40) | 367 (-40) | 286 (-40) | 447 (-40) | 235 (-40) | 503 (-40) |
+| stage1.pair_a | 249 (125) | 304 (125) | 195 (125) | 409 (125) | 93 (125) | 250 (125) | 306 (125) | 196 (125) | 411 (125) | 94 (125) |
+| stage1.pair_b | 249 (125) | 305 (125) | 194 (125) | 408 (125) | 94 (125) | 250 (125) | 307 (125) | 195 (125) | 410 (125) | 95 (125) |
+| stage1.mirror_out | 185 (125) | 208 (125) | 162 (125) | 152 (125) | 220 (125) | 186 (125) | 209 (125) | 163 (125) | 153 (125) | 221 (125) |
+| stage1.amplifier | 80 (-40) | 48 (-40) | 113 (-40) | 131 (-40) | 29 (-40) | 80 (-40) | 48 (-40) | 112 (-40) | 131 (-40) | 29 (-40) |
+| stage1.cascode | 144 (125) | 173 (125) | 115 (125) | 85 (125) | 214 (125) | 145 (125) | 175 (125) | 117 (125) | 86 (125) | 215 (125) |
+| stage1.load | 434 (125) | 439 (125) | 427 (125) | 444 (125) | 414 (125) | 633 (125) | 638 (125) | 626 (125) | 643 (125) | 613 (125) |
+| subtract1.sink | 129 (-40) | 127 (-40) | 131 (-40) | 126 (-40) | 132 (-40) | 131 (-40) | 129 (-40) | 133 (-40) | 128 (-40) | 134 (-40) |
+| subtract1.follower | 733 (125) | 736 (125) | 729 (125) | 738 (125) | 723 (125) | 931 (125) | 934 (125) | 927 (125) | 936 (125) | 921 (125) |
+| stage2.tail | 283 (-40) | 202 (-40) | 363 (-40) | 151 (-40) | 418 (-40) | 480 (-40) | 399 (-40) | 560 (-40) | 348 (-40) | 616 (-40) |
+| stage2.pair_a | 210 (125) | 264 (125) | 157 (125) | 369 (125) | 57 (125) | 212 (125) | 267 (125) | 159 (125) | 372 (125) | 59 (125) |
+| stage2.pair_b | 209 (125) | 265 (125) | 155 (125) | 368 (125) | 58 (125) | 212 (125) | 268 (125) | 157 (125) | 370 (125) | 60 (125) |
 | stage2.mirror_out | 185 (125) | 208 (125) | 163 (125) | 152 (125) | 220 (125) | 186 (125) | 209 (125) | 163 (125) | 153 (125) | 221 (125) |
-| stage2.amplifier | 73 (-40) | 42 (-40) | 105 (-40) | 123 (-40) | 23 (-40) | 73 (-40) | 42 (-40) | 105 (-40) | 122 (-40) | 23 (-40) |
-| stage2.cascode | 115 (125) | 144 (125) | 88 (125) | 56 (125) | 190 (125) | 118 (125) | 147 (125) | 90 (125) | 58 (125) | 193 (125) |
-| stage2.load | 466 (125) | 472 (125) | 458 (125) | 477 (125) | 440 (125) | 663 (125) | 669 (125) | 656 (125) | 674 (125) | 638 (125) |
-| subtract2.sink | 20 (-40) | 18 (-40) | 22 (-40) | 16 (-40) | 23 (-40) | 23 (-40) | 21 (-40) | 25 (-40) | 20 (-40) | 26 (-40) |
-| subtract2.follower | 767 (125) | 770 (125) | 763 (125) | 773 (125) | 752 (125) | 964 (125) | 967 (125) | 960 (125) | 970 (125) | 949 (125) |
-| stage3.tail | 396 (-40) | 316 (-40) | 476 (-40) | 265 (-40) | 523 (-40) | 593 (-40) | 512 (-40) | 672 (-40) | 461 (-40) | 720 (-40) |
-| stage3.pair_a | 165 (55) | 220 (60) | 110 (45) | 326 (70) | 13 (5) | 168 (55) | 224 (60) | 114 (45) | 329 (70) | 15 (5) |
-| stage3.pair_b | 167 (75) | 223 (80) | 112 (65) | 326 (90) | 18 (30) | 170 (75) | 227 (80) | 115 (65) | 329 (90) | 20 (25) |
-| stage3.mirror_out | 185 (125) | 208 (125) | 163 (125) | 152 (125) | 221 (125) | 186 (125) | 209 (125) | 163 (125) | 153 (125) | 221 (125) |
-| stage3.amplifier | 63 (-40) | 33 (-40) | 94 (-40) | 111 (-40) | 15 (-40) | 63 (-40) | 33 (-40) | 94 (-40) | 111 (-40) | 15 (-40) |
-| stage3.cascode | 76 (50) | 102 (40) | 50 (50) | 18 (65) | 143 (-15) | 79 (45) | 106 (40) | 53 (50) | 22 (65) | 146 (-15) |
-| stage3.load | 503 (125) | 510 (125) | 494 (125) | 515 (125) | 470 (125) | 700 (125) | 707 (125) | 691 (125) | 712 (125) | 667 (125) |
-| stage4.tail | 178 (125) | 104 (125) | 249 (125) | 59 (125) | 278 (125) | 373 (125) | 298 (125) | 445 (125) | 252 (125) | 474 (125) |
-| stage4.pair_a | 357 (-40) | 412 (-40) | 301 (-40) | 517 (-40) | 197 (-40) | 360 (-40) | 416 (-40) | 305 (-40) | 522 (-40) | 200 (-40) |
-| stage4.pair_b | 363 (-40) | 420 (-40) | 306 (-40) | 523 (-40) | 204 (-40) | 366 (-40) | 423 (-40) | 309 (-40) | 527 (-40) | 207 (-40) |
-| stage4.mirror_out | 184 (125) | 207 (125) | 161 (125) | 151 (125) | 219 (125) | 185 (125) | 208 (125) | 162 (125) | 152 (125) | 220 (125) |
-| stage4.amplifier | 78 (-40) | 46 (-40) | 111 (-40) | 128 (-40) | 28 (-40) | 78 (-40) | 46 (-40) | 110 (-40) | 128 (-40) | 28 (-40) |
-| stage4.cascode | 254 (-40) | 280 (-40) | 227 (-40) | 193 (-40) | 321 (-40) | 257 (-40) | 283 (-40) | 231 (-40) | 197 (-40) | 323 (-40) |
-| stage4.load | 241 (125) | 250 (125) | 228 (125) | 258 (125) | 199 (125) | 437 (125) | 446 (125) | 425 (125) | 454 (125) | 396 (125) |
+| stage2.amplifier | 73 (-40) | 41 (-40) | 104 (-40) | 122 (-40) | 23 (-40) | 72 (-40) | 41 (-40) | 104 (-40) | 122 (-40) | 22 (-40) |
+| stage2.cascode | 108 (125) | 137 (125) | 81 (125) | 49 (125) | 181 (125) | 111 (125) | 140 (125) | 83 (125) | 51 (125) | 183 (125) |
+| stage2.load | 474 (125) | 480 (125) | 466 (125) | 484 (125) | 451 (125) | 671 (125) | 677 (125) | 664 (125) | 682 (125) | 649 (125) |
+| subtract2.sink | 16 (-40) | 15 (-40) | 19 (-40) | 13 (-40) | 20 (-40) | 19 (-40) | 17 (-40) | 21 (-40) | 16 (-40) | 22 (-40) |
+| subtract2.follower | 772 (125) | 775 (125) | 767 (125) | 778 (125) | 759 (125) | 969 (125) | 972 (125) | 965 (125) | 975 (125) | 956 (125) |
+| stage3.tail | 394 (-40) | 314 (-40) | 473 (-40) | 262 (-40) | 522 (-40) | 590 (-40) | 510 (-40) | 670 (-40) | 458 (-40) | 719 (-40) |
+| stage3.pair_a | 167 (60) | 222 (65) | 113 (50) | 328 (75) | 13 (10) | 170 (60) | 225 (65) | 116 (50) | 331 (75) | 15 (10) |
+| stage3.pair_b | 169 (75) | 225 (85) | 114 (65) | 328 (95) | 17 (35) | 172 (80) | 228 (85) | 117 (65) | 331 (95) | 20 (35) |
+| stage3.mirror_out | 185 (125) | 209 (125) | 163 (125) | 153 (125) | 221 (125) | 186 (125) | 209 (125) | 163 (125) | 153 (125) | 221 (125) |
+| stage3.amplifier | 63 (-40) | 33 (-40) | 93 (-40) | 110 (-40) | 15 (-40) | 63 (-40) | 32 (-40) | 93 (-40) | 110 (-40) | 15 (-40) |
+| stage3.cascode | 69 (55) | 96 (45) | 43 (60) | 12 (70) | 136 (0) | 73 (55) | 99 (45) | 46 (60) | 15 (75) | 138 (0) |
+| stage3.load | 512 (125) | 519 (125) | 504 (125) | 524 (125) | 482 (125) | 709 (125) | 715 (125) | 701 (125) | 721 (125) | 680 (125) |
+| stage4.tail | 179 (125) | 105 (125) | 250 (125) | 60 (125) | 281 (125) | 374 (125) | 300 (125) | 445 (125) | 253 (125) | 478 (125) |
+| stage4.pair_a | 357 (-40) | 413 (-40) | 302 (-40) | 518 (-40) | 197 (-40) | 361 (-40) | 417 (-40) | 306 (-40) | 523 (-40) | 200 (-40) |
+| stage4.pair_b | 363 (-40) | 420 (-40) | 307 (-40) | 523 (-40) | 204 (-40) | 367 (-40) | 424 (-40) | 310 (-40) | 527 (-40) | 207 (-40) |
+| stage4.mirror_out | 184 (125) | 207 (125) | 162 (125) | 151 (125) | 219 (125) | 185 (125) | 208 (125) | 162 (125) | 152 (125) | 220 (125) |
+| stage4.amplifier | 78 (-40) | 46 (-40) | 110 (-40) | 128 (-40) | 27 (-40) | 77 (-40) | 46 (-40) | 110 (-40) | 127 (-40) | 27 (-40) |
+| stage4.cascode | 244 (-40) | 271 (-40) | 218 (-40) | 185 (-40) | 310 (-40) | 248 (-40) | 274 (-40) | 221 (-40) | 189 (-40) | 313 (-40) |
+| stage4.load | 254 (125) | 263 (125) | 242 (125) | 271 (125) | 216 (125) | 450 (125) | 459 (125) | 438 (125) | 467 (125) | 413 (125) |
 
 Node voltages in volts (27 °C lies between sweep points and is interpolated):
 
 | node at 1.1 V | tt -40 / 27 / 125 °C | ss -40 / 27 / 125 °C | ff -40 / 27 / 125 °C | sf -40 / 27 / 125 °C | fs -40 / 27 / 125 °C |
 |---|---|---|---|---|---|
-| vref | 0.614 / 0.612 / 0.614 | 0.611 / 0.608 / 0.610 | 0.617 / 0.617 / 0.620 | 0.607 / 0.604 / 0.605 | 0.623 / 0.626 / 0.635 |
+| vref | 0.609 / 0.607 / 0.608 | 0.606 / 0.603 / 0.603 | 0.612 / 0.611 / 0.614 | 0.603 / 0.599 / 0.598 | 0.617 / 0.619 / 0.627 |
 | e | 0.775 / 0.656 / 0.472 | 0.776 / 0.656 / 0.473 | 0.775 / 0.655 / 0.472 | 0.773 / 0.654 / 0.471 | 0.776 / 0.656 / 0.473 |
-| half | 0.307 / 0.306 / 0.307 | 0.306 / 0.304 / 0.305 | 0.308 / 0.308 / 0.310 | 0.304 / 0.302 / 0.302 | 0.311 / 0.313 / 0.318 |
+| half | 0.304 / 0.304 / 0.304 | 0.303 / 0.302 / 0.302 | 0.306 / 0.306 / 0.307 | 0.301 / 0.300 / 0.299 | 0.308 / 0.310 / 0.314 |
 | bias | 0.566 / 0.675 / 0.818 | 0.483 / 0.592 / 0.735 | 0.649 / 0.758 / 0.900 | 0.429 / 0.538 / 0.682 | 0.708 / 0.817 / 0.955 |
-| i1 | 0.307 / 0.306 / 0.307 | 0.306 / 0.304 / 0.305 | 0.308 / 0.308 / 0.310 | 0.304 / 0.302 / 0.302 | 0.311 / 0.313 / 0.318 |
-| xstage1.s | 0.866 / 0.765 / 0.636 | 0.946 / 0.845 / 0.715 | 0.785 / 0.685 / 0.559 | 0.996 / 0.896 / 0.764 | 0.730 / 0.634 / 0.517 |
+| i1 | 0.304 / 0.304 / 0.304 | 0.303 / 0.302 / 0.302 | 0.306 / 0.306 / 0.307 | 0.301 / 0.300 / 0.299 | 0.308 / 0.310 / 0.314 |
+| xstage1.s | 0.871 / 0.770 / 0.640 | 0.951 / 0.850 / 0.718 | 0.790 / 0.691 / 0.563 | 1.000 / 0.900 / 0.767 | 0.735 / 0.638 / 0.520 |
 | xstage1.da | 0.409 / 0.357 / 0.288 | 0.432 / 0.380 / 0.311 | 0.386 / 0.334 / 0.265 | 0.376 / 0.324 / 0.255 | 0.442 / 0.389 / 0.323 |
 | xstage1.db | 0.403 / 0.353 / 0.288 | 0.424 / 0.375 / 0.310 | 0.381 / 0.332 / 0.267 | 0.370 / 0.321 / 0.256 | 0.435 / 0.385 / 0.322 |
-| xstage1.x | 0.141 / 0.215 / 0.317 | 0.109 / 0.181 / 0.282 | 0.173 / 0.248 / 0.352 | 0.192 / 0.265 / 0.366 | 0.090 / 0.165 / 0.266 |
-| o1 | 0.493 / 0.521 / 0.570 | 0.490 / 0.517 / 0.565 | 0.496 / 0.526 / 0.577 | 0.486 / 0.513 / 0.560 | 0.501 / 0.534 / 0.592 |
-| i2 | 0.192 / 0.221 / 0.268 | 0.191 / 0.219 / 0.265 | 0.194 / 0.224 / 0.272 | 0.189 / 0.217 / 0.263 | 0.196 / 0.227 / 0.279 |
-| xstage2.s | 0.753 / 0.682 / 0.598 | 0.834 / 0.761 / 0.676 | 0.673 / 0.603 / 0.522 | 0.885 / 0.812 / 0.725 | 0.618 / 0.551 / 0.484 |
+| xstage1.x | 0.141 / 0.214 / 0.316 | 0.109 / 0.181 / 0.281 | 0.173 / 0.248 / 0.352 | 0.191 / 0.264 / 0.365 | 0.090 / 0.164 / 0.266 |
+| o1 | 0.487 / 0.515 / 0.563 | 0.484 / 0.511 / 0.558 | 0.490 / 0.520 / 0.570 | 0.481 / 0.507 / 0.553 | 0.495 / 0.527 / 0.583 |
+| i2 | 0.189 / 0.218 / 0.264 | 0.188 / 0.216 / 0.261 | 0.191 / 0.221 / 0.268 | 0.186 / 0.214 / 0.259 | 0.193 / 0.223 / 0.274 |
+| xstage2.s | 0.757 / 0.686 / 0.601 | 0.837 / 0.765 / 0.679 | 0.677 / 0.607 / 0.525 | 0.888 / 0.815 / 0.728 | 0.622 / 0.554 / 0.484 |
 | xstage2.da | 0.409 / 0.357 / 0.288 | 0.432 / 0.380 / 0.311 | 0.387 / 0.334 / 0.266 | 0.377 / 0.325 / 0.255 | 0.442 / 0.390 / 0.323 |
 | xstage2.db | 0.403 / 0.354 / 0.288 | 0.425 / 0.375 / 0.310 | 0.382 / 0.332 / 0.267 | 0.371 / 0.322 / 0.256 | 0.435 / 0.385 / 0.322 |
-| xstage2.x | 0.133 / 0.208 / 0.313 | 0.102 / 0.175 / 0.278 | 0.165 / 0.241 / 0.348 | 0.183 / 0.257 / 0.362 | 0.083 / 0.159 / 0.263 |
-| o2 | 0.378 / 0.436 / 0.531 | 0.375 / 0.431 / 0.525 | 0.382 / 0.442 / 0.539 | 0.371 / 0.428 / 0.520 | 0.386 / 0.449 / 0.557 |
-| i3 | 0.080 / 0.138 / 0.230 | 0.078 / 0.135 / 0.227 | 0.083 / 0.141 / 0.234 | 0.077 / 0.134 / 0.224 | 0.084 / 0.144 / 0.245 |
-| xstage3.s | 0.643 / 0.601 / 0.561 | 0.724 / 0.679 / 0.638 | 0.564 / 0.523 / 0.486 | 0.775 / 0.730 / 0.687 | 0.517 / 0.481 / 0.455 |
-| xstage3.da | 0.410 / 0.357 / 0.288 | 0.433 / 0.380 / 0.311 | 0.387 / 0.335 / 0.266 | 0.377 / 0.325 / 0.255 | 0.443 / 0.390 / 0.323 |
+| xstage2.x | 0.133 / 0.207 / 0.312 | 0.102 / 0.175 / 0.278 | 0.164 / 0.240 / 0.347 | 0.182 / 0.256 / 0.361 | 0.083 / 0.158 / 0.262 |
+| o2 | 0.372 / 0.430 / 0.523 | 0.369 / 0.425 / 0.518 | 0.376 / 0.435 / 0.531 | 0.366 / 0.421 / 0.513 | 0.379 / 0.442 / 0.546 |
+| i3 | 0.077 / 0.134 / 0.225 | 0.075 / 0.131 / 0.222 | 0.079 / 0.138 / 0.230 | 0.073 / 0.130 / 0.219 | 0.080 / 0.140 / 0.238 |
+| xstage3.s | 0.646 / 0.603 / 0.563 | 0.726 / 0.682 / 0.640 | 0.567 / 0.526 / 0.488 | 0.777 / 0.732 / 0.688 | 0.517 / 0.480 / 0.454 |
+| xstage3.da | 0.410 / 0.357 / 0.288 | 0.433 / 0.380 / 0.311 | 0.387 / 0.335 / 0.266 | 0.377 / 0.325 / 0.255 | 0.443 / 0.390 / 0.324 |
 | xstage3.db | 0.404 / 0.354 / 0.288 | 0.425 / 0.376 / 0.310 | 0.382 / 0.332 / 0.267 | 0.372 / 0.322 / 0.257 | 0.435 / 0.386 / 0.323 |
-| xstage3.x | 0.124 / 0.200 / 0.309 | 0.093 / 0.168 / 0.275 | 0.154 / 0.232 / 0.344 | 0.171 / 0.247 / 0.357 | 0.076 / 0.152 / 0.261 |
-| o3 | 0.266 / 0.354 / 0.494 | 0.262 / 0.348 / 0.487 | 0.271 / 0.360 / 0.503 | 0.259 / 0.344 / 0.482 | 0.280 / 0.375 / 0.527 |
-| i4 | 0.266 / 0.354 / 0.494 | 0.262 / 0.348 / 0.487 | 0.271 / 0.360 / 0.503 | 0.259 / 0.344 / 0.482 | 0.280 / 0.375 / 0.527 |
-| xstage4.s | 0.826 / 0.812 / 0.819 | 0.904 / 0.888 / 0.893 | 0.748 / 0.737 / 0.748 | 0.954 / 0.937 / 0.938 | 0.699 / 0.694 / 0.719 |
-| xstage4.da | 0.409 / 0.356 / 0.287 | 0.432 / 0.379 / 0.310 | 0.386 / 0.334 / 0.264 | 0.376 / 0.324 / 0.254 | 0.442 / 0.389 / 0.322 |
+| xstage3.x | 0.123 / 0.199 / 0.308 | 0.093 / 0.167 / 0.274 | 0.153 / 0.231 / 0.343 | 0.171 / 0.246 / 0.356 | 0.075 / 0.152 / 0.259 |
+| o3 | 0.260 / 0.347 / 0.485 | 0.256 / 0.341 / 0.478 | 0.264 / 0.353 / 0.493 | 0.253 / 0.338 / 0.473 | 0.271 / 0.365 / 0.515 |
+| i4 | 0.260 / 0.347 / 0.485 | 0.256 / 0.341 / 0.478 | 0.264 / 0.353 / 0.493 | 0.253 / 0.338 / 0.473 | 0.271 / 0.365 / 0.515 |
+| xstage4.s | 0.827 / 0.813 / 0.818 | 0.905 / 0.888 / 0.892 | 0.749 / 0.738 / 0.747 | 0.954 / 0.937 / 0.937 | 0.699 / 0.693 / 0.716 |
+| xstage4.da | 0.409 / 0.357 / 0.287 | 0.432 / 0.380 / 0.310 | 0.386 / 0.334 / 0.264 | 0.376 / 0.324 / 0.254 | 0.442 / 0.389 / 0.322 |
 | xstage4.db | 0.403 / 0.353 / 0.287 | 0.424 / 0.375 / 0.309 | 0.382 / 0.332 / 0.266 | 0.371 / 0.321 / 0.254 | 0.435 / 0.385 / 0.322 |
-| xstage4.x | 0.138 / 0.218 / 0.332 | 0.107 / 0.184 / 0.296 | 0.171 / 0.253 / 0.370 | 0.189 / 0.268 / 0.383 | 0.088 / 0.168 / 0.282 |
-| o4 | 0.452 / 0.569 / 0.756 | 0.447 / 0.561 / 0.747 | 0.459 / 0.578 / 0.769 | 0.442 / 0.555 / 0.739 | 0.469 / 0.595 / 0.798 |
+| xstage4.x | 0.138 / 0.217 / 0.332 | 0.106 / 0.184 / 0.295 | 0.170 / 0.252 / 0.369 | 0.188 / 0.267 / 0.382 | 0.088 / 0.168 / 0.281 |
+| o4 | 0.443 / 0.558 / 0.743 | 0.437 / 0.550 / 0.734 | 0.448 / 0.567 / 0.756 | 0.433 / 0.545 / 0.726 | 0.458 / 0.582 / 0.781 |
 
 | node at 1.3 V | tt -40 / 27 / 125 °C | ss -40 / 27 / 125 °C | ff -40 / 27 / 125 °C | sf -40 / 27 / 125 °C | fs -40 / 27 / 125 °C |
 |---|---|---|---|---|---|
-| vref | 0.615 / 0.614 / 0.616 | 0.613 / 0.610 / 0.612 | 0.618 / 0.618 / 0.622 | 0.609 / 0.606 / 0.607 | 0.624 / 0.627 / 0.637 |
+| vref | 0.610 / 0.609 / 0.610 | 0.608 / 0.605 / 0.605 | 0.613 / 0.613 / 0.616 | 0.605 / 0.601 / 0.601 | 0.618 / 0.621 / 0.629 |
 | e | 0.775 / 0.656 / 0.472 | 0.776 / 0.656 / 0.473 | 0.775 / 0.655 / 0.472 | 0.773 / 0.654 / 0.471 | 0.776 / 0.656 / 0.473 |
-| half | 0.308 / 0.307 / 0.308 | 0.306 / 0.305 / 0.306 | 0.309 / 0.309 / 0.311 | 0.305 / 0.303 / 0.303 | 0.312 / 0.314 / 0.318 |
+| half | 0.305 / 0.304 / 0.305 | 0.304 / 0.303 / 0.303 | 0.307 / 0.307 / 0.308 | 0.302 / 0.301 / 0.300 | 0.309 / 0.310 / 0.314 |
 | bias | 0.766 / 0.875 / 1.018 | 0.683 / 0.792 / 0.935 | 0.849 / 0.958 / 1.100 | 0.629 / 0.738 / 0.882 | 0.908 / 1.017 / 1.155 |
-| i1 | 0.308 / 0.307 / 0.308 | 0.306 / 0.305 / 0.306 | 0.309 / 0.309 / 0.311 | 0.305 / 0.303 / 0.303 | 0.312 / 0.314 / 0.318 |
-| xstage1.s | 0.868 / 0.767 / 0.638 | 0.949 / 0.848 / 0.717 | 0.787 / 0.687 / 0.561 | 1.000 / 0.898 / 0.766 | 0.732 / 0.635 / 0.519 |
+| i1 | 0.305 / 0.304 / 0.305 | 0.304 / 0.303 / 0.303 | 0.307 / 0.307 / 0.308 | 0.302 / 0.301 / 0.300 | 0.309 / 0.310 / 0.314 |
+| xstage1.s | 0.873 / 0.772 / 0.642 | 0.954 / 0.852 / 0.720 | 0.792 / 0.693 / 0.565 | 1.005 / 0.902 / 0.770 | 0.737 / 0.640 / 0.521 |
 | xstage1.da | 0.409 / 0.357 / 0.288 | 0.432 / 0.380 / 0.312 | 0.387 / 0.334 / 0.266 | 0.377 / 0.325 / 0.256 | 0.442 / 0.390 / 0.324 |
 | xstage1.db | 0.404 / 0.354 / 0.289 | 0.425 / 0.376 / 0.311 | 0.382 / 0.332 / 0.267 | 0.372 / 0.323 / 0.257 | 0.435 / 0.386 / 0.323 |
-| xstage1.x | 0.141 / 0.214 / 0.317 | 0.109 / 0.181 / 0.282 | 0.173 / 0.248 / 0.352 | 0.191 / 0.264 / 0.366 | 0.090 / 0.164 / 0.266 |
-| o1 | 0.494 / 0.522 / 0.571 | 0.491 / 0.518 / 0.566 | 0.497 / 0.527 / 0.578 | 0.488 / 0.514 / 0.561 | 0.502 / 0.535 / 0.593 |
-| i2 | 0.194 / 0.223 / 0.270 | 0.193 / 0.221 / 0.267 | 0.196 / 0.226 / 0.274 | 0.191 / 0.219 / 0.265 | 0.198 / 0.229 / 0.281 |
-| xstage2.s | 0.756 / 0.685 / 0.601 | 0.837 / 0.765 / 0.679 | 0.676 / 0.606 / 0.525 | 0.889 / 0.815 / 0.728 | 0.620 / 0.554 / 0.486 |
+| xstage1.x | 0.140 / 0.214 / 0.316 | 0.108 / 0.181 / 0.281 | 0.173 / 0.248 / 0.351 | 0.191 / 0.264 / 0.365 | 0.089 / 0.164 / 0.265 |
+| o1 | 0.488 / 0.517 / 0.564 | 0.486 / 0.512 / 0.559 | 0.491 / 0.521 / 0.571 | 0.483 / 0.509 / 0.554 | 0.496 / 0.528 / 0.584 |
+| i2 | 0.191 / 0.220 / 0.266 | 0.190 / 0.218 / 0.263 | 0.193 / 0.223 / 0.270 | 0.188 / 0.216 / 0.261 | 0.194 / 0.225 / 0.276 |
+| xstage2.s | 0.760 / 0.688 / 0.603 | 0.841 / 0.768 / 0.681 | 0.680 / 0.610 / 0.528 | 0.892 / 0.819 / 0.730 | 0.624 / 0.557 / 0.486 |
 | xstage2.da | 0.410 / 0.358 / 0.289 | 0.433 / 0.381 / 0.312 | 0.387 / 0.335 / 0.266 | 0.377 / 0.325 / 0.256 | 0.443 / 0.390 / 0.324 |
 | xstage2.db | 0.404 / 0.354 / 0.289 | 0.425 / 0.376 / 0.311 | 0.382 / 0.333 / 0.267 | 0.372 / 0.323 / 0.257 | 0.435 / 0.386 / 0.323 |
-| xstage2.x | 0.133 / 0.208 / 0.313 | 0.102 / 0.175 / 0.278 | 0.165 / 0.241 / 0.348 | 0.183 / 0.257 / 0.362 | 0.083 / 0.158 / 0.263 |
-| o2 | 0.380 / 0.439 / 0.534 | 0.377 / 0.434 / 0.528 | 0.384 / 0.444 / 0.541 | 0.374 / 0.430 / 0.523 | 0.388 / 0.451 / 0.559 |
-| i3 | 0.083 / 0.141 / 0.233 | 0.081 / 0.138 / 0.230 | 0.085 / 0.144 / 0.237 | 0.080 / 0.137 / 0.227 | 0.086 / 0.147 / 0.248 |
-| xstage3.s | 0.647 / 0.604 / 0.564 | 0.727 / 0.683 / 0.642 | 0.567 / 0.527 / 0.490 | 0.779 / 0.734 / 0.691 | 0.520 / 0.484 / 0.459 |
+| xstage2.x | 0.133 / 0.207 / 0.312 | 0.101 / 0.174 / 0.277 | 0.164 / 0.240 / 0.347 | 0.182 / 0.256 / 0.361 | 0.083 / 0.158 / 0.262 |
+| o2 | 0.374 / 0.432 / 0.526 | 0.371 / 0.427 / 0.520 | 0.378 / 0.438 / 0.533 | 0.368 / 0.424 / 0.515 | 0.381 / 0.444 / 0.548 |
+| i3 | 0.079 / 0.137 / 0.228 | 0.078 / 0.134 / 0.225 | 0.081 / 0.141 / 0.233 | 0.076 / 0.133 / 0.222 | 0.083 / 0.143 / 0.241 |
+| xstage3.s | 0.650 / 0.607 / 0.566 | 0.730 / 0.685 / 0.644 | 0.570 / 0.529 / 0.492 | 0.782 / 0.736 / 0.692 | 0.521 / 0.484 / 0.457 |
 | xstage3.da | 0.410 / 0.358 / 0.289 | 0.433 / 0.381 / 0.312 | 0.388 / 0.335 / 0.266 | 0.378 / 0.325 / 0.256 | 0.444 / 0.391 / 0.324 |
 | xstage3.db | 0.404 / 0.355 / 0.289 | 0.426 / 0.376 / 0.311 | 0.383 / 0.333 / 0.268 | 0.373 / 0.323 / 0.257 | 0.436 / 0.386 / 0.323 |
-| xstage3.x | 0.124 / 0.200 / 0.309 | 0.093 / 0.168 / 0.275 | 0.154 / 0.232 / 0.344 | 0.171 / 0.247 / 0.357 | 0.075 / 0.152 / 0.261 |
-| o3 | 0.269 / 0.357 / 0.497 | 0.265 / 0.351 / 0.490 | 0.273 / 0.363 / 0.506 | 0.263 / 0.348 / 0.485 | 0.282 / 0.377 / 0.530 |
-| i4 | 0.269 / 0.357 / 0.497 | 0.265 / 0.351 / 0.490 | 0.273 / 0.363 / 0.506 | 0.263 / 0.348 / 0.485 | 0.282 / 0.377 / 0.530 |
-| xstage4.s | 0.830 / 0.816 / 0.824 | 0.909 / 0.893 / 0.899 | 0.752 / 0.741 / 0.752 | 0.959 / 0.942 / 0.945 | 0.702 / 0.697 / 0.723 |
+| xstage3.x | 0.123 / 0.199 / 0.308 | 0.093 / 0.167 / 0.274 | 0.153 / 0.231 / 0.343 | 0.171 / 0.246 / 0.356 | 0.075 / 0.151 / 0.259 |
+| o3 | 0.262 / 0.350 / 0.488 | 0.259 / 0.344 / 0.482 | 0.267 / 0.356 / 0.496 | 0.257 / 0.341 / 0.476 | 0.274 / 0.368 / 0.517 |
+| i4 | 0.262 / 0.350 / 0.488 | 0.259 / 0.344 / 0.482 | 0.267 / 0.356 / 0.496 | 0.257 / 0.341 / 0.476 | 0.274 / 0.368 / 0.517 |
+| xstage4.s | 0.831 / 0.817 / 0.823 | 0.909 / 0.893 / 0.898 | 0.753 / 0.742 / 0.752 | 0.960 / 0.942 / 0.944 | 0.702 / 0.696 / 0.720 |
 | xstage4.da | 0.410 / 0.357 / 0.288 | 0.433 / 0.380 / 0.311 | 0.387 / 0.334 / 0.265 | 0.377 / 0.325 / 0.255 | 0.443 / 0.390 / 0.323 |
 | xstage4.db | 0.404 / 0.354 / 0.288 | 0.425 / 0.376 / 0.310 | 0.382 / 0.332 / 0.267 | 0.372 / 0.322 / 0.256 | 0.435 / 0.386 / 0.322 |
-| xstage4.x | 0.138 / 0.218 / 0.332 | 0.106 / 0.184 / 0.296 | 0.171 / 0.252 / 0.370 | 0.188 / 0.268 / 0.383 | 0.088 / 0.168 / 0.281 |
-| o4 | 0.455 / 0.572 / 0.760 | 0.450 / 0.564 / 0.751 | 0.462 / 0.582 / 0.772 | 0.446 / 0.559 / 0.743 | 0.472 / 0.598 / 0.801 |
+| xstage4.x | 0.138 / 0.217 / 0.331 | 0.106 / 0.183 / 0.295 | 0.170 / 0.252 / 0.368 | 0.188 / 0.267 / 0.382 | 0.088 / 0.167 / 0.280 |
+| o4 | 0.446 / 0.562 / 0.747 | 0.441 / 0.554 / 0.738 | 0.451 / 0.571 / 0.759 | 0.437 / 0.549 / 0.730 | 0.460 / 0.585 / 0.784 |
 
 Currents at ff, 125 °C, 1.3 V:
 
 | block | current (uA) | budget (uA) |
 |---|---|---|
-| stage 1 (tail and load) | 0.555 | |
-| stage 2 (tail and load) | 0.556 | |
-| stage 3 (tail and load) | 0.557 | |
-| stage 4 (tail and load) | 0.550 | |
-| four stages | 2.218 | 2.5 |
-| add/subtract (divider from VREF, followers from VDD) | 0.066 | 1.0 |
+| stage 1 (tail and load) | 0.398 | |
+| stage 2 (tail and load) | 0.398 | |
+| stage 3 (tail and load) | 0.399 | |
+| stage 4 (tail and load) | 0.394 | |
+| four stages | 1.589 | 2.5 |
+| add/subtract (divider from VREF, followers from VDD) | 0.062 | 1.0 |
 | bias diode of the stages (part of the core's budget) | 0.088 | |
 
-The divider's devices sit at a fixed Vgs of Vref/2, so the add/subtract path is far below threshold when cold: it draws 0.17 nA in all at ss, -40 °C, 1.1 V. Its settling and leakage at that current are not studied here.
+The divider's devices sit at a fixed Vgs of Vref/2, so the add/subtract path is far below threshold when cold: it draws 0.15 nA in all at ss, -40 °C, 1.1 V. Its settling and leakage at that current are not studied here.
 
 Made by `tclsh sizing/run.tcl` (decks `build/sizing/headroom/headroom_*.sp`). The core, the averaging OTAs and the buffer are ideal here, so their own nodes and currents are not in these tables.
 
@@ -306,31 +351,31 @@ The design review's fault 3 asks for the native nfet_03v3_nvt where its negative
 
 | corner and VDD | least margin (mV) | device | temperature (°C) |
 |---|---|---|---|
-| tt, 1.1 V | -51 | stage4.cascode | 125 |
-| ss, 1.1 V | -5 | stage4.cascode | 125 |
-| ff, 1.1 V | -82 | stage4.cascode | 125 |
-| sf, 1.1 V | -91 | stage4.cascode | 125 |
-| fs, 1.1 V | -3 | stage3.mirror_out | -40 |
-| tt, 1.3 V | -50 | stage4.cascode | 125 |
-| ss, 1.3 V | -4 | stage4.cascode | 125 |
-| ff, 1.3 V | -81 | stage4.cascode | 125 |
-| sf, 1.3 V | -90 | stage4.cascode | 125 |
-| fs, 1.3 V | -3 | stage3.mirror_out | -40 |
+| tt, 1.1 V | -69 | stage4.cascode | 125 |
+| ss, 1.1 V | -29 | stage4.cascode | 125 |
+| ff, 1.1 V | -91 | stage4.cascode | 125 |
+| sf, 1.1 V | -96 | stage4.cascode | 125 |
+| fs, 1.1 V | -1 | stage4.cascode | 125 |
+| tt, 1.3 V | -69 | stage4.cascode | 125 |
+| ss, 1.3 V | -28 | stage4.cascode | 125 |
+| ff, 1.3 V | -90 | stage4.cascode | 125 |
+| sf, 1.3 V | -96 | stage4.cascode | 125 |
+| fs, 1.3 V | -0 | stage4.cascode | 125 |
 
 Fault 4 puts every add/subtract device in its own well with its body on its source. With the divider's top device and the followers' bodies at VSS instead, the same chain gives, at 1.2 V:
 
 | corner | drift (ppm/K) | Vref at 27 °C (V) |
 |---|---|---|
-| tt | 139.4 | 0.5992 |
-| ss | 163.2 | 0.5954 |
-| ff | 98.8 | 0.6037 |
+| tt | 157.4 | 0.5944 |
+| ss | 181.5 | 0.5907 |
+| ff | 118.5 | 0.5987 |
 
 The law of the stage bias was fixed at T^2 for the fit. With the same K, pair unit and placement, N refitted from 10 to 40 for a constant bias and for a PTAT bias (the PNP on the same law) gives, at 1.2 V, the least worst-corner drift with Vref at 27 °C inside its window:
 
 | law | N | worst drift (ppm/K) | Vref at 27 °C, tt / ss / ff (V) | least margin at 1.2 V (mV) |
 |---|---|---|---|---|
-| T^0 | 26 | 271.8 | 0.651 / 0.647 / 0.656 | 27 |
-| T^1 | 26 | 76.1 | 0.651 / 0.647 / 0.656 | 32 |
+| T^0 | 40 | 333.1 | 0.633 / 0.629 / 0.638 | 25 |
+| T^1 | 40 | 140.1 | 0.633 / 0.629 / 0.638 | 30 |
 
 These two were not screened at 1.1 and 1.3 V or at sf and fs.
 
@@ -343,7 +388,7 @@ Each check is a numpy script in `sizing/recheck/` run on the raw sweep of its st
 | step | simulated | second figure | difference |
 |---|---|---|---|
 | PNP slope at 27 °C, 400n_t2 | -1.823 mV/K (numpy fit) | -1.886 mV/K (thesis section 1.3.1, eta 4, Vg0 1.17 V) | 0.063 mV/K |
-| stage offset at 27 °C | 0.2153 V | 0.2102 V, n(T) (kT/q) ln(60) | largest over the sweep 17.5 mV |
-| box drift of the chosen chain | 23.59 ppm/K (Tcl) | 23.59 ppm/K (numpy) | 0.000 ppm/K |
+| stage offset at 27 °C | 0.2121 V | 0.2081 V, n(T) (kT/q) ln(56) | largest over the sweep 13.7 mV |
+| box drift of the chosen chain | 22.54 ppm/K (Tcl) | 22.54 ppm/K (numpy) | 0.000 ppm/K |
 
 The thesis expression is steeper than the kit by a few percent because its constants (eta 4, Vg0 1.17 V) are not the kit's (xti 5, eg 1.125 eV). The stage offset sits above n VT ln(N K) because side A runs in moderate inversion, where the local n of the single device is not the whole story; a factor of 2 or a swapped sign would still stand out in both.
