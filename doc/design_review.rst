@@ -369,9 +369,10 @@ sf, fs at -40, 27 and 125 °C, 1.1 and 1.3 V). The compensations tried are in
      - A nulling element in series with the Miller cap, now 0.25 pF.
      - Rows ``stage_pm`` (at least 45 degrees) and ``stage_gm`` (at least 10 dB) of
        ``signoff/rk_blocks.toml`` on the ``stage_loop`` bench, each stage at its chain level
-       with its real load: least 46.0 degrees (fs, 125 °C) and 15.7 dB (ss, -40 °C). The
-       fault ``stage_miller_deleted`` removes the cap, and ``stage_pm`` falls to 22 degrees
-       (tt, 125 °C, in a trial copy). The sizing fit drops any candidate under 45 degrees.
+       with its real load: least 65.8 degrees (fs, 125 °C) and 14.0 dB (ss, -40 °C). The
+       fault ``stage_miller_deleted`` removes the cap, and ``stage_pm`` falls to 4.0 degrees
+       at tt, 125 °C (a patched copy, ``signoff sim`` at tt). The sizing fit drops any
+       candidate under 45 degrees.
    * - 21
      - A strong-inversion triode nulling element tracks the wrong way: set to 1 Mohm when hot
        it is 0.45 Mohm when cold.
@@ -383,12 +384,13 @@ sf, fs at -40, 27 and 125 °C, 1.1 and 1.3 V). The compensations tried are in
    * - 22
      - The Miller two-stage can relax by charge relocation when its output swings low.
      - settled, start-up
-     - A smaller Miller cap behind a larger nulling resistance, so that DA's swing kicks OUT
-       less than the next stage can absorb; more second-stage current and a 1 pF cap with
-       1 Mohm were tried and relax, or exceed the chain's current budget.
-     - Rows ``chain_ripple`` (at most 2 mV), ``chain_started`` (at most 5 mV) and
-       ``stage_ripple`` (at most 1 mV), all missed and pending. The closed chain settles within
-       1.04 mV everywhere but fs, -40 °C, where it relaxes (471 mV) while the divider's middle
-       node wanders. After a 0.2 V step the stage keeps a 2 MHz ripple of about 12 mV at ss,
-       125 °C and ff, 27 °C. More second-stage current cures both in the study but exceeds the
-       chain's current budget. The thesis' final stage (figure 2.7) is not simulated yet.
+     - A smaller Miller cap behind a larger nulling resistance, and the sizing's choice of
+       N = 28, K = 2, whose first stage sinks at most 6 bias units into DA against 20 before,
+       so that DA's swing kicks OUT less. More second-stage current and a 1 pF cap with 1 Mohm
+       were tried (``studies/stage_loop/attempts.md``) and either relax or exceed the chain's
+       current budget.
+     - Rows ``stage_ripple`` (at most 1 mV; at most 1.4 uV after the ±0.2 V steps),
+       ``chain_ripple`` (at most 2 mV; 0.68 mV at ss, -40 °C) and ``chain_started`` (at most
+       5 mV; 1.05 mV), all met on the schematic. Removing the Miller cap makes the chain relax
+       (488 mV at tt, 125 °C, in the patched copy). The thesis' final stage (figure 2.7) is not
+       simulated.

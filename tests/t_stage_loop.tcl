@@ -2,6 +2,13 @@
 
 source sizing/chain.tcl
 
+proc stage_loop_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc stage_loop_sizes {} {
     source sizing/sizes.tcl
     return $sizes
@@ -44,12 +51,8 @@ test "decks: the committed bench decks equal the ones written from sizing/sizes.
     set dir [scratch stage_loop_decks]
     exec tclsh benches/rk_blocks/write_decks.tcl $dir
     foreach name {stage_loop stage_step chain_step} {
-        set handle [open [file join $dir $name.spice]]
-        set built [read $handle]
-        close $handle
-        set handle [open benches/rk_blocks/$name.spice]
-        set committed [read $handle]
-        close $handle
+        set built [stage_loop_text [file join $dir $name.spice]]
+        set committed [stage_loop_text benches/rk_blocks/$name.spice]
         expect_equal [expr {$built eq $committed}] 1 "$name.spice"
     }
 }
@@ -185,5 +188,25 @@ test "screen: a candidate with a run that never crosses unity is dropped, whatev
     expect_equal [lmap entry $kept {dict get $entry name}] b
     if {![string match "a: no unity crossing at fs, 1.1, -40" [sizing::loop_summary a $margins]]} {
         error "unclear summary: [sizing::loop_summary a $margins]"
+    }
+}
+
+# primitive benches of the stage's cells
+
+test "renkit benches: stage_pair and stage_mirror hold the ratios and unit of sizing/sizes.tcl" {
+    set stage [dict get [stage_loop_sizes] stage]
+    set pair [stage_loop_text benches/renkit/stage_pair.spice]
+    set mirror [stage_loop_text benches/renkit/stage_mirror.spice]
+    set n [expr {[dict get $stage pair mb] * [dict get $stage pair sa] / double([dict get $stage pair ma] * [dict get $stage pair sb])}]
+    if {![regexp -line {^\.param ratio=(\S+) } $pair -> ratio] || $ratio != $n} {
+        error "stage_pair.spice has ratio [expr {[info exists ratio] ? $ratio : {none}}], the sizes N = $n"
+    }
+    set unit "L=[dict get $stage pair l] W=[dict get $stage pair w]"
+    if {[string first "Xunit du gu vdd vdd sky130_fd_pr__[dict get $stage pair model] $unit " $pair] < 0} {
+        error "stage_pair.spice's slope unit is not $unit"
+    }
+    set k [expr {[dict get $stage mirror a] / double([dict get $stage mirror b])}]
+    if {![regexp -line {^\.param k=(\S+)$} $mirror -> got] || $got != $k} {
+        error "stage_mirror.spice has k [expr {[info exists got] ? $got : {none}}], the sizes K = $k"
     }
 }

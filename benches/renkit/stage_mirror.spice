@@ -1,10 +1,10 @@
-stage_mirror: current ratio of rk_stage_mirror against K = 4 at matched drain voltages
+stage_mirror: current ratio of rk_stage_mirror against K = 2 at matched drain voltages
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/rk_stage_mirror.spice
 
 * 50 nA is the diode current of a PTAT stage at 27 C in the sizing study, and the output
-* carries four times that.
-.param k=4
+* carries twice that (the sizes of sizing/sizes.tcl).
+.param k=2
 .param iin=50n
 
 Vdd vdd 0 {vdd}

@@ -1,11 +1,11 @@
-stage_pair: subthreshold gate offset of rk_stage_pair against n VT ln 15
+stage_pair: subthreshold gate offset of rk_stage_pair against n VT ln 28
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/rk_stage_pair.spice
 
-* Side A is one unit at ibias, and each of the fifteen side B units carries ibias/15. The slope
-* run sits at the geometric mean of the two, ibias sqrt(1/15), the middle of the offset's span
-* in ln I.
-.param ratio=15 unita=1 unitb={1/15}
+* Side A is one unit at ibias, and each of the 28 side B units carries ibias/28 (the sizes of
+* sizing/sizes.tcl). The slope run sits at the geometric mean of the two, ibias sqrt(1/28), the
+* middle of the offset's span in ln I.
+.param ratio=28 unita=1 unitb={1/28}
 .param ibias=5n
 .param imid={ibias*sqrt(unita*unitb)}
 .param ilow={0.95*imid} ihigh={1.05*imid}
@@ -25,7 +25,7 @@ Ea ga 0 da dref 1e4
 Eb gb 0 db dref 1e4
 
 * single unit for the slope
-Xunit du gu vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 m=1
+Xunit du gu vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 m=1
 Iunit du 0 {imid}
 Eunit gu 0 du dref 1e4
 

@@ -25,17 +25,32 @@ set bench [string map [list {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spi
 set bench [regsub {\n\.lib } $bench "\n.temp 27\n.param vdd=1.1\n.lib "]
 set body [string range $bench 0 [expr {[string first .control $bench] - 1}]]
 
-# operating point of stage 1 under test
-set devices {
-    amplifier xmamplifier1 nfet  load xmload1 pfet  cascode xmcascode1 nfet_03v3_nvt
-    null xmnull1 nfet  side_a xpair.xm7 pfet  side_b xpair.xm0 pfet
-    mirror_out xmirror.xm0 nfet  mirror_in xmirror.xm2 nfet  tail xmtail1 pfet
+# the sizes, and the instance names of the pair's and the mirror's devices in their cells
+source [file join $root sizing sizes.tcl]
+set stage [dict get $sizes stage]
+proc instance {cell pins} {
+    global root
+    set handle [open [file join $root cells $cell.spice]]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line -nocase "^(XM\\d+) $pins " $text -> name]} {
+        fail "no device on $pins in cells/$cell.spice"
+    }
+    return [string tolower $name]
 }
+
+# operating point of stage 1 under test
+set devices [list \
+    amplifier xmamplifier1 nfet  load xmload1 pfet  cascode xmcascode1 nfet_03v3_nvt \
+    null xmnull1 nfet  side_a xpair.[instance rk_stage_pair {DA GA}] pfet \
+    side_b xpair.[instance rk_stage_pair {DB GB}] pfet \
+    mirror_out xmirror.[instance rk_stage_mirror {OUT IN}] nfet \
+    mirror_in xmirror.[instance rk_stage_mirror {IN IN}] nfet  tail xmtail1 pfet]
 set prints {}
 foreach {role instance type} $devices {
     set model [dict get {nfet sky130_fd_pr__nfet_01v8_lvt pfet sky130_fd_pr__pfet_01v8_lvt
         nfet_03v3_nvt sky130_fd_pr__nfet_03v3_nvt} $type]
-    foreach quantity {gm gds cgg cdd cgs} {
+    foreach quantity {gm gds cgg cdd} {
         lappend prints "@m.xdut1.$instance.m$model\[$quantity\]"
     }
 }
@@ -48,7 +63,7 @@ close $handle
 if {[catch {exec ngspice -b [file join $folder op.sp] 2>@1} log]} {fail "the op deck failed: $log"}
 set values {}
 foreach {role instance type} $devices {
-    foreach quantity {gm gds cgg cdd cgs} {
+    foreach quantity {gm gds cgg cdd} {
         if {![regexp -line "xdut1\\.$instance\\.\[^\\\[\]*\\\[$quantity\\\] = (\\S+)" $log -> value]} {
             fail "no $quantity of $instance in the op log"
         }
@@ -72,17 +87,19 @@ set simulated [loop::margins [loop::response [file join $folder loop1_v.txt] [fi
 
 # hand model: the pair's common source S, the mirror's diode DB and its copy into DA, gm2 from DA into X, the native
 # cascode from X to OUT, and Rz in series with Cc between DA and OUT
-set side_b_units 15
-set mirror_units 4
-set cascode_units 2
+set side_b_units [dict get $stage pair mb]
+set mirror_units [dict get $stage mirror a]
+set cascode_units [dict get $stage cascode units]
+set tail_units [dict get $stage tail units]
 set gb [expr {$side_b_units * [v side_b gm]}]
 set pair [expr {[v side_a gm] * $gb / ([v side_a gm] + $gb)}]
 set gm1 [expr {$pair * (1.0 + $mirror_units * [v mirror_out gm] / [v mirror_in gm])}]
 set ga [v side_a gm]
 set mirror [expr {$mirror_units * [v mirror_out gm] / [v mirror_in gm]}]
-set gt [expr {5 * [v tail gds]}]
-set csb [expr {$side_b_units * abs([v side_b cgs])}]
-set cs [expr {abs([v side_a cgs]) + $csb + 5 * [v tail cdd]}]
+set gt [expr {$tail_units * [v tail gds]}]
+# With the well on S, nearly all of a pair device's gate capacitance ends on S
+set csb [expr {$side_b_units * [v side_b cgg]}]
+set cs [expr {[v side_a cgg] + $csb + $tail_units * [v tail cdd]}]
 set gin [expr {[v mirror_in gm] + [v mirror_in gds]}]
 set gout [expr {$mirror_units * [v mirror_out gm]}]
 set cdb [expr {($mirror_units + 1) * [v mirror_in cgg] + $side_b_units * [v side_b cdd]}]
@@ -93,7 +110,9 @@ set gamp [v amplifier gds]
 set g1 [expr {[v side_a gds] + $mirror_units * [v mirror_out gds]}]
 set g2 [v load gds]
 set c1 [expr {[v amplifier cgg] + [v side_a cdd] + $mirror_units * [v mirror_out cdd] + [v null cdd]}]
-set c2 [expr {[v load cdd] + $cascode_units * [v cascode cdd] + $side_b_units * [v side_b cgg] + $follower_cgg}]
+# The FB gates load OUT only through their gate-source part, which S bootstraps by gb/(ga + gb)
+set c2 [expr {[v load cdd] + $cascode_units * [v cascode cdd] + $follower_cgg
+    + $csb * [v side_a gm] / ([v side_a gm] + $gb)}]
 set cx [expr {[v amplifier cdd] + $cascode_units * [v cascode cgg]}]
 set rz [expr {1.0 / [v null gds]}]
 # the kit widens each side of the MIM plate by 0.15 um

@@ -38,9 +38,9 @@ holds the exported stage netlist, with its cells, equal to the netlist the study
 
 | part | cell or device | size |
 |---|---|---|
-| pair | `rk_stage_pair` | 1 unit against 15 units, 4/2 um |
-| mirror | `rk_stage_mirror` | 4 units against a 1-unit diode, nfet_01v8_lvt 4/1 um |
-| tail | pfet_01v8_lvt | 5 units of 4/4 um |
+| pair | `rk_stage_pair` | 1 unit against 28 units, 4/4 um |
+| mirror | `rk_stage_mirror` | 2 units against a 1-unit diode, nfet_01v8_lvt 4/1 um |
+| tail | pfet_01v8_lvt | 3 units of 4/4 um |
 | amplifier | nfet_01v8_lvt | 1 unit of 4/1 um |
 | cascode | nfet_03v3_nvt | 2 units of 4/0.6 um, gates at VSS |
 | load | pfet_01v8_lvt | 1 unit of 4/4 um |
@@ -50,7 +50,7 @@ holds the exported stage netlist, with its cells, equal to the netlist the study
 | DA's level copy | nfet_01v8_lvt | 1/1 um from Y to VSS, diode connected |
 | bias copy | pfet_01v8_lvt | 2/7 um from VDD to NG, gate on BIAS |
 
-The bias is 50 nA a unit at 27 °C and must rise as T², so one stage draws 300 nA at 27 °C, and
+The bias is 50 nA a unit at 27 °C and must rise as T², so one stage draws 200 nA at 27 °C, and
 the nulling element's bias copy about 14 nA more. The stage has no layout yet.
 
 ## Compensation
@@ -66,8 +66,14 @@ follows the bias as T², and the resistance falls as 1/T, the way 1/gm of the am
 The cap is small on purpose. After a supply ramp every stage swings to a rail, and each time DA
 crosses its range the cap moves OUT. With 1 pF and 1 Mohm the margins were wide, yet the closed
 chain kept relaxing between the rails (`studies/stage_loop/attempts.md`). With 0.25 pF and
-2 Mohm it settles in the study deck at every corner. The bias copy's length (7 um) sets the resistance, and the
-margins peak near it, so it must not be changed without rerunning `stage_loop`.
+2 Mohm it settles in the study deck at every corner. The bias copy's length (7 um) sets the
+resistance, and with the earlier N = 15, K = 4 stage the margins peaked sharply near it, so it
+must not be changed without rerunning `stage_loop`.
+
+The sizing fit now screens every candidate on the `stage_loop` deck and, of two within 5 ppm/K,
+takes the one that drifts less at sf and fs. That moved the stage from N = 15, K = 4 with 4/2 um
+pair units to N = 28, K = 2 with 4/4 um units. The first stage can sink at most K times its tail
+into DA, now 6 bias units against 20 before, so the kick through the Miller cap is smaller.
 
 | bench | what it runs | rows |
 |---|---|---|
@@ -76,16 +82,14 @@ margins peak near it, so it must not be changed without rerunning `stage_loop`.
 | `chain_step` | the four stages and the add/subtract path with the core and averaging ideal, VDD ramped from 0 in 10 us | `chain_ripple` (at most 2 mV), `chain_started` (at most 5 mV against the operating point) |
 
 The decks are written by `benches/rk_blocks/write_decks.tcl` from `sizing/sizes.tcl`. On the
-schematic (`signoff sim signoff/rk_blocks.toml BENCH --schematic`, 30 points) the least phase
-margin is 46.0 degrees (fs, 125 °C, 1.1 V) and the least gain margin 15.7 dB (ss, -40 °C). The
-closed chain settles within 1.04 mV of its operating point at every point but fs, -40 °C, where
-it keeps relaxing between the rails (471 mV peak to peak). There the divider's middle node is
-weakly held and wanders by 0.1 V, which moves every subtraction. After a 0.2 V input step the
-stage keeps a 2 MHz ripple of about 12 mV at ss, 125 °C and at ff, 27 °C, and at fs, -40 °C it
-has not recovered from the -0.2 V step after 60 us (9.6 mV). `stage_ripple`, `chain_ripple` and
-`chain_started` are therefore not met yet. With the add/subtract devices at 4/1 um instead of
-1/4 um every one of these points settles to under 0.1 uV (`studies/stage_loop`), so the cure is
-the add/subtract path with a divider that settles when cold, which is still to be built.
+schematic (`signoff sim signoff/rk_blocks.toml BENCH --schematic`, 30 points each) the least
+phase margin is 65.8 degrees (fs, 125 °C, 1.1 V) and the least gain margin 14.0 dB (ss, -40 °C,
+1.1 V). After the ±0.2 V steps stage 1 settles to within 1.4 uV, and after the supply ramp the
+chain's Vref ripple is at most 0.68 mV and its error at most 1.05 mV (both ss, -40 °C). Every row
+is met on the schematic. With the earlier stage (N = 15, K = 4) the chain relaxed at fs, -40 °C,
+and the studies trace that to the add/subtract divider, which is weak when cold
+(`studies/stage_loop/attempts.md`). The add/subtract path still needs a divider that settles
+when cold.
 
 Two things about the benches' operating point. First, signoff starts ngspice with
 ngbehavior=hsa, and in that mode gmin and source stepping fail for these decks at several cold

@@ -34,18 +34,23 @@ outlasts the next stage's recovery and the chain keeps relaxing (design review f
 3.4 uA at ff, 125 °C, 1.3 V against its budget of 2.5 uA. Attempt 4 cuts the kick instead: a
 quarter of the cap and twice the nulling resistance settle every point of the study deck, and
 the small-signal margin is recovered with the nulling element's bias copy (2/7 um rather than
-2/8 um). On the `rk_blocks` benches (`signoff sim signoff/rk_blocks.toml BENCH --schematic`) the
-chosen stage keeps 46.0 degrees at its worst point (fs, 125 °C, 1.1 V), but the closed chain
-still relaxes after the ramp at fs, -40 °C at both supplies (Vref's peak to peak 462 and 471 mV),
-where the divider's middle node, weakly held when cold, wanders by 0.1 V and drags every
-subtraction with it. The same ramp deck with add/subtract devices of 4/1 um in place of 1/4 um
+2/8 um). With that stage (N = 15, K = 4, 4/2 um pair units) the `rk_blocks` benches kept 46.0
+degrees at the worst point (fs, 125 °C, 1.1 V), but the closed chain still relaxed after the ramp
+at fs, -40 °C at both supplies (Vref's peak to peak 462 and 471 mV), where the divider's middle
+node, weakly held when cold, wandered by 0.1 V and dragged every subtraction with it. The same
+ramp deck with add/subtract devices of 4/1 um in place of 1/4 um
 (`ramp_deck.tcl TAG fs 1.1 -40 "{addsub w} 4 {addsub l} 1"`, `results/divider_check.txt`) settles
 at fs, -40 °C at both supplies and at ss, -40 °C to under 1 nV, against 463 and 473 mV with the
 sized devices. The `stage_step` deck with the same change loses its 2 MHz ripple at ss, 125 °C and
-ff, 27 °C and its slow recovery at fs, -40 °C (12.3, 12.4 and 9.6 mV become under 0.1 uV). The
-remaining misses are therefore the add/subtract path's, whose follower loads each stage and whose
-divider must carry more current when cold (architecture, "Add and subtract"). The stage's crossings in
-`results/crossings.txt` show the same at ss, -40 °C with the MIM cap at its low corner.
+ff, 27 °C and its slow recovery at fs, -40 °C (12.3, 12.4 and 9.6 mV become under 0.1 uV).
+
+The sizing fit then screened every candidate on the `stage_loop` deck and, between candidates
+within 5 ppm/K, took the one that drifts less at sf and fs: N = 28, K = 2 with 4/4 um pair units.
+Its first stage sinks at most 6 bias units into DA instead of 20, and with it every row is met
+on the schematic: 65.8 degrees and 14.0 dB at the worst points, 1.4 uV after the steps, and
+0.68 mV of ripple and 1.05 mV of error after the ramp (`signoff sim signoff/rk_blocks.toml BENCH
+--schematic`). The add/subtract divider still needs more current when cold (architecture, "Add
+and subtract"), because the margin against relaxation with it is not known.
 
 Not tried: the thesis' final stage (figure 2.7), which copies both pair currents to the output
 and has no Miller cap, and current-buffer compensation through a cascode node. The first would
@@ -59,13 +64,18 @@ and capacitances come from the bench's own operating point (`results/hand_check.
 
 | | crossover (kHz) | phase margin (deg) |
 |---|---|---|
-| bench, stage 1 | 1763 | 56.5 |
-| hand model | 2085 | 46.1 |
+| bench, stage 1 | 709 | 87.3 |
+| hand model | 668 | 61.8 |
 
-The two agree within 0.3 dB in magnitude up to 300 kHz. The crossover is within 18 %, but the
-phase margin is 10.3 degrees under the bench's, just outside the 10 degrees asked for. The model
-leaves out the gate-drain capacitances and the nulling device's own capacitance to its gate,
-which is held only by a 12.5 nA replica.
+The crossover agrees within 6 %, but the hand model's phase margin is 25.5 degrees under the
+bench's, so this check is not met (10 degrees were asked for). The two curves agree within
+0.5 dB and 1 degree up to 100 kHz (bench 20.2 dB and -99.8 degrees there, model 20.4 dB and
+-99.2 degrees). Above it the bench's phase turns back up to -89 degrees at 1 MHz while the
+model's falls on to -119 degrees. The model takes every pair device's gate capacitance to S, lumps the
+FB gates' load on OUT as their part not bootstrapped by S, and leaves out the gate-drain
+capacitances and the nulling device's capacitance to its own gate, which a 12.5 nA replica
+holds. With the earlier stage (N = 15, K = 4) the same script read 2085 against 1763 kHz and
+46.1 against 56.5 degrees.
 
 ## Crossings
 
