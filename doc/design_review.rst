@@ -39,11 +39,11 @@ The sizing report is "Sizing of the PTAT chain", written by ``tclsh sizing/run.t
        bin.
      - The sizing report, section "N K, s and the subtraction points": N K and s are fitted
        together to the simulated chain (four stages and the add/subtract path of kit devices,
-       ideal core and averaging) by the box method at tt, ss and ff. The fit chose N = 15
-       (4/2 um units, one size on both sides, so one model bin), K = 4:1, N K = 60, and s = 2
-       after stages 1 and 2. The drift is 23.6, 31.6 and 38.1 ppm/K at tt, ss and ff at 1.2 V,
-       and Vref at 27 °C is 0.609 to 0.618 V. Planned: the ``tempco`` bench with the ``drift``
-       row (plan step 8).
+       ideal core and averaging) by the box method at tt, ss and ff. With the stage-loop
+       screen (issue 16) the fit chose N = 28 (4/4 um units, one size on both sides, so one
+       model bin), K = 2:1, N K = 56, and s = 2 after stages 1 and 2. The drift is 22.5, 40.6
+       and 25.7 ppm/K at tt, ss and ff at 1.2 V, and Vref at 27 °C is 0.604 to 0.612 V.
+       Planned: the ``tempco`` bench with the ``drift`` row (plan step 8).
    * - 2
      - At ss, -40 °C, 1.1 V the R1 node is at 0.75 to 0.79 V, so an nfet gated from Vref has
        negative Vgs and the core falls to leakage.
@@ -389,7 +389,7 @@ sf, fs at -40, 27 and 125 °C, 1.1 and 1.3 V). The compensations tried are in
        so that DA's swing kicks OUT less. More second-stage current and a 1 pF cap with 1 Mohm
        were tried (``studies/stage_loop/attempts.md``) and either relax or exceed the chain's
        current budget.
-     - Rows ``stage_ripple`` (at most 1 mV; at most 1.4 uV after the ±0.2 V steps),
+     - Rows ``stage_ripple`` (at most 1 mV; at most 1.0 uV after the ±0.2 V steps),
        ``chain_ripple`` (at most 2 mV; 0.68 mV at ss, -40 °C) and ``chain_started`` (at most
        5 mV; 1.05 mV), all met on the schematic. Removing the Miller cap makes the chain relax
        (488 mV at tt, 125 °C, in the patched copy). The thesis' final stage (figure 2.7) is not

@@ -163,13 +163,13 @@ the commit that added the geometric checker (figure `CELL.area_um2`).
 | rk_ring_ptap | nfet_01v8_lvt 2/1 | 1 in a p-tap ring | 10.9 |
 | rk_ring_ntap | pfet_01v8_lvt 2/1 | 1 in an n-tap ring | 11.6 |
 | rk_ring_dnw | nfet_01v8_lvt 2/1 | 1 in a deep n-well ring | 38.2 |
-| rk_stage_pair | pfet_01v8_lvt 4/2 | A 1, B 15 | 409.5 |
-| rk_stage_mirror | nfet_01v8_lvt 4/1 | 4 out, 1 in | 155.5 |
+| rk_stage_pair | pfet_01v8_lvt 4/4 | A 1, B 28 | 986.3 |
+| rk_stage_mirror | nfet_01v8_lvt 4/1 | 2 out, 1 in | 58.0 |
 | rk_stage_miller | cap_mim_m3_1 11.03 x 11.03 um | 1 plate | 127.9 |
 
 The three `rk_stage_*` cells are the PTAT stage's own, at the sizes in `sizing/sizes.tcl`
-(the pair's and the mirror's areas are from `signoff run signoff/renkit.toml` on the commit that
-added them, and the Miller cap's, now 0.25 pF, from its layout's 11.31 um square outline). The
+(their areas are from the sign-off runs of `.ci/run` on commit ecf33ed, after the stage loop's
+resizing to N = 28, K = 2 and a 0.25 pF Miller cap). The
 narrow pair, the short mirror and the ring cells take the generators through their least W,
 their gate-above-row routing and their rings in DRC and LVS. They have no bench. The 200 kohm
 stack is smaller than the 50 kohm one because its units are narrower.

@@ -80,7 +80,8 @@ holds. With the earlier stage (N = 15, K = 4) the same script read 2085 against 
 ## Crossings
 
 `crossings.tcl` runs `stage_loop` and `chain_step` at ss, -40 °C and ff, 125 °C, 1.1 V, each
-with the MIM cap at its low and high corner (`results/crossings.txt`). The least phase margin is
-45.1 degrees (ff, 125 °C, MIM low, stage 4) and every gain margin is 15.7 dB or more. The chain
-settles at three of the four crossings and relaxes at ss, -40 °C with the MIM cap low (252 mV).
-That point was not rerun with the 4/1 um add/subtract devices.
+with the MIM cap at its low and high corner (`results/crossings.txt`, the chosen stage). The
+least phase margin is 67.6 degrees (ff, 125 °C, MIM low, stage 4), every gain margin is 13.9 dB
+or more, and the chain settles at all four crossings (ripple at most 0.34 mV, error at most
+1.05 mV). With the earlier stage (N = 15, K = 4) the chain relaxed at ss, -40 °C with the MIM
+cap low (252 mV).
