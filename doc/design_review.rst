@@ -217,7 +217,8 @@ V a stage, which would put Vref far above 0.66 V with s = 2.
 Issue 9 built the core (``doc/ctat.md``) and judged its law by the exponents of each half-range
 (rows ``ctat_law_cold`` and ``ctat_law_hot``). With the lvt half as a small share of R1 and the
 native's gate on a replica that carries the core current, the schematic reaches 1.344 and 1.462
-at tt, 1.019 (cold) at ss and 1.327 (hot) at ff. A first version with a separately fed replica
+at tt, 1.019 (cold) at ss and 1.327 (hot) at ff (issue 9's runs, with ngbehavior=hsa; in
+ngspice's own mode since issue 16 the figures move by at most 0.005). A first version with a separately fed replica
 met the band at tt, but failed the line row by 51 %/V at fs and -40 °C. Gates derived from VREF,
 and a generator with a PNP term for the chain, did no better at all three corners
 (``studies/ctat``, three recorded attempts), so the two rows are open as out of reach.
@@ -312,8 +313,8 @@ linear averaging OTAs and a VREF load range. Its review found four more faults.
      - Judge the law on each half-range, and give the chain its own bias generator where no
        gate scheme holds it.
      - Rows ``ctat_law_cold`` and ``ctat_law_hot`` of ``signoff/rk_blocks.toml`` (issue 9),
-       1.85 to 2.15 at tt, ss and ff. On the schematic the core's law is 1.0 to 1.5 (ss 1.019
-       cold, ff 1.327 hot), and the rows stand as out of reach with three attempts in
+       1.85 to 2.15 at tt, ss and ff. On the schematic the core's law is 1.0 to 1.5 (ss 1.015
+       cold, ff 1.328 hot, CI run of commit ecf33ed), and the rows stand as out of reach with three attempts in
        ``studies/ctat``. A fixed 1.0 V gate on the design's R1 gives 1.751 / 1.149 at tt
        there (attempt 1).
    * - 15

@@ -67,12 +67,14 @@ second stable state at zero current, which `rk_startup` removes.
 ## Results on the schematic
 
 `signoff run signoff/rk_blocks.toml` runs the `ctat` and `startup` benches of `benches/rk_blocks`
-on the exported netlists. The worst value of each row over its corners:
+on the exported netlists. The worst value of each row over its corners, from the CI run of commit
+ecf33ed, where ngspice runs in its own mode rather than with ngbehavior=hsa (see the PTAT stage's
+document); only the two law figures moved, by at most 0.005:
 
 | row | limit | worst | where | met |
 |---|---|---|---|---|
-| `ctat_law_cold` | 1.85 to 2.15 | 1.019 | ss, 1.2 V (tt 1.344, ff 1.458) | no |
-| `ctat_law_hot` | 1.85 to 2.15 | 1.327 | ff, 1.2 V (tt 1.462, ss 1.472) | no |
+| `ctat_law_cold` | 1.85 to 2.15 | 1.015 | ss, 1.2 V (tt 1.341, ff 1.457) | no |
+| `ctat_law_hot` | 1.85 to 2.15 | 1.328 | ff, 1.2 V (tt 1.463, ss 1.473) | no |
 | `ctat_vref_gain` | at most 3 /V | 2.2e-7 /V | ss, 27 °C | yes |
 | `ctat_balance` | at most 1 mV | 0.63 mV | fs, 125 °C, 1.3 V | yes |
 | `ctat_line` | at most 2 %/V | 0.94 %/V | fs, 125 °C | yes |
