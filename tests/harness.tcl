@@ -73,3 +73,37 @@ proc scratch {name} {
     file mkdir $dir
     return $dir
 }
+
+# Runs a bench post script with the SIGNOFF_* variables of VARS set (an empty value leaves one
+# unset) and returns {status stdout stderr}
+proc run_post {script vars} {
+    set out [file join [scratch [file rootname [file tail $script]]_output] out.txt]
+    set err [file join [file dirname $out] err.txt]
+    set saved [array get ::env SIGNOFF_*]
+    foreach {name value} $vars {
+        unset -nocomplain ::env($name)
+        if {$value ne ""} {
+            set ::env($name) $value
+        }
+    }
+    set code [catch {exec tclsh $script >$out 2>$err} message options]
+    foreach {name value} $vars {
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $saved
+
+    set status 0
+    if {$code} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            error "[file tail $script] did not run: $message"
+        }
+        set status [lindex [dict get $options -errorcode] end]
+    }
+    set handle [open $out]
+    set stdout [read -nonewline $handle]
+    close $handle
+    set handle [open $err]
+    set stderr [read -nonewline $handle]
+    close $handle
+    return [list $status $stdout $stderr]
+}

@@ -54,31 +54,7 @@ proc law_table_exponents {path} {
 
 # Runs the post script on DIR (unset when empty) and returns its exit status, stdout and stderr.
 proc law_post {dir} {
-    set out [file join [scratch law_post_output] out.txt]
-    set err [file join [file dirname $out] err.txt]
-    set saved [array get ::env SIGNOFF_DIR]
-    unset -nocomplain ::env(SIGNOFF_DIR)
-    if {$dir ne ""} {
-        set ::env(SIGNOFF_DIR) $dir
-    }
-    set code [catch {exec tclsh benches/rk_blocks/ctat_post.tcl >$out 2>$err} message options]
-    unset -nocomplain ::env(SIGNOFF_DIR)
-    array set ::env $saved
-
-    set status 0
-    if {$code} {
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            error "ctat_post.tcl did not run: $message"
-        }
-        set status [lindex [dict get $options -errorcode] end]
-    }
-    set handle [open $out]
-    set stdout [read -nonewline $handle]
-    close $handle
-    set handle [open $err]
-    set stderr [read -nonewline $handle]
-    close $handle
-    return [list $status $stdout $stderr]
+    return [run_post benches/rk_blocks/ctat_post.tcl [list SIGNOFF_DIR $dir]]
 }
 
 # A run folder with good ctat bench tables

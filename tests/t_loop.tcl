@@ -414,34 +414,7 @@ test "loop: no stages or a stage without a figure fails" {
 
 # post script
 proc loop_post {dir process} {
-    set out [file join [scratch loop_post_output] out.txt]
-    set err [file join [file dirname $out] err.txt]
-    set saved [array get ::env SIGNOFF_*]
-    unset -nocomplain ::env(SIGNOFF_DIR) ::env(SIGNOFF_PROCESS)
-    if {$dir ne ""} {
-        set ::env(SIGNOFF_DIR) $dir
-    }
-    if {$process ne ""} {
-        set ::env(SIGNOFF_PROCESS) $process
-    }
-    set code [catch {exec tclsh benches/rk_blocks/stage_loop_post.tcl >$out 2>$err} message options]
-    unset -nocomplain ::env(SIGNOFF_DIR) ::env(SIGNOFF_PROCESS)
-    array set ::env $saved
-
-    set status 0
-    if {$code} {
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            error "stage_loop_post.tcl did not run: $message"
-        }
-        set status [lindex [dict get $options -errorcode] end]
-    }
-    set handle [open $out]
-    set stdout [read -nonewline $handle]
-    close $handle
-    set handle [open $err]
-    set stderr [read -nonewline $handle]
-    close $handle
-    return [list $status $stdout $stderr]
+    return [run_post benches/rk_blocks/stage_loop_post.tcl [list SIGNOFF_DIR $dir SIGNOFF_PROCESS $process]]
 }
 
 # One run folder is written once and copied for every case that spoils it
