@@ -28,7 +28,8 @@ CTAT_SCHEMATICS := $(VIEWS)/xschem/rk_ctat.sch $(VIEWS)/xschem/rk_startup.sch
 CTAT_NETLISTS := $(VIEWS)/cells/rk_ctat.spice $(VIEWS)/cells/rk_startup.spice
 
 # The chain benches of rk_blocks are written from the same sizes
-BENCH_DECKS := $(VIEWS)/benches/stage_loop.spice $(VIEWS)/benches/stage_step.spice $(VIEWS)/benches/chain_step.spice
+BENCH_DECKS := $(VIEWS)/benches/stage_loop.spice $(VIEWS)/benches/stage_step.spice $(VIEWS)/benches/chain_step.spice \
+	$(VIEWS)/benches/chain_line.spice $(VIEWS)/benches/chain_psrr.spice
 
 # Cells with no matched group by design: the checker proves their rings and dummies only
 NO_GROUP := rk_triode_50k rk_triode_200k rk_mim_0p5 rk_mim_1p0 rk_stage_miller rk_ring_ptap rk_ring_ntap rk_ring_dnw

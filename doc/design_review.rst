@@ -40,9 +40,10 @@ The sizing report is "Sizing of the PTAT chain", written by ``tclsh sizing/run.t
      - The sizing report, section "N K, s and the subtraction points": N K and s are fitted
        together to the simulated chain (four stages and the add/subtract path of kit devices,
        ideal core and averaging) by the box method at tt, ss and ff. With the stage-loop
-       screen (issue 16) the fit chose N = 28 (4/4 um units, one size on both sides, so one
-       model bin), K = 2:1, N K = 56, and s = 2 after stages 1 and 2. The drift is 22.5, 40.6
-       and 25.7 ppm/K at tt, ss and ff at 1.2 V, and Vref at 27 °C is 0.604 to 0.612 V.
+       screen (issue 16) and the supply screen (issue 17) the fit chose N = 28 (4/4 um units,
+       one size on both sides, so one model bin), K = 2:1, N K = 56, and s = 2 after stages 1
+       and 2. The drift is 21.2, 37.6 and 24.0 ppm/K at tt, ss and ff at 1.2 V, and Vref at
+       27 °C is 0.601 to 0.609 V.
        Planned: the ``tempco`` bench with the ``drift`` row (plan step 8).
    * - 2
      - At ss, -40 °C, 1.1 V the R1 node is at 0.75 to 0.79 V, so an nfet gated from Vref has
@@ -348,11 +349,12 @@ Faults of the third round
 
 Sizing part 1 fitted the chain at DC, and runs on that chain showed that its stage oscillates.
 The plan gained a nulling element, large-step runs and new budget lines, and the review of the
-changed sections found six faults. Issue 16 enters the three that concern the stage's loop; the
-others (19, 20 and 23) come with issue 17. Figures below are from ``signoff sim
-signoff/rk_blocks.toml BENCH --schematic`` on the stage schematic, 30 points each (tt, ss, ff,
-sf, fs at -40, 27 and 125 °C, 1.1 and 1.3 V). The compensations tried are in
-``studies/stage_loop/attempts.md``.
+changed sections found six faults. Issue 16 entered the three that concern the stage's loop
+(18, 21 and 22), and issue 17 the other three (19, 20 and 23). Figures below are from
+``signoff sim signoff/rk_blocks.toml BENCH --schematic`` on the stage schematic, 30 points each
+(tt, ss, ff, sf, fs at -40, 27 and 125 °C, 1.1 and 1.3 V), unless a row names another run. The
+compensations tried are in ``studies/stage_loop/attempts.md``, and the supply paths tried in
+``studies/chain_line/attempts.md``.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +372,7 @@ sf, fs at -40, 27 and 125 °C, 1.1 and 1.3 V). The compensations tried are in
      - A nulling element in series with the Miller cap, now 0.25 pF.
      - Rows ``stage_pm`` (at least 45 degrees) and ``stage_gm`` (at least 10 dB) of
        ``signoff/rk_blocks.toml`` on the ``stage_loop`` bench, each stage at its chain level
-       with its real load: least 65.8 degrees (fs, 125 °C) and 14.0 dB (ss, -40 °C). The
+       with its real load: least 70.9 degrees (fs, 125 °C) and 16.1 dB (ss, -40 °C). The
        fault ``stage_miller_deleted`` removes the cap, and ``stage_pm`` falls to 4.0 degrees
        at tt, 125 °C (a patched copy, ``signoff sim`` at tt). The sizing fit drops any
        candidate under 45 degrees.
@@ -390,8 +392,48 @@ sf, fs at -40, 27 and 125 °C, 1.1 and 1.3 V). The compensations tried are in
        so that DA's swing kicks OUT less. More second-stage current and a 1 pF cap with 1 Mohm
        were tried (``studies/stage_loop/attempts.md``) and either relax or exceed the chain's
        current budget.
-     - Rows ``stage_ripple`` (at most 1 mV; at most 1.0 uV after the ±0.2 V steps),
-       ``chain_ripple`` (at most 2 mV; 0.68 mV at ss, -40 °C) and ``chain_started`` (at most
-       5 mV; 1.05 mV), all met on the schematic. Removing the Miller cap makes the chain relax
+     - Rows ``stage_ripple`` (at most 1 mV; at most 3.2 uV after the ±0.2 V steps),
+       ``chain_ripple`` (at most 2 mV) and ``chain_started`` (at most 5 mV; 1.29 mV). With
+       issue 16's stage ``chain_ripple`` held 0.68 mV; with issue 17's 4/8 um tail unit it
+       misses at one point, 2.24 mV at ss, -40 °C, 1.3 V, where the cold divider is still
+       settling after the start-up swings, and stays in ``signoff/pending``. Removing the Miller cap makes the chain relax
        (488 mV at tt, 125 °C, in the patched copy). The thesis' final stage (figure 2.7) is not
        simulated.
+   * - 19
+     - A bias generator that squares the core current doubles the chain's part of the loop
+       through R1's gate: about 96 mV of Vref per e-fold of core current at 125 °C, so the
+       bound of 3 per volt on the chain's bias gives a loop gain of 0.29.
+     - sigma times 1.4
+     - Hold the bound on the chain's bias itself, and measure the whole loop, core, bias
+       generator and chain together, at most 0.2 at every corner and temperature.
+     - Planned: a bench of the whole bandgap schematic that breaks the loop at R1's gate (plan
+       step 8). Row ``ctat_vref_gain`` holds the core's part today.
+   * - 20
+     - The sigma budget's weights do not match the chain: a quarter of the squared sum (the
+       weight for s = 1), the averaging term halved, and R1's gate path left out; with them
+       right the total is about 6.5 mV (1.07 %).
+     - sigma row
+     - Each source weighted by its own path to Vref, times 1/(1 - g), and the chain's share
+       brought down to 3.5 mV ("Renkit architecture", section "Budgets").
+     - Planned: the area-versus-sigma table of sizing part 2 (issue 10, its step 3), which
+       uses the rewritten sigma line.
+   * - 23
+     - Bias copies carry the supply into every offset: with an ideal core and averaging the
+       chain of the stage-loop sizing moves Vref 7.7 to 10.2 mV/V from 1.1 to 1.3 V (sizing
+       report of commit 06e2486, and ``studies/chain_line``), and its DC rejection at 1.1 V is
+       36.5 dB at sf, -40 °C.
+     - psrr rows
+     - A supply budget at DC (the chain at most 4 mV/V of 10), a native cascode on each
+       subtract follower with its gate on the follower's own gate, a tail, load and bias-diode
+       unit of 4/8 um, and a fit that drops any candidate whose line misses 4 mV/V.
+     - Rows ``chain_line`` (at most 4 mV/V), ``chain_psrr_dc`` and ``chain_psrr_1k`` (at least
+       48 dB) of ``signoff/rk_blocks.toml`` on the ``chain_line`` and ``chain_psrr`` benches.
+       On the schematic the line is at most 3.25 mV/V (sf, 125 °C; 15 points), so that row is
+       met. The rejection is at least 48 dB at 26 of 30 points and misses at 1.1 V (42.31 dB
+       at sf, 125 °C, 42.50 dB at sf, -40 °C, 46.02 dB at sf, 27 °C, 47.12 dB at ss,
+       125 °C, the same at 1 kHz); both rows stay in ``signoff/pending``. There stage 1's tail
+       (cold) and stage 4's (hot) sit a few thermal voltages from the edge of saturation. Less
+       stage current reaches 48 dB (50.1 dB at 30 nA a unit with an 8/8 um unit,
+       ``studies/chain_line``) and is left to sizing part 2, which sets that current. The
+       sizing's share table (section "Supply rejection") finds the tails' share by hand
+       within 2 % of the simulated one.

@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] lib chain.tcl]
 source [file join [file dirname [info script]] design.tcl]
 source [file join [file dirname [info script]] loop.tcl]
+source [file join [file dirname [info script]] supply.tcl]
 
 namespace eval sizing {
     variable vref_window {0.54 0.66}
@@ -40,7 +41,8 @@ proc sizing::chain_runs {folder kit corners vdd candidates} {
     set results {}
     dict for {deck plan} $plans {
         lassign $plan name corner after sizes
-        set table [sizing::table [file join $folder $deck.data] [concat temp-sweep [chain::vectors]]]
+        set table [sizing::table [file join $folder $deck.data] \
+            [concat temp-sweep [chain::vectors $after [chain::cascoded $sizes]]]]
         set evaluation [chain::evaluate $table $vdd $after $sizes]
         dict set evaluation data [file join $folder $deck.data]
         dict set results $name $corner $evaluation
@@ -101,14 +103,16 @@ proc sizing::chain_step {out kit corners} {
     }
     foreach after [placements] {
         if {[llength $after] != 2} continue
+        # the shorter pair unit has less offset per unit, so its N runs further
         foreach length {4 2} {
-            for {set n 6} {$n <= 22} {incr n} {
+            set more [expr {$length == 2 ? 1 : 0}]
+            for {set n 6} {$n <= 22 + 8 * $more} {incr n} {
                 lappend candidates [candidate_sizes $design $n 3 $after $length]
             }
-            for {set n 10} {$n <= 34} {incr n 2} {
+            for {set n 10} {$n <= 34 + 16 * $more} {incr n 2} {
                 lappend candidates [candidate_sizes $design $n 2 $after $length]
             }
-            for {set n 5} {$n <= 16} {incr n} {
+            for {set n 5} {$n <= 16 + 4 * $more} {incr n} {
                 lappend candidates [candidate_sizes $design $n 4 $after $length]
             }
         }
@@ -122,46 +126,79 @@ proc sizing::chain_step {out kit corners} {
     if {![llength $feasible]} {
         error "sizing: no candidate holds Vref at 27 °C in its window with every margin positive"
     }
-    set ranked [lsort -real -index 1 [lmap entry $feasible {list $entry [dict get $entry worst_drift]}]]
-    set screened [lmap pair [lrange $ranked 0 [expr {$screen_count - 1}]] {dict get [lindex $pair 0] sizes}]
+    set ranked [lmap pair [lsort -real -index 1 [lmap entry $feasible {list $entry [dict get $entry worst_drift]}]] {
+        lindex $pair 0
+    }]
+
+    # The screens run in batches of screen_count in order of drift, until a batch holds a
+    # candidate that keeps every margin at five corners and both supplies, Vref's line (section
+    # "Supply rejection"), and 45 degrees in every stage loop
     set headroom {}
     set screen_runs {}
-    foreach vdd {1.1 1.3} {
-        set runs [chain_runs [file join $folder screen] $kit $headroom_corners $vdd $screened]
-        dict set screen_runs $vdd $runs
-        dict for {name by_corner} $runs {
-            dict for {corner evaluation} $by_corner {
-                set margin [dict get $evaluation margin]
-                if {![dict exists $headroom $name] || $margin < [lindex [dict get $headroom $name] 0]} {
-                    dict set headroom $name [list $margin [dict get $evaluation margin_device] $corner $vdd \
-                        [dict get $evaluation margin_temp]]
+    set supply_figures {}
+    set margins {}
+    set stable {}
+    set misses {}
+    for {set first 0} {![llength $stable]} {incr first $screen_count} {
+        set batch [lrange $ranked $first [expr {$first + $screen_count - 1}]]
+        if {![llength $batch]} {
+            error "sizing: none of the [llength $ranked] candidates that hold Vref's window passes the\
+                screens: [join $misses {; }]"
+        }
+        set screened [lmap entry $batch {dict get $entry sizes}]
+        set tag [expr {$first / $screen_count + 1}]
+        foreach vdd {1.1 1.3} {
+            set runs [chain_runs [file join $folder screen$tag] $kit $headroom_corners $vdd $screened]
+            dict set screen_runs $vdd [dict merge [expr {[dict exists $screen_runs $vdd] ? [dict get $screen_runs $vdd] : {}}] $runs]
+            dict for {name by_corner} $runs {
+                dict for {corner evaluation} $by_corner {
+                    set margin [dict get $evaluation margin]
+                    if {![dict exists $headroom $name] || $margin < [lindex [dict get $headroom $name] 0]} {
+                        dict set headroom $name [list $margin [dict get $evaluation margin_device] $corner $vdd \
+                            [dict get $evaluation margin_temp]]
+                    }
                 }
             }
         }
-    }
-    set passing {}
-    foreach entry $feasible {
-        set name [dict get $entry name]
-        if {[dict exists $headroom $name] && [lindex [dict get $headroom $name] 0] >= 0} {
-            lappend passing $entry
+        set passing {}
+        foreach entry $batch {
+            set name [dict get $entry name]
+            if {[lindex [dict get $headroom $name] 0] >= 0} {
+                lappend passing $entry
+            } else {
+                set worst [dict get $headroom $name]
+                lappend misses "$name [format %.0f [expr {1000 * [lindex $worst 0]}]] mV ([lrange $worst 1 end])"
+            }
+        }
+
+        # Vref's line from 1.1 to 1.3 V and its DC rejection at both ends, at every corner and at
+        # -40, 27 and 125 degC
+        set runs [dict create 1.1 [dict get $screen_runs 1.1] 1.3 [dict get $screen_runs 1.3]]
+        set runs [supply_runs [file join $folder supply$tag] $kit $headroom_corners $screened $runs]
+        foreach entry $batch {
+            set name [dict get $entry name]
+            dict set supply_figures $name [supply_figures $runs $name $headroom_corners]
+        }
+        set quiet [supply_passing $passing $supply_figures]
+        foreach entry $passing {
+            if {$entry ni $quiet} {
+                lappend misses [supply_summary [dict get $entry name] $supply_figures]
+            }
+        }
+        if {![llength $quiet]} continue
+
+        # the stage loop at every corner, temperature end and supply
+        set margins [dict merge $margins [loop_screen [file join $folder loop$tag] $kit $headroom_corners \
+            [lmap entry $quiet {dict get $entry sizes}]]]
+        set stable [loop_passing $quiet $margins]
+        foreach entry $quiet {
+            if {$entry ni $stable} {
+                lappend misses [loop_summary [dict get $entry name] $margins]
+            }
         }
     }
-    if {![llength $passing]} {
-        error "sizing: none of the $screen_count least drifting candidates keeps every margin at\
-            [join $headroom_corners {, }], 1.1 and 1.3 V: [join [lmap {name worst} $headroom {string cat "$name [format %.0f [expr {1000 * [lindex $worst 0]}]] mV ([lrange $worst 1 end])"}] {; }]"
-    }
 
-    # the stage loop at every corner, temperature end and supply; among those that keep the
-    # phase margin, the least drifting, or one within 5 ppm/K that drifts less at sf and fs
-    set margins [loop_screen [file join $folder loop] $kit $headroom_corners \
-        [lmap entry $passing {dict get $entry sizes}]]
-    set stable [loop_passing $passing $margins]
-    if {![llength $stable]} {
-        error "sizing: no candidate that keeps its headroom keeps a phase margin of\
-            $sizing::pm_limit degrees: [join [lmap entry $passing {
-                loop_summary [dict get $entry name] $margins
-            }] {; }]"
-    }
+    # among those that pass, the least drifting, or one within 5 ppm/K that drifts less at sf and fs
     set skewed {}
     foreach entry $stable {
         set name [dict get $entry name]
@@ -211,7 +248,7 @@ proc sizing::chain_step {out kit corners} {
     }]
     set result [dict create best $best sizes $sizes supply $supply_runs law $law_runs \
         judged $judged csv $csv screen $headroom margins $margins skewed $skewed \
-        skewed_best $skewed_best]
+        skewed_best $skewed_best supply_figures $supply_figures]
     return [dict create result $result section [chain_section $result $corners] \
         loop_section [loop_section $result]]
 }
@@ -230,12 +267,14 @@ proc sizing::chain_section {result corners} {
         so these figures are the chain's own. Every add/subtract device has its body on its source.\
         All four stages share one N K. The fit runs at 1.2 V. It scans N from 6 to 22 at K = 3 with\
         4/4 um pair units for s = 1 and 3, and for s = 2 it scans K = 2 (N 10 to 34), 3 (N 6 to 22)\
-        and 4 (N 5 to 16) with pair units of 4/4 and 4/2 um, in each of the three placements. A\
-        candidate stays when its Vref at 27 °C lies in 0.54 to 0.66 V at tt, ss and ff and its\
-        saturated devices all keep 3 kT/q there. The $screen_count with the least worst-corner box\
-        drift then run at tt, ss, ff, sf and fs at 1.1 and 1.3 V. Of those whose margins all hold and\
-        whose stages all keep 45 degrees of phase margin (section \"Stage loop\"), the least drifting\
-        is chosen, or one within 5 ppm/K of it that drifts less at sf and fs."
+        and 4 (N 5 to 16) with pair units of 4/4 um and K = 2 (N 10 to 50), 3 (N 6 to 30) and 4\
+        (N 5 to 20) with 4/2 um, in each of the three placements. A candidate stays when its Vref at\
+        27 °C lies in 0.54 to 0.66 V at tt, ss and ff and its saturated devices all keep 3 kT/q\
+        there. Those then run in batches of $screen_count, least worst-corner box drift first, at tt,\
+        ss, ff, sf and fs at 1.1, 1.105, 1.11, 1.29, 1.295 and 1.3 V, until a batch holds one whose\
+        margins all hold there, whose line holds the chain's 4 mV/V (section \"Supply rejection\")\
+        and whose stages all keep 45 degrees of phase margin (section \"Stage loop\"). Of those, the least drifting is chosen, or one within 5 ppm/K of it that drifts less\
+        at sf and fs."
     lappend lines ""
     lappend lines "| placement (after stage) | s | best N, K, pair L (um) | worst drift (ppm/K) | Vref at 27 °C, [join $corners { / }] (V) | least margin at 1.2 V (mV) | holds the window and margins |"
     lappend lines "|---|---|---|---|---|---|---|"
@@ -249,11 +288,11 @@ proc sizing::chain_section {result corners} {
         lappend lines "| [join $after {, }] | [llength $after] | [dict get $pick n], [dict get $pick k], [dict get $pick length] | [format %.1f [dict get $pick worst_drift]] | [join [lmap corner $corners {format %.3f [dict get $pick vrefs $corner]}] { / }] | [format %.0f [expr {1000 * [dict get $pick least_margin]}]] | [expr {[llength $ok] ? "yes" : "no"}] |"
     }
     lappend lines ""
-    lappend lines "The $screen_count screened at both supplies and five corners (names give N, K, the pair\
-        unit's L and the placement):"
+    lappend lines "The [dict size [dict get $result screen]] screened at both supplies and five corners (names give N, K, the\
+        pair unit's L and the placement):"
     lappend lines ""
-    lappend lines "| candidate | worst drift at 1.2 V (ppm/K) | least margin (mV) | where |"
-    lappend lines "|---|---|---|---|"
+    lappend lines "| candidate | worst drift at 1.2 V (ppm/K) | least margin (mV) | where | worst line (mV/V) | least DC rejection (dB) |"
+    lappend lines "|---|---|---|---|---|---|"
     set drifts {}
     foreach entry [dict get $result judged] {
         dict set drifts [dict get $entry name] [dict get $entry worst_drift]
@@ -262,7 +301,9 @@ proc sizing::chain_section {result corners} {
             expr {[dict get $drifts $a] < [dict get $drifts $b] ? -1 : [dict get $drifts $a] > [dict get $drifts $b] ? 1 : [string compare $a $b]}
         }} $drifts] [dict keys [dict get $result screen]]] {
         lassign [dict get $result screen $name] margin device corner vdd temp
-        lappend lines "| $name | [format %.1f [dict get $drifts $name]] | [format %.0f [expr {1000 * $margin}]] | $device, $corner, $vdd V, $temp °C |"
+        lassign [dict get $result supply_figures $name line] line lcorner ltemp
+        lassign [dict get $result supply_figures $name rejection] rejection rcorner rtemp rvdd
+        lappend lines "| $name | [format %.1f [dict get $drifts $name]] | [format %.0f [expr {1000 * $margin}]] | $device, $corner, $vdd V, $temp °C | [format %.2f [expr {abs($line)}]] ($lcorner, $ltemp °C) | [format %.1f $rejection] ($rcorner, $rtemp °C, $rvdd V) |"
     }
     lappend lines ""
     set n [dict get $best n]

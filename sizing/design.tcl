@@ -11,18 +11,28 @@
 # The Miller cap is 0.25 pF in series with a weak-inversion nfet of about 2 Mohm at 27 degC
 # (studies/stage_loop). A larger cap gives wider small-signal margins, but the closed chain then
 # relaxes after a supply ramp.
+#
+# The tail, load and bias-diode unit is 4/8 um and each subtract follower's drain sits under a
+# native cascode whose gate is the follower's own gate, so that neither carries VDD into an
+# offset (studies/chain_line: the 4/4 um unit and bare followers moved Vref 7 to 10 mV/V from
+# 1.1 to 1.3 V, against the chain's 4 mV/V). An 8/8 um unit moves Vref less, but its gates
+# load the bias line so much that the ideal 30 nA of the ramp bench at -40 degC slews it for
+# about 100 us, and the chain still moved 4.8 mV from 80 to 100 us at ss; 4/8 um has half the
+# gate area. Under the 4/8 um diode the nulling element's bias copy is 2/16 um, which carries
+# what the 2/7 um copy carried under the 4/4 um diode (studies/chain_line/load_unit.tcl).
+
 set design {
     stage {
         pair {model pfet_01v8_lvt w 4 l 4 ma 1 sa 1 mb 8 sb 1}
-        tail {model pfet_01v8_lvt w 4 l 4 units 4}
-        load {units 1}
+        tail {model pfet_01v8_lvt w 4 l 8 units 4}
+        load {units 1 w 4 l 8}
         mirror {model nfet_01v8_lvt w 4 l 1 a 3 b 1}
         amplifier {model nfet_01v8_lvt w 4 l 1 units 1}
         cascode {model nfet_03v3_nvt w 4 l 0.6 units 2}
         miller {c 0.25}
-        nulling {model nfet_01v8_lvt w 1 l 1 units 1 replica 1 source_w 2 source_l 7 level_w 1}
+        nulling {model nfet_01v8_lvt w 1 l 1 units 1 replica 1 source_w 2 source_l 16 level_w 1}
     }
-    addsub {model nfet_01v8_lvt w 1 l 4}
+    addsub {model nfet_01v8_lvt w 1 l 4 cascode {model nfet_03v3_nvt w 4 l 0.6}}
     chain {stages 4 subtract_after {1 3}}
     bias {current 50e-9 law 2}
     pnp {current 400e-9 law 2}

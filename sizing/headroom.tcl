@@ -44,10 +44,11 @@ proc sizing::headroom_step {out kit sizes} {
     foreach vdd $headroom_supplies {
         foreach corner $headroom_corners {
             set deck headroom_${corner}_[string map {. p} $vdd]
-            set table [sizing::table [file join $folder $deck.data] [concat temp-sweep [chain::vectors]]]
+            set table [sizing::table [file join $folder $deck.data] \
+                [concat temp-sweep [chain::vectors $after [chain::cascoded $sizes]]]]
             chain::check_bias $table $sizes
             set temps [dict get $table temp-sweep]
-            dict for {device values} [chain::margins $table $vdd $after] {
+            dict for {device values} [chain::margins $table $vdd $after amplifier [chain::cascoded $sizes]] {
                 set low [tcl::mathfunc::min {*}$values]
                 set at [lindex $temps [lsearch -exact $values $low]]
                 dict set devices $device $corner/$vdd [list $low $at]
@@ -97,8 +98,9 @@ proc sizing::headroom_section {result sizes} {
         gives the least margin over the sweep, Vds less 3 kT/q in mV, and the temperature where it\
         falls. Tail and load are the pfet current sources, pair A and B the two sides from the common\
         source to their drains, mirror out the mirror's output (its drain is DA), amplifier the\
-        second stage's nfet (drain X) and cascode the native from OUT to X. A sink and a follower of\
-        the add/subtract path follow each subtraction."
+        second stage's nfet (drain X) and cascode the native from OUT to X. A sink, a follower and\
+        the follower's native cascode (from VDD to the follower's drain) of the add/subtract path\
+        follow each subtraction."
     lappend lines ""
     set least [dict get $result least]
     lappend lines "The least margin of all is [format %.0f [expr {1000 * [lindex $least 0]}]] mV\

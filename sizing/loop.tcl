@@ -125,8 +125,8 @@ proc sizing::loop_section {result} {
     set lines {}
     lappend lines "## Stage loop"
     lappend lines ""
-    lappend lines "Each stage is run again at its level in the chain (Vref held at 0.612 V, its value at tt,\
-        27 °C), with its loop opened at FB by a Middlebrook probe (two AC runs) and its real load: the subtract follower where one follows and\
+    lappend lines "Each stage is run again at its level in the chain (Vref held at $decks::fixed_vref V, the\
+        benches' value for tt, 27 °C), with its loop opened at FB by a Middlebrook probe (two AC runs) and its real load: the subtract follower where one follows and\
         the next stage with its own loop closed (deck text from `benches/rk_blocks/decks.tcl`, the same\
         as the `stage_loop` bench). The Miller cap is [dict get $sizes stage miller c] pF in series with\
         [dict get $sizes stage nulling units] nfet_01v8_lvt of [dict get $sizes stage nulling w]/[dict get $sizes stage nulling l] um,\

@@ -7,6 +7,7 @@ source [file join $here headroom.tcl]
 source [file join $here core_headroom.tcl]
 source [file join $here stage.tcl]
 source [file join $here variants.tcl]
+source [file join $here supply.tcl]
 
 namespace eval sizing {
     variable python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
@@ -66,6 +67,7 @@ proc sizing::run_all {options} {
     set sizes [dict get $chain result sizes]
     set stage [sizing::stage_step $out $kit $corners $sizes]
     set headroom [sizing::headroom_step $out $kit $sizes]
+    set supply [sizing::supply_step $out $kit $sizes]
     set core_headroom [sizing::core_headroom_step $out $kit]
     set variants [sizing::variants_step $out $kit $corners $sizes]
 
@@ -91,14 +93,14 @@ proc sizing::run_all {options} {
         [list --csv [dict get $chain result csv $corner] --drift $drift] \
         {drift_ppm_per_k difference_ppm_per_k}]
 
-    set report [report_text $command $corners $sizes $pnp $chain $stage $headroom $core_headroom $variants \
+    set report [report_text $command $corners $sizes $pnp $chain $stage $headroom $supply $core_headroom $variants \
         [list $corner $label $pnp_check $nk $stage_check $drift $drift_check]]
     write_atomic [dict get $options -report] $report
     write_atomic [dict get $options -sizes] [sizes_text $sizes $command]
     return $report
 }
 
-proc sizing::report_text {command corners sizes pnp chain stage headroom core_headroom variants checks} {
+proc sizing::report_text {command corners sizes pnp chain stage headroom supply core_headroom variants checks} {
     lassign $checks corner label pnp_check nk stage_check drift drift_check
     set best [dict get $chain result best]
     set stage_sizes [dict get $sizes stage]
@@ -121,6 +123,9 @@ proc sizing::report_text {command corners sizes pnp chain stage headroom core_he
         set run [dict get $chain result supply 1.2 $c]
         lappend lines "| drift and Vref at 27 °C, $c, 1.2 V, ideal core | [format %.1f [dict get $run drift]] ppm/K, [format %.4f [dict get $run vref_27]] V |"
     }
+    set chosen [dict get $chain result supply_figures [dict get $best name]]
+    lappend lines "| worst line of the chain, five corners, -40 to 125 °C | [format %.2f [expr {abs([lindex [dict get $chosen line] 0])}]] mV/V ([lrange [dict get $chosen line] 1 end] °C) |"
+    lappend lines "| least DC rejection of the chain, five corners, 1.1 and 1.3 V | [format %.1f [lindex [dict get $chosen rejection] 0]] dB ([lindex [dict get $chosen rejection] 1], [lindex [dict get $chosen rejection] 2] °C, [lindex [dict get $chosen rejection] 3] V) |"
     lappend lines "| least headroom margin, five corners, 1.1 and 1.3 V | [format %.0f [expr {1000 * [lindex $least 0]}]] mV ([lindex $least 1], [lindex $least 2], [lindex $least 3] V, [lindex $least 4] °C) |"
     lappend lines ""
     lappend lines [dict get $pnp section]
@@ -131,6 +136,8 @@ proc sizing::report_text {command corners sizes pnp chain stage headroom core_he
     lappend lines [dict get $chain loop_section]
     lappend lines ""
     lappend lines [dict get $headroom section]
+    lappend lines ""
+    lappend lines [dict get $supply section]
     lappend lines ""
     lappend lines [dict get $core_headroom section]
     lappend lines ""

@@ -75,8 +75,8 @@ proc scratch {name} {
 }
 
 # Runs a bench post script with the SIGNOFF_* variables of VARS set (an empty value leaves one
-# unset) and returns {status stdout stderr}
-proc run_post {script vars} {
+# unset) and its command-line ARGUMENTS, and returns {status stdout stderr}
+proc run_post {script vars {arguments {}}} {
     set out [file join [scratch [file rootname [file tail $script]]_output] out.txt]
     set err [file join [file dirname $out] err.txt]
     set saved [array get ::env SIGNOFF_*]
@@ -86,7 +86,7 @@ proc run_post {script vars} {
             set ::env($name) $value
         }
     }
-    set code [catch {exec tclsh $script >$out 2>$err} message options]
+    set code [catch {exec tclsh $script {*}$arguments >$out 2>$err} message options]
     foreach {name value} $vars {
         unset -nocomplain ::env($name)
     }

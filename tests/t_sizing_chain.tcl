@@ -88,6 +88,26 @@ test "chain margins: the sink after a subtraction counts, and only there" {
     expect_equal $device subtract3.sink "device"
 }
 
+test "chain margins: a cascoded follower splits VDD at its drain, and its cascode just short is the worst" {
+    set table [chain_test::table]
+    set temps [chain_test::grid]
+    # i4 at 0.3 V; the follower's drain 0.2 V above it, and the cascode 1 mV short at -40 degC
+    set fd [lrepeat [llength $temps] 0.5]
+    lset fd end [expr {1.1 - [chain_test::three_vt -40] + 0.001}]
+    dict set table v(xsubtract3.fd) $fd
+    dict set table v(xsubtract1.fd) [lrepeat [llength $temps] 0.5]
+    set margins [chain::margins $table 1.1 {1 3} amplifier 1]
+    expect_near [lindex [dict get $margins subtract3.follower] 0] [expr {0.2 - [chain_test::three_vt 125]}] 1e-9 "follower"
+    lassign [chain::worst_margin $margins $temps] margin device temp
+    expect_near $margin -0.001 1e-9 "margin"
+    expect_equal $device subtract3.cascode "device"
+    expect_equal $temp -40 "temperature"
+}
+
+test "chain margins: a cascoded chain without the follower's drain column fails" {
+    expect_error "*v(xsubtract1.fd)*" {chain::margins [chain_test::table] 1.1 {1 3} amplifier 1}
+}
+
 # judge: the Vref window and the margins decide whether a candidate stays
 set chain_test::candidate {stage {pair {mb 12 l 4} mirror {a 3}} chain {subtract_after {1 3}}}
 

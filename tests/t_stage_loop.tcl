@@ -50,7 +50,7 @@ proc stage_loop_margins {values} {
 test "decks: the committed bench decks equal the ones written from sizing/sizes.tcl" {
     set dir [scratch stage_loop_decks]
     exec tclsh benches/rk_blocks/write_decks.tcl $dir
-    foreach name {stage_loop stage_step chain_step} {
+    foreach name {stage_loop stage_step chain_step chain_line chain_psrr} {
         set built [stage_loop_text [file join $dir $name.spice]]
         set committed [stage_loop_text benches/rk_blocks/$name.spice]
         expect_equal [expr {$built eq $committed}] 1 "$name.spice"
@@ -172,7 +172,7 @@ test "screen: the least over four synthetic stages is read from their files" {
 test "decks: the loop and step benches hold Vref, and the ramp bench closes the chain" {
     set decks [decks::all [stage_loop_sizes]]
     foreach name {stage_loop stage_step} {
-        if {[string first "Vvref vref 0 0.612" [dict get $decks $name]] < 0} {error "$name does not hold Vref"}
+        if {[string first "Vvref vref 0 $decks::fixed_vref" [dict get $decks $name]] < 0} {error "$name does not hold Vref"}
         if {[string first "Baverage" [dict get $decks $name]] >= 0} {error "$name closes the chain"}
     }
     set ramp [dict get $decks chain_step]

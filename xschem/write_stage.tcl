@@ -55,7 +55,7 @@ proc stage::rows {sizes} {
     set supply [concat \
         [units Mtail [circuit::count $sizes {tail units}] $tail_model $tail_w $tail_l \
             {D S G BIAS S VDD B VDD}] \
-        [units Mload [circuit::count $sizes {load units}] $tail_model $tail_w $tail_l \
+        [units Mload [circuit::count $sizes {load units}] $tail_model {*}[circuit::load_unit $sizes] \
             {D OUT G BIAS S VDD B VDD}]]
     set input [list \
         [views::cell Xpair rk_diffpair.sym rk_stage_pair {GA IN GB FB DA DA DB DB S S B S}] \

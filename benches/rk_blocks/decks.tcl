@@ -2,15 +2,32 @@
 
 source [file join [file dirname [file normalize [info script]]] .. .. sizing lib circuit.tcl]
 
+# fixed_vref is Vref of the closed chain at tt, 27 degC in the sizing report, which the open
+# benches hold (tests/t_supply.tcl keeps it within 3 mV of the report)
 namespace eval decks {
     variable stages 4
-    variable fixed_vref 0.612
+    variable fixed_vref 0.605
 }
 
 # One add/subtract nfet in its own well, body on its source
 proc decks::addsub {name drain gate source sizes} {
     return [circuit::mos $name $drain $gate $source $source [circuit::require $sizes {addsub model}] \
         [circuit::length $sizes {addsub w}] [circuit::length $sizes {addsub l}]]
+}
+
+# A subtract follower from OUT's level IN down to NEXT: its native cascode from VDD, gate on IN,
+# holds the follower's drain (node DRAIN) one native Vgs from IN, then the follower and its sink.
+# Sizes without addsub.cascode (the stage-loop sizing, for the studies) give a bare follower.
+proc decks::subtract {name vdd in next drain half sizes} {
+    set lines {}
+    if {[dict exists $sizes addsub cascode]} {
+        lappend lines [circuit::addsub_cascode ${name}cascode $vdd $in $drain 0 $sizes]
+    } else {
+        set drain $vdd
+    }
+    lappend lines [addsub ${name}follower $drain $in $next $sizes]
+    lappend lines [addsub ${name}sink $next $half 0 $sizes]
+    return $lines
 }
 
 # An ideal current of the sizes' law into NODE; SCALE multiplies it (a node voltage in the ramp)
@@ -49,8 +66,7 @@ proc decks::chain {stage sizes {open 0} {scale ""}} {
         lappend lines "Xstage$index vdd 0 $input o$index o$index bias $stage"
         if {$index in $after} {
             set next i[expr {$index + 1}]
-            lappend lines [addsub follower$index vdd o$index $next $sizes]
-            lappend lines [addsub sink$index $next half 0 $sizes]
+            lappend lines {*}[subtract s$index vdd o$index $next fd$index half $sizes]
             set input $next
         } else {
             set input o$index
@@ -86,8 +102,7 @@ proc decks::stage_loop {stage sizes} {
         if {$index < $stages} {
             set load tout$index
             if {$index in $after} {
-                lappend lines [addsub tfollower$index vdd tout$index tnext$index $sizes]
-                lappend lines [addsub tsink$index tnext$index thalf 0 $sizes]
+                lappend lines {*}[subtract ts$index vdd tout$index tnext$index tfd$index thalf $sizes]
                 set load tnext$index
             }
             lappend lines "Xload$index vdd 0 $load tlo$index tlo$index tbias $stage"
@@ -122,8 +137,7 @@ proc decks::stage_step {stage sizes} {
         lappend lines "Xdut$sign vdd 0 tin$sign tout$sign tout$sign bias $stage"
         set load tout$sign
         if {1 in $after} {
-            lappend lines [addsub tfollower$sign vdd tout$sign tnext$sign $sizes]
-            lappend lines [addsub tsink$sign tnext$sign thalf 0 $sizes]
+            lappend lines {*}[subtract ts$sign vdd tout$sign tnext$sign tfd$sign thalf $sizes]
             set load tnext$sign
         }
         lappend lines "Xload$sign vdd 0 $load tlo$sign tlo$sign bias $stage"
@@ -168,7 +182,7 @@ proc decks::settling {prepare nodes} {
     return $lines
 }
 
-# The three bench decks as a dict of name to text
+# The five bench decks as a dict of name to text
 proc decks::all {sizes} {
     set stage rk_ptat_stage
     set cells {rk_ptat_stage rk_stage_pair rk_stage_mirror rk_stage_miller}
@@ -195,5 +209,43 @@ proc decks::all {sizes} {
     lappend lines {*}[settling {op "let run_temp = v(tempnode)" {set run_temp = "$&run_temp"} \
         "dc temp 125 -40 -5" {meas dc vref_op find v(vref) at=$run_temp}} {vref vref dc1.vref_op}]
     dict set result chain_step [join $lines \n]\n
+
+    # The supply benches resolve the divider's picoamperes when cold: with the default abstol of
+    # 1 pA the operating point at ss, -40 degC counts the divider as balanced 30 mV off its level
+    set supply_options ".options gmin=1e-14 reltol=1e-4 abstol=1e-15"
+
+    set lines [header "chain_line: Vref of the closed chain at 1.1 and 1.3 V, core and averaging ideal" $cells]
+    lappend lines $note $supply_options "Vdd vdd 0 {vdd}" {*}[chain $stage $sizes]
+    lappend lines {*}[line_control]
+    dict set result chain_line [join $lines \n]\n
+
+    set lines [header "chain_psrr: Vref's response to 1 V of AC on VDD, core and averaging ideal" $cells]
+    lappend lines $note $supply_options "Vdd vdd 0 dc {vdd} ac 1" {*}[chain $stage $sizes]
+    lappend lines {*}[psrr_control]
+    dict set result chain_psrr [join $lines \n]\n
     return $result
+}
+
+# Vref at each supply end, each followed down in temperature from 125 degC as chain_step does,
+# and read at the run's temperature (ngspice's option temp, which .temp sets), into chain_line.txt
+proc decks::line_control {} {
+    set lines [list .control "set num_threads=1"]
+    set redirect >
+    # each measure lives in its own sweep's plot, so each line is written while that plot is current
+    foreach {name vdd} {low 1.1 high 1.3} {
+        lappend lines "alter vdd dc=$vdd" "dc temp 125 -40 -5" "meas dc vref_$name find v(vref) at=\$temp" \
+            "echo \"$vdd \$&vref_$name\" $redirect chain_line.txt"
+        set redirect >>
+    }
+    lappend lines .endc .end
+    return $lines
+}
+
+# The operating point, found by ngspice's own steps and, where they fail, a 1 ms transient, which
+# lets the divider settle when cold; then the AC from 0.1 Hz with a point at 1 kHz
+proc decks::psrr_control {} {
+    return [list .control "set num_threads=1" "set wr_singlescale" "optran 1 1 1 1u 1m 0" op \
+        "let op_vref = v(vref)" "let op_half = v(half)" \
+        {echo "$&op_vref $&op_half" > chain_psrr_op.txt} \
+        "ac dec 10 0.1 1e6" "wrdata chain_psrr_ac.txt v(vref)" .endc .end]
 }

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes the stage_loop, stage_step and chain_step decks from sizing/sizes.tcl, into FOLDER when given
+# Writes the stage_loop, stage_step, chain_step, chain_line and chain_psrr decks from sizing/sizes.tcl, into FOLDER when given
 
 set here [file dirname [file normalize [info script]]]
 if {[catch {

@@ -9,7 +9,8 @@ namespace eval chain {
     variable stages 4
 }
 
-proc chain::vectors {} {
+# The sweep's columns; with CASCODED, the drain of each subtract follower after the stages in AFTER
+proc chain::vectors {{after {}} {cascoded 0}} {
     variable stages
     set names {v(vref) v(e) v(ptat) v(half) v(bias)}
     for {set index 1} {$index <= $stages} {incr index} {
@@ -18,27 +19,38 @@ proc chain::vectors {} {
             lappend names v(xstage$index.$node)
         }
         lappend names i(vstage$index)
+        if {$cascoded && $index in $after} {
+            lappend names v(xsubtract$index.fd)
+        }
     }
     lappend names i(vaddsub) i(vdivider) i(vbias)
     return $names
 }
 
+# Whether the sizes put a native cascode on each subtract follower
+proc chain::cascoded {sizes} {
+    return [dict exists $sizes addsub cascode]
+}
+
 # A DC sweep of temperature of the chain at one corner and supply. It runs from hot to cold,
 # because a cold first point that falls back on the transient op can see temper wrong in the
 # B sources.
-proc chain::deck {title sizes after kit corner vdd data} {
+# HELD and HOLD_SCALE as in circuit::chain, for the supply study.
+proc chain::deck {title sizes after kit corner vdd data {held {}} {hold_scale 1.0}} {
     set text [sizing::preamble $title $kit $corner]
     append text "Vdd vdd 0 $vdd\n"
-    append text [circuit::chain $sizes $after] \n
+    append text [circuit::chain $sizes $after $held 1.2 $hold_scale] \n
     append text ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
     append text "dc temp 125 -40 -5\n"
-    append text "wrdata $data [join [vectors] { }]\n"
+    append text "wrdata $data [join [vectors $after [cascoded $sizes]] { }]\n"
     append text ".endc\n.end\n"
     return $text
 }
 
-# Each saturated device's Vds less 3 kT/q, as a dict of device name to a list over the sweep
-proc chain::margins {table vdd after {place amplifier}} {
+# Each saturated device's Vds less 3 kT/q, as a dict of device name to a list over the sweep.
+# With CASCODED, each subtract follower's drain is the column v(xsubtractK.fd), and its native
+# cascode has the rest up to VDD.
+proc chain::margins {table vdd after {place amplifier} {cascoded 0}} {
     variable boltzmann_over_q
     variable stages
     set temps [dict get $table temp-sweep]
@@ -66,7 +78,13 @@ proc chain::margins {table vdd after {place amplifier}} {
         if {$index in $after} {
             set next [dict get $table v(i[expr {$index + 1}])]
             dict set result subtract$index.sink [lmap a $next v $three_vt {expr {$a - $v}}]
-            dict set result subtract$index.follower [lmap a $next v $three_vt {expr {$vdd - $a - $v}}]
+            if {$cascoded} {
+                set fd [dict get $table v(xsubtract$index.fd)]
+                dict set result subtract$index.follower [lmap a $next d $fd v $three_vt {expr {$d - $a - $v}}]
+                dict set result subtract$index.cascode [lmap d $fd v $three_vt {expr {$vdd - $d - $v}}]
+            } else {
+                dict set result subtract$index.follower [lmap a $next v $three_vt {expr {$vdd - $a - $v}}]
+            }
         }
     }
     return $result
@@ -114,7 +132,7 @@ proc chain::evaluate {table vdd after sizes} {
         dict set result offset${index}_27 [fit::at $temps $offset 27]
     }
     set place [circuit::cascode_place [dict get $sizes stage]]
-    lassign [worst_margin [margins $table $vdd $after $place] $temps] margin device temp
+    lassign [worst_margin [margins $table $vdd $after $place [cascoded $sizes]] $temps] margin device temp
     dict set result margin $margin
     dict set result margin_device $device
     dict set result margin_temp $temp

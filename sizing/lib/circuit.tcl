@@ -70,17 +70,27 @@ proc circuit::parallel {prefix drain gate source body device w l count} {
 
 # Follower with a built-in offset: a pfet pair of ratio N on a tail from BIAS, an nfet mirror of
 # gain K, and a common-source second stage with its Miller cap, whose amplifier is cascoded by
-# natives with their gates at VSS. Ports VDD VSS IN FB OUT BIAS.
-proc circuit::stage {name sizes} {
+# natives with their gates at VSS. Ports VDD VSS IN FB OUT BIAS. For the supply study, the bias
+# copies named in HELD (tails, loads, nulling) hang from the extra ports VDDHOLD and BIASHOLD.
+proc circuit::stage {name sizes {held {}}} {
+    check_held $held
     foreach {part short} {pair p tail t mirror m cascode c amplifier a} {
         set ${short}w [length $sizes [list $part w]]
         set ${short}l [length $sizes [list $part l]]
         set ${short}model [require $sizes [list $part model]]
     }
 
-    set lines [list ".subckt $name vdd vss in fb out bias"]
+    set ports "vdd vss in fb out bias"
+    if {[llength $held]} {
+        append ports " vddhold biashold"
+    }
+    foreach group {tails loads nulling} {
+        set supply($group) [expr {$group in $held ? {biashold vddhold} : {bias vdd}}]
+    }
+    set lines [list ".subckt $name $ports"]
     lappend lines "* tail"
-    lappend lines {*}[parallel tail s bias vdd vdd $tmodel $tw $tl [count $sizes {tail units}]]
+    lappend lines {*}[parallel tail s {*}$supply(tails) [lindex $supply(tails) 1] $tmodel $tw $tl \
+        [count $sizes {tail units}]]
     lappend lines "* pair, side A on IN and side B on FB, well on the common source"
     lappend lines {*}[strings pa s da in s $pmodel $pw $pl [count $sizes {pair ma}] [count $sizes {pair sa}]]
     lappend lines {*}[strings pb s db fb s $pmodel $pw $pl [count $sizes {pair mb}] [count $sizes {pair sb}]]
@@ -101,13 +111,15 @@ proc circuit::stage {name sizes} {
         lappend lines "* second stage"
         lappend lines {*}[parallel amp out da vss vss $amodel $aw $al $aunits]
     }
-    lappend lines {*}[parallel load out bias vdd vdd $tmodel $tw $tl [count $sizes {load units}]]
+    lassign [load_unit $sizes] lw ll
+    lappend lines {*}[parallel load out {*}$supply(loads) [lindex $supply(loads) 1] $tmodel $lw $ll \
+        [count $sizes {load units}]]
     set side [format %.2f [expr {sqrt([length $sizes {miller c}] * 1000 / 2.0)}]]
     if {[dict exists $sizes nulling]} {
         if {$place ne "amplifier"} {
             error "circuit: the nulling element needs the native cascode on the amplifier"
         }
-        lappend lines {*}[nulling $sizes]
+        lappend lines {*}[nulling $sizes {*}$supply(nulling)]
         lappend lines "Xmiller mz out [model cap_mim_m3_1] w=$side l=$side"
     } else {
         lappend lines "Xmiller da out [model cap_mim_m3_1] w=$side l=$side"
@@ -116,17 +128,26 @@ proc circuit::stage {name sizes} {
     return [join $lines \n]
 }
 
+# The load's unit W and L: its own where the sizes give them, else the tail's. A longer load
+# unit adds its drain's capacitance to OUT, which the stage loop pays for.
+proc circuit::load_unit {sizes} {
+    if {[dict exists $sizes load w] || [dict exists $sizes load l]} {
+        return [list [length $sizes {load w}] [length $sizes {load l}]]
+    }
+    return [list [length $sizes {tail w}] [length $sizes {tail l}]]
+}
+
 # The Miller cap's nulling element: nfets from DA to the cap in weak inversion, whose gate sits
 # one replica Vgs above a copy of DA's level. A small copy of the bias line feeds the replica, so
 # the channel resistance at zero Vds, VT over the copied current, follows 1/gm of the amplifier.
 # The level device is the amplifier's unit scaled to the copy's current.
-proc circuit::nulling {sizes} {
+proc circuit::nulling {sizes {bias bias} {vdd vdd}} {
     set model [require $sizes {nulling model}]
     set w [length $sizes {nulling w}]
     set l [length $sizes {nulling l}]
     set lines [list "* nulling element and its replica"]
     lappend lines {*}[parallel nz da ng mz vss $model $w $l [count $sizes {nulling units}]]
-    lappend lines [mos nsource ng bias vdd vdd [require $sizes {tail model}] \
+    lappend lines [mos nsource ng $bias $vdd $vdd [require $sizes {tail model}] \
         [length $sizes {nulling source_w}] [length $sizes {nulling source_l}]]
     lappend lines {*}[parallel nreplica ng ng y vss $model $w $l [count $sizes {nulling replica}]]
     lappend lines [mos nlevel y y vss vss [require $sizes {amplifier model}] \
@@ -168,15 +189,42 @@ proc circuit::divider {name sizes} {
     return [addsub_pair $name "vref half vss" {top vref vref half} {bottom half half vss} $sizes]
 }
 
-# Source follower whose Vgs is the divider's Vref/2, on a sink that copies the divider's current
+# Source follower whose Vgs is the divider's Vref/2, on a sink that copies the divider's current.
+# Where the sizes give addsub.cascode, a native from VDD with its gate on IN holds the follower's
+# drain one native Vgs from IN (node FD), so that the follower's Vds does not follow VDD.
 proc circuit::subtract {name sizes} {
-    return [addsub_pair $name "vdd in out half vss" {follower vdd in out} {sink out half vss} $sizes]
+    if {![dict exists $sizes addsub cascode]} {
+        return [addsub_pair $name "vdd in out half vss" {follower vdd in out} {sink out half vss} $sizes]
+    }
+    set text [addsub_pair $name "vdd in out half vss" {follower fd in out} {sink out half vss} $sizes]
+    set lines [split $text \n]
+    return [join [linsert $lines end-1 [addsub_cascode cascode vdd in fd vss $sizes]] \n]
+}
+
+# The subtract follower's native cascode, its body on the substrate node BODY
+proc circuit::addsub_cascode {name drain gate source body sizes} {
+    return [mos $name $drain $gate $source $body [require $sizes {addsub cascode model}] \
+        [length $sizes {addsub cascode w}] [length $sizes {addsub cascode l}]]
+}
+
+# The copies whose supply path the supply study can hold
+proc circuit::check_held {held} {
+    foreach group $held {
+        if {$group ni {tails loads nulling followers}} {
+            error "circuit: no supply path \"$group\" to hold (tails, loads, nulling, followers)"
+        }
+    }
 }
 
 # Four stages with Vref/2 added at the input and taken out after the stages in AFTER. The
 # averaging is ideal and the core is one PNP unit and an ideal bias, so the deck studies the
 # chain alone. Nodes: i1..i4 and o1..o4 along the chain, ptat, e (VCTAT), vref, half.
-proc circuit::chain {sizes after} {
+# The copies named in HELD hang from VDDHOLD, a fixed HOLD volts, and their pfets' gates from
+# BIASHOLD, a bias diode of their own there on the same ideal law, so that VDD reaches them no
+# longer; with every copy held, nothing in the chain sees VDD. HOLD_SCALE multiplies the held
+# diode's current, so that the held copies' current can be stepped on its own.
+proc circuit::chain {sizes after {held {}} {hold 1.2} {hold_scale 1.0}} {
+    check_held $held
     set stages 4
     foreach position $after {
         if {![string is integer -strict $position] || $position < 1 || $position >= $stages} {
@@ -187,7 +235,7 @@ proc circuit::chain {sizes after} {
         error "circuit: two subtractions after one stage ($after)"
     }
     set lines {}
-    lappend lines [stage rk_ptat_stage_study [require $sizes stage]]
+    lappend lines [stage rk_ptat_stage_study [require $sizes stage] [lsearch -all -inline -not $held followers]]
     lappend lines [divider rk_divider_study $sizes]
     lappend lines [subtract rk_subtract_study $sizes]
     lappend lines "* ideal core: one PNP unit and the stage bias, both as (T/300.15 K)^law"
@@ -197,15 +245,26 @@ proc circuit::chain {sizes after} {
     lappend lines [mos biasdiode bias bias vddbias vddbias [require $sizes {stage tail model}] \
         [length $sizes {stage tail w}] [length $sizes {stage tail l}]]
     lappend lines "Vbias vdd vddbias 0"
+    set extra ""
+    if {[llength $held]} {
+        lappend lines "* held supply paths: [join $held {, }]"
+        lappend lines "Vhold vddhold 0 $hold"
+        lappend lines "Bbiashold biashold 0 I = $hold_scale*[require $sizes {bias current}]*pwr((temper+273.15)/300.15, [require $sizes {bias law}])"
+        lappend lines [mos biasholddiode biashold biashold vddhold vddhold [require $sizes {stage tail model}] \
+            [length $sizes {stage tail w}] [length $sizes {stage tail l}]]
+        if {[llength [lsearch -all -inline -not $held followers]]} {
+            set extra " vddhold biashold"
+        }
+    }
     lappend lines "* ideal averaging"
     lappend lines "Baverage vref 0 V = 0.5 * (v(e) + v(ptat))"
-    lappend lines "Vaddsub vdd vddaddsub 0"
+    lappend lines "Vaddsub [expr {"followers" in $held ? "vddhold" : "vdd"}] vddaddsub 0"
     lappend lines "Vdivider vref vrefdivider 0"
     lappend lines "Xdivider vrefdivider half 0 rk_divider_study"
     set input half
     for {set index 1} {$index <= $stages} {incr index} {
         lappend lines "Vstage$index vdd vddstage$index 0"
-        lappend lines "Xstage$index vddstage$index 0 i$index o$index o$index bias rk_ptat_stage_study"
+        lappend lines "Xstage$index vddstage$index 0 i$index o$index o$index bias$extra rk_ptat_stage_study"
         if {$index == 1} {
             lappend lines "Vinput half i1 0"
         }

@@ -40,18 +40,21 @@ holds the exported stage netlist, with its cells, equal to the netlist the study
 |---|---|---|
 | pair | `rk_stage_pair` | 1 unit against 28 units, 4/4 um |
 | mirror | `rk_stage_mirror` | 2 units against a 1-unit diode, nfet_01v8_lvt 4/1 um |
-| tail | pfet_01v8_lvt | 3 units of 4/4 um |
+| tail | pfet_01v8_lvt | 3 units of 4/8 um |
 | amplifier | nfet_01v8_lvt | 1 unit of 4/1 um |
 | cascode | nfet_03v3_nvt | 2 units of 4/0.6 um, gates at VSS |
-| load | pfet_01v8_lvt | 1 unit of 4/4 um |
+| load | pfet_01v8_lvt | 1 unit of 4/8 um |
 | Miller cap | `rk_stage_miller` | 0.25 pF |
 | nulling element | nfet_01v8_lvt | 1 unit of 1/1 um from DA to the cap, gate on NG |
 | its replica | nfet_01v8_lvt | 1 unit of 1/1 um from NG to Y, diode connected |
 | DA's level copy | nfet_01v8_lvt | 1/1 um from Y to VSS, diode connected |
-| bias copy | pfet_01v8_lvt | 2/7 um from VDD to NG, gate on BIAS |
+| bias copy | pfet_01v8_lvt | 2/16 um from VDD to NG, gate on BIAS |
 
 The bias is 50 nA a unit at 27 °C and must rise as T², so one stage draws 200 nA at 27 °C, and
-the nulling element's bias copy about 14 nA more. The stage has no layout yet.
+the nulling element's bias copy about 14 nA more. The tail unit is also the load's and the bias
+diode's, so the diode that feeds BIAS must be a 4/8 um pfet_01v8_lvt (the core's present BIAS
+device is a 12/6 um unit, which the bandgap's assembly has to reconcile). The stage has no
+layout yet.
 
 ## Compensation
 
@@ -66,9 +69,13 @@ follows the bias as T², and the resistance falls as 1/T, the way 1/gm of the am
 The cap is small on purpose. After a supply ramp every stage swings to a rail, and each time DA
 crosses its range the cap moves OUT. With 1 pF and 1 Mohm the margins were wide, yet the closed
 chain kept relaxing between the rails (`studies/stage_loop/attempts.md`). With 0.25 pF and
-2 Mohm it settles in the study deck at every corner. The bias copy's length (7 um) sets the
+2 Mohm it settles in the study deck at every corner. The bias copy's current sets the
 resistance, and with the earlier N = 15, K = 4 stage the margins peaked sharply near it, so it
-must not be changed without rerunning `stage_loop`.
+must not be changed without rerunning `stage_loop`. The copy was 2/7 um under a 4/4 um bias
+diode. Under the 4/8 um diode of the supply fix (section "Supply rejection") a 2/7 um copy
+carries 2.4 times as much, and under an 8/8 um diode 1.5 times, which cost the stage loop 25 to
+30 degrees; the copy is now 2/16 um, which carries what 2/7 um did
+(`studies/chain_line/attempts.md`).
 
 The sizing fit now screens every candidate on the `stage_loop` deck and, of two within 5 ppm/K,
 takes the one that drifts less at sf and fs. That moved the stage from N = 15, K = 4 with 4/2 um
@@ -80,31 +87,77 @@ into DA, now 6 bias units against 20 before, so the kick through the Miller cap 
 | `stage_loop` | each of the four stages at its level in the chain, loop opened at FB by a Middlebrook probe, with the subtract follower and the next stage as its load | `stage_pm` (at least 45 deg), `stage_gm` (at least 10 dB) |
 | `stage_step` | stage 1 as a follower, its input stepped by +0.2 V and -0.2 V at 5 us and back at 40 us | `stage_ripple` (at most 1 mV from 80 to 100 us) |
 | `chain_step` | the four stages and the add/subtract path with the core and averaging ideal, VDD ramped from 0 in 10 us | `chain_ripple` (at most 2 mV), `chain_started` (at most 5 mV against the operating point) |
+| `chain_line` | the same closed chain at 1.1 and 1.3 V, each followed down in temperature from 125 °C and read at the run's temperature | `chain_line` (at most 4 mV/V) |
+| `chain_psrr` | the same closed chain, AC of 1 V on VDD about its operating point | `chain_psrr_dc` and `chain_psrr_1k` (at least 48 dB at 0.1 Hz and 1 kHz) |
 
 The decks are written by `benches/rk_blocks/write_decks.tcl` from `sizing/sizes.tcl`. On the
 schematic (`signoff sim signoff/rk_blocks.toml BENCH --schematic`, 30 points each) the least
-phase margin is 65.8 degrees (fs, 125 °C, 1.1 V) and the least gain margin 14.0 dB (ss, -40 °C,
-1.1 V). After the ±0.2 V steps stage 1 settles to within 1.4 uV, and after the supply ramp the
-chain's Vref ripple is at most 0.68 mV and its error at most 1.05 mV (both ss, -40 °C). Every row
-is met on the schematic. With the earlier stage (N = 15, K = 4) the chain relaxed at fs, -40 °C,
-and the studies trace that to the add/subtract divider, which is weak when cold
-(`studies/stage_loop/attempts.md`). The add/subtract path still needs a divider that settles
-when cold.
+phase margin is 70.9 degrees (fs, 125 °C, 1.1 V) and the least gain margin 16.1 dB (ss, -40 °C,
+1.1 V). After the ±0.2 V steps stage 1 settles to within 3.2 uV. After the supply ramp the
+chain's error is at most 1.29 mV, and its Vref ripple from 80 to 100 us is at most 2.24 mV at
+ss, -40 °C, 1.3 V, the one point that misses `chain_ripple`'s 2 mV; the other 29 hold it. There
+the chain swings until about 60 us, and then the add/subtract divider, which carries
+picoamperes when cold, is still settling (`studies/chain_line/attempts.md`). With the 4/4 um
+tail unit of issue 16 that point held 0.68 mV; the longer unit of the supply fix moves the
+start-up swings later. With the earlier stage (N = 15, K = 4) the chain relaxed at fs, -40 °C,
+and the studies trace that to the same divider (`studies/stage_loop/attempts.md`). The
+add/subtract path still needs a divider that settles when cold.
 
 Two things about the benches' operating point. First, signoff starts ngspice with
 ngbehavior=hsa, and in that mode gmin and source stepping fail for these decks at several cold
 points, where the transient op then lands on a dead state. `signoff/rk_blocks.toml` therefore
 unsets ngbehavior for its benches. Second, the closed chain has a second operating point with
-every stage off and Vref near 0.29 V. `stage_loop` and `stage_step` hold Vref at 0.612 V (its
+every stage off and Vref near 0.29 V. `stage_loop` and `stage_step` hold Vref at 0.605 V (its
 value at tt, 27 °C), which moves each stage's input level by a few mV and leaves one operating
-point. `chain_step` needs the closed chain, so it follows the operating point down in temperature
-from 125 °C, as the sizing decks do, and reads it at the run's temperature.
+point. `chain_step` and `chain_line` need the closed chain, so they follow the operating point
+down in temperature from 125 °C, as the sizing decks do, and read it at the run's temperature.
+`chain_psrr` needs an operating point at the run's own temperature for its AC. The divider
+carries picoamperes when cold, and with ngspice's default abstol of 1 pA the op at ss, -40 °C
+counts it as balanced 30 mV off Vref/2, so the supply benches set abstol to 1 fA and let
+ngspice's transient op run 1 ms where its steps fail. The post script refuses an op whose Vref
+lies outside 0.5 to 0.7 V or whose divider sits more than 2 mV from half of it.
+
+## Supply rejection
+
+Each tail's drain follows VDD while its gate follows the bias diode, and the subtract followers
+of the add/subtract path hang from VDD, so every offset moves with the supply. The chain of the
+stage-loop sizing moved Vref 7.7 to 10.2 mV/V from 1.1 to 1.3 V with the core and averaging
+ideal, and its DC rejection was 36.5 dB at sf, -40 °C, 1.1 V (`studies/chain_line`). The budget
+gives the chain 4 mV/V, and the rows 48 dB. Holding one supply path at a time showed the two
+followers carrying about 70 % of it and the tails the rest. Two changes bring the line under
+4 mV/V:
+
+- each subtract follower's drain sits under a native nfet_03v3_nvt of 4/0.6 um from VDD, whose
+  gate is the follower's own gate, so the follower's Vds is its Vgs less the native's and no
+  longer follows VDD;
+- the tail, load and bias-diode unit is 4/8 um instead of 4/4 um, which halves the tails'
+  channel-length modulation. An 8/8 um unit halves it again, but its gates load the bias line
+  so much that the ramp bench's 30 nA at -40 °C slews it for about 100 us.
+
+The nulling element's bias copy became 2/16 um, which carries what the 2/7 um copy did under
+the 4/4 um diode. The sizing fit drops any candidate whose line exceeds 4 mV/V at any corner and
+temperature end, and reports its DC rejection (sizing report, section "Supply rejection", which
+also holds each path's share and the attempts).
+
+On the schematic (`signoff sim signoff/rk_blocks.toml BENCH --schematic`) the chain's line is
+at most 3.25 mV/V (sf, 125 °C), so `chain_line` is met at all 15 points. The rejection is at
+least 48 dB at 26 of 30 points and misses at 1.1 V: 42.31 dB at sf, 125 °C, 42.50 dB at sf,
+-40 °C, 46.02 dB at sf, 27 °C and 47.12 dB at ss, 125 °C, at DC and at 1 kHz alike. There stage
+1's tail (cold: its input is the chain's Vref/2 and the pair's Vsg is 0.7 V) and stage 4's (hot:
+its input is the top of the chain) keep only about five thermal voltages of Vds, and in weak
+inversion the drain term (1 - exp(-Vds/VT)) then moves about 0.3 per volt whatever the length.
+A replica of the tail's Vds at a bias diode of each stage left the chain with other states at
+high supply; a 4/2 um pair unit lowers the pair's Vsg but runs stage 3's pair out of drain
+voltage at fs; less current (30 nA a unit gave 50.1 dB with the 8/8 um unit) reaches the rows
+and is the lever left to sizing part 2, which sets the stage current from the noise bandwidth
+(`studies/chain_line/attempts.md`). The sizing's three-point DC slope gives 42.3 dB at the
+worst point, the same as the bench's AC.
 
 ## Hand checks of the sizing figures
 
-The least headroom margin in the sizing report, 12 mV at stage 3's native cascode (sf, 1.1 V,
-70 °C), can be bracketed from the report's node table. At 27 °C OUT of stage 3 sits at 0.338 V
-and X at 0.246 V, so the cascode has 92 mV against 3 kT/q of 77.6 mV, a margin of 14.4 mV. At
-125 °C it has 0.473 - 0.356 = 117 mV against 102.9 mV, 14.1 mV. The reported 12 mV at 70 °C
-lies a little under both ends, as a margin that dips between them would. With the earlier
-sizing (N = 15, K = 4) the same check was made on side A of stage 3's pair (13.4 mV).
+The least headroom margin in the sizing report, 8 mV at side A of stage 3's pair (fs, 1.1 V,
+10 °C), can be bracketed from the report's node table. At -40 °C stage 3's common source sits
+at 0.512 V and DA at 0.442 V, so side A has 70 mV against 3 kT/q of 60.3 mV, a margin of 9.7 mV.
+At 27 °C it has 0.475 - 0.389 = 86 mV against 77.6 mV, 8.4 mV. The reported 8 mV at 10 °C lies
+a little under both ends, as a margin that dips between them would. The sizing of issue 16 had
+its least margin, 12 mV, at stage 3's native cascode (sf, 1.1 V, 70 °C), checked the same way.
