@@ -41,8 +41,7 @@ proc sizing::chain_runs {folder kit corners vdd candidates} {
     set results {}
     dict for {deck plan} $plans {
         lassign $plan name corner after sizes
-        set table [sizing::table [file join $folder $deck.data] \
-            [concat temp-sweep [chain::vectors $after [chain::cascoded $sizes]]]]
+        set table [chain::read_sweep [file join $folder $deck.data] $sizes]
         set evaluation [chain::evaluate $table $vdd $after $sizes]
         dict set evaluation data [file join $folder $deck.data]
         dict set results $name $corner $evaluation

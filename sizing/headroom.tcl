@@ -44,8 +44,7 @@ proc sizing::headroom_step {out kit sizes} {
     foreach vdd $headroom_supplies {
         foreach corner $headroom_corners {
             set deck headroom_${corner}_[string map {. p} $vdd]
-            set table [sizing::table [file join $folder $deck.data] \
-                [concat temp-sweep [chain::vectors $after [chain::cascoded $sizes]]]]
+            set table [chain::read_sweep [file join $folder $deck.data] $sizes]
             chain::check_bias $table $sizes
             set temps [dict get $table temp-sweep]
             dict for {device values} [chain::margins $table $vdd $after amplifier [chain::cascoded $sizes]] {

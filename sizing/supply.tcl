@@ -2,6 +2,7 @@
 # path's share, the hand estimate of the tails' share, and the attempts that brought it down
 
 source [file join [file dirname [info script]] lib chain.tcl]
+source [file join [file dirname [info script]] .. tools supply.tcl]
 
 namespace eval sizing {
     variable line_limit 4.0
@@ -30,10 +31,9 @@ proc sizing::mv {value} {
     return $text
 }
 
-# Rejection in dB of a slope in mV/V
+# Rejection in dB of a slope in mV/V; a flat slope counts as 1 nV/V, not as endless rejection
 proc sizing::rejection_of {slope} {
-    set magnitude [expr {max(abs($slope), 1e-9)}]
-    return [expr {60.0 - 20.0 * log10($magnitude)}]
+    return [supply::rejection_db [expr {max(abs($slope), 1e-9) / 1000.0}]]
 }
 
 # Line and DC rejection of one candidate from RUNS (supply -> name -> corner -> evaluation) at
@@ -142,9 +142,7 @@ proc sizing::held_jobs {jobs prefix sizes kit corner held {vdds {1.1 1.3}} {scal
 }
 
 proc sizing::held_table {folder deck sizes} {
-    set after [dict get $sizes chain subtract_after]
-    set table [sizing::table [file join $folder $deck.data] \
-        [concat temp-sweep [chain::vectors $after [chain::cascoded $sizes]]]]
+    set table [chain::read_sweep [file join $folder $deck.data] $sizes]
     chain::check_bias $table $sizes
     return $table
 }

@@ -32,6 +32,12 @@ proc chain::cascoded {sizes} {
     return [dict exists $sizes addsub cascode]
 }
 
+# The sweep that chain::deck wrote to PATH for SIZES, every column checked
+proc chain::read_sweep {path sizes} {
+    return [sizing::table $path [concat temp-sweep \
+        [vectors [dict get $sizes chain subtract_after] [cascoded $sizes]]]]
+}
+
 # A DC sweep of temperature of the chain at one corner and supply. It runs from hot to cold,
 # because a cold first point that falls back on the transient op can see temper wrong in the
 # B sources.

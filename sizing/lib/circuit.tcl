@@ -166,7 +166,8 @@ proc circuit::cascode_place {sizes} {
 
 # An add/subtract subcircuit of two equal nfets, each {name drain gate source}. Each sits in its
 # own well with its body on its source (the design), or with every body at VSS for comparison.
-proc circuit::addsub_pair {name ports upper lower sizes} {
+# EXTRA lines go in before .ends.
+proc circuit::addsub_pair {name ports upper lower sizes {extra {}}} {
     set w [length $sizes {addsub w}]
     set l [length $sizes {addsub l}]
     set device [require $sizes {addsub model}]
@@ -180,7 +181,7 @@ proc circuit::addsub_pair {name ports upper lower sizes} {
         set well [expr {$body eq "source" ? $source : "vss"}]
         lappend lines [mos $role $drain $gate $source $well $device $w $l]
     }
-    lappend lines ".ends $name"
+    lappend lines {*}$extra ".ends $name"
     return [join $lines \n]
 }
 
@@ -196,9 +197,8 @@ proc circuit::subtract {name sizes} {
     if {![dict exists $sizes addsub cascode]} {
         return [addsub_pair $name "vdd in out half vss" {follower vdd in out} {sink out half vss} $sizes]
     }
-    set text [addsub_pair $name "vdd in out half vss" {follower fd in out} {sink out half vss} $sizes]
-    set lines [split $text \n]
-    return [join [linsert $lines end-1 [addsub_cascode cascode vdd in fd vss $sizes]] \n]
+    return [addsub_pair $name "vdd in out half vss" {follower fd in out} {sink out half vss} $sizes \
+        [list [addsub_cascode cascode vdd in fd vss $sizes]]]
 }
 
 # The subtract follower's native cascode, its body on the substrate node BODY

@@ -21,12 +21,9 @@ dict set sizes stage nulling source_l $source_l
 dict set sizes stage nulling source_w $source_w
 set deck [dict get [decks::all $sizes] chain_step]
 set folder [file normalize [file join $here .. .. build studies chain_line ramp_${tail_w}_$tail_l]]
-file delete -force $folder
-file mkdir $folder
 set stage [circuit::stage rk_ptat_stage [dict get $sizes stage]]
-set runs {}
+set jobs {}
 foreach {corner vdd} {ss 1.1 ss 1.3 fs 1.1 fs 1.3} {
-    set run ${corner}_[string map {. p} $vdd]
     set text [string map [list {$PDK_ROOT} $::env(PDK_ROOT) " tt\n" " $corner\n" "{vdd}" $vdd] $deck]
     # the stage from the sizes in place of the cells' includes, which hold the chosen stage
     set lines {}
@@ -37,21 +34,12 @@ foreach {corner vdd} {ss 1.1 ss 1.3 fs 1.1 fs 1.3} {
             lappend lines $stage ".temp -40"
         }
     }
-    set handle [open [file join $folder $run.sp] w]
-    puts $handle [join $lines \n]
-    close $handle
-    lappend runs $run
+    dict set jobs ${corner}_[string map {. p} $vdd] [join $lines \n]
 }
-set workers [expr {[info exists ::env(WORKERS)] ? $::env(WORKERS) : 4}]
-exec sh -c "cd [list $folder] && printf '%s\\n' $runs | xargs -P $workers -I @ sh -c 'ngspice -b @.sp > @.log 2>&1; true'"
+set sizing::workers [expr {[info exists ::env(WORKERS)] ? $::env(WORKERS) : 4}]
+set logs [sizing::run_decks $folder $jobs]
 puts "tail $tail_w/$tail_l um, load $load_w/$load_l um, bias copy $source_w/$source_l um, -40 degC:"
-foreach run $runs {
-    set handle [open [file join $folder $run.log]]
-    set text [read $handle]
-    close $handle
-    set figures {}
-    foreach key {ripple_mv error_mv} {
-        lappend figures [expr {[regexp -line "^$key = (\\S+)" $text -> value] ? "$key [format %.3f $value]" : "$key failed"}]
-    }
-    puts "$run  [join $figures {  }]"
+dict for {run log} $logs {
+    set figures [sizing::figures $log {ripple_mv error_mv}]
+    puts "$run  [join [lmap key {ripple_mv error_mv} {string cat "$key [format %.3f [dict get $figures $key]]"}] {  }]"
 }
