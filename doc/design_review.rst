@@ -107,9 +107,10 @@ The sizing report is "Sizing of the PTAT chain", written by ``tclsh sizing/run.t
        is biased from the PTAT current.
      - The ``idd`` row of the locked specification runs at every corner, -40, 27 and
        125 °C, 1.1 and 1.3 V. The sizing report's section "Headroom" gives the chain's
-       currents at ff, 125 °C, 1.3 V: 2.218 uA for the four stages against their 2.5 uA
-       line, and 0.066 uA for the add/subtract path against 1.0 uA. The divider's devices
-       (nfet_01v8_lvt, 1/4 um) sit at a fixed Vgs of Vref/2 and stay far under 1 uA. Planned:
+       currents at ff, 125 °C, 1.3 V: 1.539 uA for the four stages against their 2.5 uA
+       line, and 0.067 uA for the add/subtract path against 1.0 uA (issue 22's run). The
+       divider's devices (nfet_01v8_lvt, 1.1/4 um) sit at a fixed Vgs of Vref/2 and stay far
+       under 1 uA. Planned:
        the ``op`` bench (plan step 8).
    * - 7
      - A core stuck at zero at fs, -40 °C, 1.1 V has no ripple and a high PSRR, and
@@ -218,8 +219,9 @@ V a stage, which would put Vref far above 0.66 V with s = 2.
 Issue 9 built the core (``doc/ctat.md``) and judged its law by the exponents of each half-range
 (rows ``ctat_law_cold`` and ``ctat_law_hot``). With the lvt half as a small share of R1 and the
 native's gate on a replica that carries the core current, the schematic reaches 1.344 and 1.462
-at tt, 1.019 (cold) at ss and 1.327 (hot) at ff (issue 9's runs, with ngbehavior=hsa; in
-ngspice's own mode since issue 16 the figures move by at most 0.005). A first version with a separately fed replica
+at tt, 1.019 (cold) at ss and 1.327 (hot) at ff (issue 9's runs and issue 22's, in the kit's
+simulator mode; issues 16 and 17 ran in ngspice's own mode, where the figures moved by at most
+0.005). A first version with a separately fed replica
 met the band at tt, but failed the line row by 51 %/V at fs and -40 °C. Gates derived from VREF,
 and a generator with a PNP term for the chain, did no better at all three corners
 (``studies/ctat``, three recorded attempts), so the two rows are open as out of reach.
@@ -352,7 +354,8 @@ The plan gained a nulling element, large-step runs and new budget lines, and the
 changed sections found six faults. Issue 16 entered the three that concern the stage's loop
 (18, 21 and 22), and issue 17 the other three (19, 20 and 23). Figures below are from
 ``signoff sim signoff/rk_blocks.toml BENCH --schematic`` on the stage schematic, 30 points each
-(tt, ss, ff, sf, fs at -40, 27 and 125 °C, 1.1 and 1.3 V), unless a row names another run. The
+(tt, ss, ff, sf, fs at -40, 27 and 125 °C, 1.1 and 1.3 V), in ngspice's own mode until issue 22
+and in the kit's mode since, unless a row names another run. The
 compensations tried are in ``studies/stage_loop/attempts.md``, and the supply paths tried in
 ``studies/chain_line/attempts.md``.
 
@@ -372,7 +375,9 @@ compensations tried are in ``studies/stage_loop/attempts.md``, and the supply pa
      - A nulling element in series with the Miller cap, now 0.25 pF.
      - Rows ``stage_pm`` (at least 45 degrees) and ``stage_gm`` (at least 10 dB) of
        ``signoff/rk_blocks.toml`` on the ``stage_loop`` bench, each stage at its chain level
-       with its real load: least 70.9 degrees (fs, 125 °C) and 16.1 dB (ss, -40 °C). The
+       with its real load: least 77.4 degrees (fs, 125 °C, 1.1 V) and 15.5 dB (sf, 125 °C,
+       1.3 V) in the kit's mode at issue 22's sizes (70.9 degrees and 16.1 dB in issue 17's run
+       in ngspice's own mode). The
        fault ``stage_miller_deleted`` removes the cap, and ``stage_pm`` falls to 4.0 degrees
        at tt, 125 °C (a patched copy, ``signoff sim`` at tt). The sizing fit drops any
        candidate under 45 degrees.
@@ -392,10 +397,11 @@ compensations tried are in ``studies/stage_loop/attempts.md``, and the supply pa
        so that DA's swing kicks OUT less. More second-stage current and a 1 pF cap with 1 Mohm
        were tried (``studies/stage_loop/attempts.md``) and either relax or exceed the chain's
        current budget.
-     - Rows ``stage_ripple`` (at most 1 mV; at most 3.2 uV after the ±0.2 V steps),
-       ``chain_ripple`` (at most 2 mV) and ``chain_started`` (at most 5 mV; 1.29 mV). With
+     - Rows ``stage_ripple`` (at most 1 mV; at most 3.4 uV after the ±0.2 V steps),
+       ``chain_ripple`` (at most 2 mV) and ``chain_started`` (at most 5 mV; 0.51 mV). With
        issue 16's stage ``chain_ripple`` held 0.68 mV; with issue 17's 4/8 um tail unit it
-       misses at one point, 2.24 mV at ss, -40 °C, 1.3 V, where the cold divider is still
+       misses at one point, ss, -40 °C, 1.3 V (2.24 mV in ngspice's own mode, 2.99 mV in the
+       kit's mode at issue 22's sizes), where the cold divider is still
        settling after the start-up swings, and stays in ``signoff/pending``. Removing the Miller cap makes the chain relax
        (488 mV at tt, 125 °C, in the patched copy). The thesis' final stage (figure 2.7) is not
        simulated.
@@ -430,10 +436,51 @@ compensations tried are in ``studies/stage_loop/attempts.md``, and the supply pa
        48 dB) of ``signoff/rk_blocks.toml`` on the ``chain_line`` and ``chain_psrr`` benches.
        On the schematic the line is at most 3.25 mV/V (sf, 125 °C; 15 points), so that row is
        met. The rejection is at least 48 dB at 26 of 30 points and misses at 1.1 V (42.31 dB
-       at sf, 125 °C, 42.50 dB at sf, -40 °C, 46.02 dB at sf, 27 °C, 47.12 dB at ss,
-       125 °C, the same at 1 kHz); both rows stay in ``signoff/pending``. There stage 1's tail
+       at sf, 125 °C, 42.50 dB at sf, -40 °C, 46.01 dB at sf, 27 °C, 47.10 dB at ss,
+       125 °C, the same at 1 kHz, in the kit's mode at issue 22's sizes, within 0.02 dB of
+       issue 17's run); both rows stay in ``signoff/pending``. There stage 1's tail
        (cold) and stage 4's (hot) sit a few thermal voltages from the edge of saturation. Less
        stage current reaches 48 dB (50.1 dB at 30 nA a unit with an 8/8 um unit,
        ``studies/chain_line``) and is left to sizing part 2, which sets that current. The
        sizing's share table (section "Supply rejection") finds the tails' share by hand
        within 2 % of the simulated one.
+
+Faults of the fourth round
+--------------------------
+
+The chain of sizing part 1 was run on the built core, and the blocks' benches were found to run
+outside the kit's simulator mode. Issue 22 entered fault 25, which the simulator-mode repair
+covers. Faults 24 and 26 to 30 come with the chain's fit on the real core (issue 23). Figures
+are from ``signoff run signoff/rk_blocks.toml`` on the schematics at the sizes of issue 22, 30
+points a row unless a row names fewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The blocks' benches ran with ``unset ngbehavior``, where a device on a model-bin edge
+       falls in the other bin: a 4/0.6 um native carried 124 uA against 84 uA in the kit's
+       mode, and nfet_01v8_lvt at 1 um edges differed by up to 4 % at ss, -40 °C. The sizing
+       and the studies ran in ngspice's own mode too, because nothing copied the kit's spinit.
+     - every block figure
+     - Every bench, the sizing and the study runners in the kit's mode. Sizes inside their bins
+       where the bins disagree by more than 1 %: the natives 3/0.59 um, the add/subtract
+       devices 1.1/4 um, the nulling devices 1.1/1.1 um, the core amplifier's tail and the
+       start-up's sense devices 1.1/4 um and its kick device 1.1/1.1 um. In the kit's mode
+       every point of a DC sweep is a fresh operating point, so the chain benches find theirs
+       at the run's own temperature, with a 2 ms transient from the deck's sources as the
+       last resort.
+     - ``tests/t_kitmode.tcl`` (no configuration, deck or script changes the mode). The sizing
+       report's section "Model bins": every MOS size of the chain, the core and the start-up
+       against its bins at five corners and -40, 27 and 125 °C, none over 1 %. The
+       ``rk_blocks`` rows rerun in the kit's mode, with the same rows met as before:
+       ``stage_pm`` 77.4 degrees (fs, 125 °C, 1.1 V), ``stage_gm`` 15.5 dB (sf, 125 °C,
+       1.3 V), ``chain_line`` 3.25 mV/V (sf, 125 °C), ``chain_started`` 0.51 mV (ss, -40 °C,
+       1.3 V); ``chain_ripple`` misses at one point (2.99 mV at ss, -40 °C, 1.3 V) and the
+       rejection rows at four, as before.

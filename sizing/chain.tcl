@@ -78,7 +78,9 @@ proc sizing::judge {sizes evaluations corners} {
         feasible $feasible least_margin $least_margin vrefs $vrefs sizes $sizes]
 }
 
-proc sizing::chain_step {out kit corners} {
+# With HOLD ({N K pair_length after}) the scan is left out and that one candidate goes through
+# the screens
+proc sizing::chain_step {out kit corners {hold {}}} {
     global design
     variable drift_limit
     variable headroom_corners
@@ -94,13 +96,25 @@ proc sizing::chain_step {out kit corners} {
 
     # N at K = 3 over every placement, then K = 2, 3 and 4 at both pair lengths where s = 2
     set candidates {}
-    foreach after [placements] {
+    if {[llength $hold]} {
+        lassign $hold n k length after
+        foreach {what value} [list N $n K $k] {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "sizing: the held $what \"$value\" is not a whole number of at least 1"
+            }
+        }
+        if {$length ni {2 4} || $after ni [placements]} {
+            error "sizing: the held candidate \"$hold\" has no pair length of 2 or 4 um or no placement of [placements]"
+        }
+        lappend candidates [candidate_sizes $design $n $k $after $length]
+    }
+    foreach after [expr {[llength $hold] ? {} : [placements]}] {
         if {[llength $after] == 2} continue
         for {set n 6} {$n <= 22} {incr n} {
             lappend candidates [candidate_sizes $design $n 3 $after 4]
         }
     }
-    foreach after [placements] {
+    foreach after [expr {[llength $hold] ? {} : [placements]}] {
         if {[llength $after] != 2} continue
         # the shorter pair unit has less offset per unit, so its N runs further
         foreach length {4 2} {
@@ -248,6 +262,7 @@ proc sizing::chain_step {out kit corners} {
     set result [dict create best $best sizes $sizes supply $supply_runs law $law_runs \
         judged $judged csv $csv screen $headroom margins $margins skewed $skewed \
         skewed_best $skewed_best supply_figures $supply_figures]
+    dict set result hold $hold
     return [dict create result $result section [chain_section $result $corners] \
         loop_section [loop_section $result]]
 }
@@ -274,6 +289,16 @@ proc sizing::chain_section {result corners} {
         margins all hold there, whose line holds the chain's 4 mV/V (section \"Supply rejection\")\
         and whose stages all keep 45 degrees of phase margin (section \"Stage loop\"). Of those, the least drifting is chosen, or one within 5 ppm/K of it that drifts less\
         at sf and fs."
+    if {[llength [dict get $result hold]]} {
+        lassign [dict get $result hold] n k length after
+        lappend lines ""
+        lappend lines "This run did not scan. It held N = $n, K = $k, 4/$length um pair units and the\
+            subtractions after stage [join $after { and }], and put that one candidate through the screens,\
+            so the tables below hold it alone. In the kit's simulator mode every point of a DC sweep is a\
+            fresh operating point, and some scanned candidates (N = 6 to 9 at K = 3 with one subtraction)\
+            ran for more than eight minutes on a single point's transient op, so the whole scan of\
+            about 1,100 decks did not fit the time the sizing is given."
+    }
     lappend lines ""
     lappend lines "| placement (after stage) | s | best N, K, pair L (um) | worst drift (ppm/K) | Vref at 27 °C, [join $corners { / }] (V) | least margin at 1.2 V (mV) | holds the window and margins |"
     lappend lines "|---|---|---|---|---|---|---|"
@@ -281,6 +306,7 @@ proc sizing::chain_section {result corners} {
         set entries [lmap entry [dict get $result judged] {
             expr {[dict get $entry after] eq $after ? $entry : [continue]}
         }]
+        if {![llength $entries]} continue
         set ok [lmap entry $entries {expr {[dict get $entry feasible] ? $entry : [continue]}}]
         set pool [expr {[llength $ok] ? $ok : $entries}]
         set pick [fit::best $pool worst_drift name]
@@ -348,7 +374,7 @@ proc sizing::chain_section {result corners} {
 # command line
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set options [sizing::options chain [dict create -kit sky130A -corners {tt ss ff} \
-        -out build/sizing -workers 4] $argv]
+        -out build/sizing -workers 4 -hold {}] $argv]
     sizing::run_step {sizing::chain_step [file normalize [dict get $options -out]] \
-        [dict get $options -kit] [dict get $options -corners]}
+        [dict get $options -kit] [dict get $options -corners] [dict get $options -hold]}
 }

@@ -225,7 +225,9 @@ proc sizing::core_deck {title kit corner vdd data layout} {
     variable core_cells
     variable core_includes
     variable core_vref
+    lassign [circuit::op_recovery] options recovery
     set text [preamble $title $kit $corner]
+    append text "$options\n"
     foreach cell $core_includes {
         append text ".include [file join $core_cells $cell.spice]\n"
     }
@@ -233,7 +235,7 @@ proc sizing::core_deck {title kit corner vdd data layout} {
     append text "Xctat vdd 0 vref vctat bias rk_ctat\nXstartup vdd 0 bias rk_startup\n"
     append text ".save all [join [dict values [dict get $layout vth]]]\n"
     append text ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
-    append text "dc temp 125 -40 -5\n"
+    append text "$recovery\ndc temp 125 -40 -5\n"
     append text "wrdata $data [join [lrange [core_vectors $layout] 1 end]]\n"
     append text ".endc\n.end\n"
     return $text

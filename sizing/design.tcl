@@ -4,9 +4,16 @@
 # sides so that both sit in one model bin. The mirror and amplifier units are 4/1 um, so
 # their Vgs at fs, 125 degC leaves the pair 3 kT/q of drain voltage. Each mirror unit and each
 # amplifier unit carries one bias unit of current, so the two first-stage drains sit at the same
-# voltage. The native cascode (4/0.6 um, gate at VSS) keeps the amplifier's drain at least
-# 3 kT/q up at fs and ss, -40 degC, and leaves the cascode 3 kT/q at sf, 125 degC. It has two
-# units rather than one, because one left the amplifier 1 to 3 mV short at fs, -40 degC.
+# voltage. The native cascode (gate at VSS) keeps the amplifier's drain at least 3 kT/q up at
+# fs and ss, -40 degC, and leaves the cascode 3 kT/q at sf, 65 degC, with two units rather than
+# one. It is 3/0.59 um, inside the native's lower L bin. At 0.6 um it sat on the bin edge, where
+# the kit's mode takes the upper bin and a third less current. In that bin (0.62 and 0.65 um)
+# the amplifier runs out of drain voltage at fs and ss, -40 degC, and at 4/0.55 um the stronger
+# device leaves the cascode short at sf, 125 degC (studies/native_bin).
+#
+# The add/subtract devices and the nulling element, its replica and DA's level copy are 1.1 um
+# wide and the nulling devices 1.1 um long, inside their bins. At 1 um the kit's bins disagree by
+# up to 6 % at ss, -40 degC.
 #
 # The Miller cap is 0.25 pF in series with a weak-inversion nfet of about 2 Mohm at 27 degC
 # (studies/stage_loop). A larger cap gives wider small-signal margins, but the closed chain then
@@ -28,11 +35,11 @@ set design {
         load {units 1 w 4 l 8}
         mirror {model nfet_01v8_lvt w 4 l 1 a 3 b 1}
         amplifier {model nfet_01v8_lvt w 4 l 1 units 1}
-        cascode {model nfet_03v3_nvt w 4 l 0.6 units 2}
+        cascode {model nfet_03v3_nvt w 3 l 0.59 units 2}
         miller {c 0.25}
-        nulling {model nfet_01v8_lvt w 1 l 1 units 1 replica 1 source_w 2 source_l 16 level_w 1}
+        nulling {model nfet_01v8_lvt w 1.1 l 1.1 units 1 replica 1 source_w 2 source_l 16 level_w 1.1}
     }
-    addsub {model nfet_01v8_lvt w 1 l 4 cascode {model nfet_03v3_nvt w 4 l 0.6}}
+    addsub {model nfet_01v8_lvt w 1.1 l 4 cascode {model nfet_03v3_nvt w 3 l 0.59}}
     chain {stages 4 subtract_after {1 3}}
     bias {current 50e-9 law 2}
     pnp {current 400e-9 law 2}

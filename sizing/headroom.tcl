@@ -46,6 +46,7 @@ proc sizing::headroom_step {out kit sizes} {
             set deck headroom_${corner}_[string map {. p} $vdd]
             set table [chain::read_sweep [file join $folder $deck.data] $sizes]
             chain::check_bias $table $sizes
+            chain::check_settled $table
             set temps [dict get $table temp-sweep]
             dict for {device values} [chain::margins $table $vdd $after amplifier [chain::cascoded $sizes]] {
                 set low [tcl::mathfunc::min {*}$values]

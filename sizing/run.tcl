@@ -8,6 +8,7 @@ source [file join $here core_headroom.tcl]
 source [file join $here stage.tcl]
 source [file join $here variants.tcl]
 source [file join $here supply.tcl]
+source [file join $here bins.tcl]
 
 namespace eval sizing {
     variable python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
@@ -57,19 +58,21 @@ proc sizing::run_all {options} {
     set out [dict get $options -out]
     set kit [dict get $options -kit]
     set corners [dict get $options -corners]
-    set command "tclsh sizing/run.tcl -kit $kit -corners \"$corners\""
+    set hold [dict get $options -hold]
+    set command "tclsh sizing/run.tcl -kit $kit -corners \"$corners\"[expr {[llength $hold] ? " -hold \"$hold\"" : ""}]"
     sizing::check_corners $kit $corners
     sizing::find_ngspice
     file mkdir $out
 
     set pnp [sizing::pnp_step $out $kit $corners]
-    set chain [sizing::chain_step $out $kit $corners]
+    set chain [sizing::chain_step $out $kit $corners $hold]
     set sizes [dict get $chain result sizes]
     set stage [sizing::stage_step $out $kit $corners $sizes]
     set headroom [sizing::headroom_step $out $kit $sizes]
     set supply [sizing::supply_step $out $kit $sizes]
     set core_headroom [sizing::core_headroom_step $out $kit]
     set variants [sizing::variants_step $out $kit $corners $sizes]
+    set bins [sizing::bins_step $out $kit $sizes]
 
     # numpy re-checks at tt
     set corner [lindex $corners 0]
@@ -93,14 +96,14 @@ proc sizing::run_all {options} {
         [list --csv [dict get $chain result csv $corner] --drift $drift] \
         {drift_ppm_per_k difference_ppm_per_k}]
 
-    set report [report_text $command $corners $sizes $pnp $chain $stage $headroom $supply $core_headroom $variants \
+    set report [report_text $command $corners $sizes $pnp $chain $stage $headroom $supply $core_headroom $variants $bins \
         [list $corner $label $pnp_check $nk $stage_check $drift $drift_check]]
     write_atomic [dict get $options -report] $report
     write_atomic [dict get $options -sizes] [sizes_text $sizes $command]
     return $report
 }
 
-proc sizing::report_text {command corners sizes pnp chain stage headroom supply core_headroom variants checks} {
+proc sizing::report_text {command corners sizes pnp chain stage headroom supply core_headroom variants bins checks} {
     lassign $checks corner label pnp_check nk stage_check drift drift_check
     set best [dict get $chain result best]
     set stage_sizes [dict get $sizes stage]
@@ -110,7 +113,8 @@ proc sizing::report_text {command corners sizes pnp chain stage headroom supply 
     lappend lines ""
     lappend lines "This report is written by `$command`, which runs every deck named below in\
         `build/sizing/` and writes `sizing/sizes.tcl` beside it. Every run uses the kit's combined\
-        models, one thread and `seed=1`."
+        models in the kit's simulator mode (its spinit, which sets ngbehavior=hsa, is copied into\
+        each run folder), one thread and `seed=1`."
     lappend lines ""
     lappend lines "| figure | value |"
     lappend lines "|---|---|"
@@ -143,6 +147,8 @@ proc sizing::report_text {command corners sizes pnp chain stage headroom supply 
     lappend lines ""
     lappend lines [dict get $variants section]
     lappend lines ""
+    lappend lines [dict get $bins section]
+    lappend lines ""
     lappend lines "## Re-checks"
     lappend lines ""
     lappend lines "Each check is a numpy script in `sizing/recheck/` run on the raw sweep of its step at $corner\
@@ -164,7 +170,7 @@ proc sizing::report_text {command corners sizes pnp chain stage headroom supply 
 # command line
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set options [sizing::options run [dict create -kit sky130A -corners {tt ss ff} \
-        -out build/sizing -workers 4 -report [file join $here report.md] \
+        -out build/sizing -workers 4 -hold {} -report [file join $here report.md] \
         -sizes [file join $here sizes.tcl]] $argv]
     if {[catch {sizing::run_all $options} message]} {
         puts stderr $message

@@ -11,7 +11,9 @@ namespace eval sizing {
 proc sizing::stage_deck {kit corner sizes data} {
     variable stage_input
     set stage [circuit::require $sizes stage]
+    lassign [circuit::op_recovery] options recovery
     set text [sizing::preamble "one PTAT stage, OUT on FB, IN at $stage_input V" $kit $corner]
+    append text "$options\n"
     append text "Vdd vdd 0 1.2\n"
     append text "Vin in 0 $stage_input\n"
     append text [circuit::stage rk_ptat_stage_study $stage] \n
@@ -23,7 +25,7 @@ proc sizing::stage_deck {kit corner sizes data} {
     append text "Xstage vdd 0 in out out bias rk_ptat_stage_study\n"
     append text ".nodeset v(out)=0.45 v(xstage.da)=0.4 v(xstage.db)=0.4 v(xstage.s)=0.8 v(xstage.x)=0.2\n"
     append text ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
-    append text "dc temp 125 -40 -5\n"
+    append text "$recovery\ndc temp 125 -40 -5\n"
     append text "wrdata $data v(out) v(in) i(vbias)\n.endc\n.end\n"
     return $text
 }

@@ -144,6 +144,7 @@ proc sizing::held_jobs {jobs prefix sizes kit corner held {vdds {1.1 1.3}} {scal
 proc sizing::held_table {folder deck sizes} {
     set table [chain::read_sweep [file join $folder $deck.data] $sizes]
     chain::check_bias $table $sizes
+    chain::check_settled $table
     return $table
 }
 

@@ -3,26 +3,10 @@
 source [file join [file dirname [info script]] chain.tcl]
 
 proc sizing::variants_step {out kit corners sizes} {
-    variable headroom_corners
     set folder [file join $out variants]
     file delete -force $folder
     set after [dict get $sizes chain subtract_after]
     set name [candidate_name $sizes]
-
-    # native cascode on the mirror's output instead of on the amplifier
-    set mirror $sizes
-    dict set mirror stage cascode place mirror
-
-    # a DC comparison, and the nulling element, which carries no DC current, needs the amplifier's cascode
-    dict unset mirror stage nulling
-    set cascode {}
-    foreach vdd {1.1 1.3} {
-        set runs [chain_runs [file join $folder cascode] $kit $headroom_corners $vdd [list $mirror]]
-        dict for {corner evaluation} [dict get $runs $name] {
-            dict set cascode $corner/$vdd [list [dict get $evaluation margin] \
-                [dict get $evaluation margin_device] [dict get $evaluation margin_temp]]
-        }
-    }
 
     # add/subtract bodies at VSS instead of on their sources
     set bodies $sizes
@@ -57,12 +41,11 @@ proc sizing::variants_step {out kit corners sizes} {
         dict set laws $law inside [llength $inside]
     }
 
-    set result [dict create cascode $cascode body $body laws $laws]
+    set result [dict create body $body laws $laws]
     return [dict create result $result section [variants_section $result $corners]]
 }
 
 proc sizing::variants_section {result corners} {
-    variable headroom_corners
     set lines {}
     lappend lines "## The native's place, the add/subtract bodies and the bias law"
     lappend lines ""
@@ -74,17 +57,11 @@ proc sizing::variants_section {result corners} {
         out of drain voltage when hot, and at the slow n corners the mirror's output runs out when\
         cold. On the second stage's amplifier, still with its gate at VSS, the native\
         keeps the amplifier's drain 3 kT/q up for nothing and leaves the first stage's drains at the\
-        mirror's level. Least margin (Vds less 3 kT/q) of the chosen chain with the native moved to\
-        the mirror's output:"
-    lappend lines ""
-    lappend lines "| corner and VDD | least margin (mV) | device | temperature (°C) |"
-    lappend lines "|---|---|---|---|"
-    foreach vdd {1.1 1.3} {
-        foreach corner $headroom_corners {
-            lassign [dict get $result cascode $corner/$vdd] margin device temp
-            lappend lines "| $corner, $vdd V | [format %.0f [expr {1000 * $margin}]] | $device | [format %.0f $temp] |"
-        }
-    }
+        mirror's level. The sizing report of commit 7f68989 tables the least margin of the chosen\
+        chain with the native moved to the mirror's output (down to 91 mV short), from runs in\
+        ngspice's own mode. That form is not run here. It cannot carry the nulling element, so its\
+        stage oscillates, and in the kit's simulator mode every point of a DC sweep is a fresh\
+        operating point whose last resort, a transient from the deck's sources, then never settles."
     lappend lines ""
     lappend lines "Fault 4 puts every add/subtract device in its own well with its body on its source. With\
         the divider's top device and the followers' bodies at VSS instead, the same chain gives, at\
@@ -109,7 +86,7 @@ proc sizing::variants_section {result corners} {
     lappend lines ""
     lappend lines "These two were not screened at 1.1 and 1.3 V or at sf and fs."
     lappend lines ""
-    lappend lines "Made by `tclsh sizing/run.tcl` (decks `build/sizing/variants/cascode/*.sp`,\
-        `body/*.sp`, `law0/*.sp` and `law1/*.sp`)."
+    lappend lines "Made by `tclsh sizing/run.tcl` (decks `build/sizing/variants/body/*.sp`, `law0/*.sp`\
+        and `law1/*.sp`)."
     return [join $lines \n]
 }

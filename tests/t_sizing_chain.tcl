@@ -160,3 +160,19 @@ test "write_sweep: a shuffled sweep comes out sorted, and a missing point is ref
             [lreplace $values $index $index]
     }
 }
+
+# a held candidate is checked before any deck runs
+test "chain step: a held N that is not a whole number fails" {
+    expect_error "*held N \"x\" is not a whole number*" {
+        sizing::chain_step [scratch chain_hold_n] sky130A {tt ss ff} {x 2 4 {1 2}}
+    }
+}
+
+test "chain step: a held pair length other than 2 or 4 um or an unknown placement fails" {
+    expect_error "*no pair length of 2 or 4 um*" {
+        sizing::chain_step [scratch chain_hold_length] sky130A {tt ss ff} {28 2 3 {1 2}}
+    }
+    expect_error "*no pair length of 2 or 4 um or no placement*" {
+        sizing::chain_step [scratch chain_hold_after] sky130A {tt ss ff} {28 2 4 {1 4}}
+    }
+}

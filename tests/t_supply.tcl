@@ -129,7 +129,8 @@ test "supply op: the chain's state passes; the dead state and an unsettled divid
 # post script
 
 test "supply post: good tables give mv_per_v, psrr_dc_db and psrr_1k_db" {
-    set dir [supply_run good {chain_line.txt {"1.1 0.6070" "1.3 0.6065"} chain_psrr_op.txt {"0.607 0.3035"}}]
+    set dir [supply_run good {chain_line.txt {"1.1 0.6070" "1.3 0.6065"} chain_psrr_op.txt {"0.607 0.3035"}
+        chain_line_op_low.txt {"0.6070 0.3035"} chain_line_op_high.txt {"0.6065 0.30325"}}]
     supply_ac [file join $dir chain_psrr_ac.txt] 0.002
     lassign [supply_post $dir line] status out err
     expect_equal $status 0 "line status ($err)"
@@ -143,7 +144,8 @@ test "supply post: good tables give mv_per_v, psrr_dc_db and psrr_1k_db" {
 }
 
 test "supply post: a missing table, a corner outside the five and a bad mode print no figure" {
-    set dir [supply_run missing {chain_line.txt {"1.1 0.6070"}}]
+    set dir [supply_run missing {chain_line.txt {"1.1 0.6070"} chain_line_op_low.txt {"0.6070 0.3035"}
+        chain_line_op_high.txt {"0.6065 0.30325"}}]
     foreach {mode process pattern} {
         line tt "*no point at 1.3 V*"
         psrr tt "*does not exist*"
@@ -154,6 +156,20 @@ test "supply post: a missing table, a corner outside the five and a bad mode pri
         expect_equal $status 1 "status of $mode at $process"
         expect_equal $out "" "figures of $mode at $process"
         if {![string match $pattern $err]} {error "$mode at $process: unclear message: $err"}
+    }
+}
+
+test "supply post: a line run whose op at one supply is dead or unsettled prints no figure" {
+    foreach {case op pattern} {
+        dead {0.29 0.145} "*dead state*"
+        unsettled {0.6065 0.3055} "*has not settled*"
+    } {
+        set dir [supply_run line_$case [list chain_line.txt {"1.1 0.6070" "1.3 0.6065"} \
+            chain_line_op_low.txt {"0.6070 0.3035"} chain_line_op_high.txt [list $op]]]
+        lassign [supply_post $dir line] status out err
+        expect_equal $status 1 "status, $case"
+        expect_equal $out "" "figures, $case"
+        if {![string match $pattern $err]} {error "$case: unclear message: $err"}
     }
 }
 
@@ -287,7 +303,8 @@ test "decks: the supply benches close the chain, cascode each follower and write
         if {[string first "Vvref" $text] >= 0} {error "$name holds Vref"}
     }
     set line [dict get $decks chain_line]
-    foreach want {"alter vdd dc=1.1" "alter vdd dc=1.3" "> chain_line.txt" ">> chain_line.txt" "at=$temp"} {
+    foreach want {"alter vdd dc=1.1" "alter vdd dc=1.3" "> chain_line.txt" ">> chain_line.txt" \
+            "> chain_line_op_low.txt" "> chain_line_op_high.txt" "optran 1 1 1 10u 2m 0"} {
         if {[string first $want $line] < 0} {error "chain_line lacks \"$want\""}
     }
     set psrr [dict get $decks chain_psrr]

@@ -2,6 +2,7 @@
 
 source renkit/renkit.tcl
 source renkit/cells.tcl
+source tools/kitmode.tcl
 
 proc views_check {case {cell rk_mirror_k2}} {
     exec tools/export_netlist.sh --check tests/cases/views_$case.spice $cell
@@ -208,9 +209,7 @@ test "views: the writer refuses a cell that is not in the table" {
 # whole tail current, which shows that every unit is connected.
 test "views: the netlists of the four benched cells simulate in ngspice" {
     set dir [scratch views_ngspice]
-    set handle [open $dir/.spiceinit w]
-    puts $handle "set num_threads=1\nset rndseed=1"
-    close $handle
+    kitmode::spiceinit $dir sky130A {"set num_threads=1" "set rndseed=1"}
     set deck [list "* Operating point of the Renkit cell netlists" \
         ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"]
     foreach cell [dict keys $::renkit_cells] {

@@ -148,7 +148,7 @@ proc decks::stage_step {stage sizes} {
 # The closed chain from a supply ramp. The operating point takes the sources' DC values, the
 # transient their ramps; the ideal currents follow the ramp so that none forces a dead supply.
 proc decks::chain_step {stage sizes} {
-    set lines [list "Vramp ramp 0 dc 1 pwl(0 0 10u 1)" "Btemp tempnode 0 V = temper"]
+    set lines [list "Vramp ramp 0 dc 1 pwl(0 0 10u 1)"]
     lappend lines {*}[chain $stage $sizes 0 ramp]
     return $lines
 }
@@ -201,50 +201,54 @@ proc decks::all {sizes} {
         {up toutup op1.up_op down toutdown op1.down_op}]
     dict set result stage_step [join $lines \n]\n
 
-    set lines [header "chain_step: the four stages and the add/subtract path from a 10 us supply ramp" $cells]
-    lappend lines $note $options "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})" {*}[chain_step $stage $sizes] ".options method=gear"
-    # A cold op of the closed chain can land on its dead state, so the operating point is
-    # followed down in temperature from 125 degC, as the sizing decks do, and read at the run's
-    # own temperature
-    lappend lines {*}[settling {op "let run_temp = v(tempnode)" {set run_temp = "$&run_temp"} \
-        "dc temp 125 -40 -5" {meas dc vref_op find v(vref) at=$run_temp}} {vref vref dc1.vref_op}]
-    dict set result chain_step [join $lines \n]\n
-
     # The supply benches resolve the divider's picoamperes when cold: with the default abstol of
     # 1 pA the operating point at ss, -40 degC counts the divider as balanced 30 mV off its level
     set supply_options ".options gmin=1e-14 reltol=1e-4 abstol=1e-15"
 
+    lassign [circuit::op_recovery] recovery_options recovery
+    set lines [header "chain_step: the four stages and the add/subtract path from a 10 us supply ramp" $cells]
+    lappend lines $note $supply_options "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})" {*}[chain_step $stage $sizes] $recovery_options
+    # The transient op takes the sources at time zero, where the ramps start from nothing, so the
+    # ramps are held at their end for the reference op and put back for the transient
+    lappend lines {*}[settling [list "let vsupply = @vdd\[dc\]" \
+        "alter @vdd\[pwl\] = \[ 0 \$&vsupply 1 \$&vsupply \]" "alter @vramp\[pwl\] = \[ 0 1 1 1 \]" \
+        $recovery op "let vref_op = v(vref)" \
+        "alter @vdd\[pwl\] = \[ 0 0 10u \$&vsupply \]" "alter @vramp\[pwl\] = \[ 0 0 10u 1 \]"] \
+        {vref vref op1.vref_op}]
+    dict set result chain_step [join $lines \n]\n
+
     set lines [header "chain_line: Vref of the closed chain at 1.1 and 1.3 V, core and averaging ideal" $cells]
-    lappend lines $note $supply_options "Vdd vdd 0 {vdd}" {*}[chain $stage $sizes]
-    lappend lines {*}[line_control]
+    lappend lines $note $supply_options $recovery_options "Vdd vdd 0 {vdd}" {*}[chain $stage $sizes]
+    lappend lines {*}[line_control $recovery]
     dict set result chain_line [join $lines \n]\n
 
     set lines [header "chain_psrr: Vref's response to 1 V of AC on VDD, core and averaging ideal" $cells]
-    lappend lines $note $supply_options "Vdd vdd 0 dc {vdd} ac 1" {*}[chain $stage $sizes]
-    lappend lines {*}[psrr_control]
+    lappend lines $note $supply_options $recovery_options "Vdd vdd 0 dc {vdd} ac 1" {*}[chain $stage $sizes]
+    lappend lines {*}[psrr_control $recovery]
     dict set result chain_psrr [join $lines \n]\n
     return $result
 }
 
-# Vref at each supply end, each followed down in temperature from 125 degC as chain_step does,
-# and read at the run's temperature (ngspice's option temp, which .temp sets), into chain_line.txt
-proc decks::line_control {} {
-    set lines [list .control "set num_threads=1"]
+# Vref at each supply end into chain_line.txt, and each operating point's Vref and divider
+# into chain_line_op_low.txt and chain_line_op_high.txt for the post script's check. RECOVERY is
+# the op's last resort (circuit::op_recovery).
+proc decks::line_control {recovery} {
+    set lines [list .control "set num_threads=1" $recovery]
     set redirect >
-    # each measure lives in its own sweep's plot, so each line is written while that plot is current
     foreach {name vdd} {low 1.1 high 1.3} {
-        lappend lines "alter vdd dc=$vdd" "dc temp 125 -40 -5" "meas dc vref_$name find v(vref) at=\$temp" \
-            "echo \"$vdd \$&vref_$name\" $redirect chain_line.txt"
+        lappend lines "alter vdd dc=$vdd" op "let vref_$name = v(vref)" "let half_$name = v(half)" \
+            "echo \"$vdd \$&vref_$name\" $redirect chain_line.txt" \
+            "echo \"\$&vref_$name \$&half_$name\" > chain_line_op_$name.txt"
         set redirect >>
     }
     lappend lines .endc .end
     return $lines
 }
 
-# The operating point, found by ngspice's own steps and, where they fail, a 1 ms transient, which
-# lets the divider settle when cold; then the AC from 0.1 Hz with a point at 1 kHz
-proc decks::psrr_control {} {
-    return [list .control "set num_threads=1" "set wr_singlescale" "optran 1 1 1 1u 1m 0" op \
+# The operating point, found by Newton and, where it fails, the transient op of RECOVERY, which
+# also lets the divider settle when cold; then the AC from 0.1 Hz with a point at 1 kHz
+proc decks::psrr_control {recovery} {
+    return [list .control "set num_threads=1" "set wr_singlescale" $recovery op \
         "let op_vref = v(vref)" "let op_half = v(half)" \
         {echo "$&op_vref $&op_half" > chain_psrr_op.txt} \
         "ac dec 10 0.1 1e6" "wrdata chain_psrr_ac.txt v(vref)" .endc .end]

@@ -20,6 +20,9 @@ if {[catch {
     }
     set run $::env(SIGNOFF_DIR)
     if {$mode eq "line"} {
+        foreach end {low high} {
+            supply::check_op [file join $run chain_line_op_$end.txt]
+        }
         set report [list mv_per_v [expr {abs([supply::line_mv_per_v [file join $run chain_line.txt]])}]]
     } else {
         supply::check_op [file join $run chain_psrr_op.txt]

@@ -38,16 +38,17 @@ proc chain::read_sweep {path sizes} {
         [vectors [dict get $sizes chain subtract_after] [cascoded $sizes]]]]
 }
 
-# A DC sweep of temperature of the chain at one corner and supply. It runs from hot to cold,
-# because a cold first point that falls back on the transient op can see temper wrong in the
-# B sources.
-# HELD and HOLD_SCALE as in circuit::chain, for the supply study.
+# A DC sweep of temperature of the chain at one corner and supply, from hot to cold. The cold
+# divider carries picoamperes, so gmin and abstol stay well under them. HELD and HOLD_SCALE as
+# in circuit::chain, for the supply study.
 proc chain::deck {title sizes after kit corner vdd data {held {}} {hold_scale 1.0}} {
+    lassign [circuit::op_recovery] options recovery
     set text [sizing::preamble $title $kit $corner]
+    append text ".options gmin=1e-14 abstol=1e-15\n$options\n"
     append text "Vdd vdd 0 $vdd\n"
     append text [circuit::chain $sizes $after $held 1.2 $hold_scale] \n
     append text ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
-    append text "dc temp 125 -40 -5\n"
+    append text "$recovery\ndc temp 125 -40 -5\n"
     append text "wrdata $data [join [vectors $after [cascoded $sizes]] { }]\n"
     append text ".endc\n.end\n"
     return $text
@@ -122,9 +123,26 @@ proc chain::check_bias {table sizes} {
     }
 }
 
+# Every point must be the live chain with a settled divider: a transient op that landed on the
+# dead state (Vref near 0.29 V) or left the cold divider charging is not a figure. With DIVIDER
+# 0 (the add/subtract bodies at VSS, whose divider sits off half of Vref by design) only the
+# dead state is checked.
+proc chain::check_settled {table {divider 1}} {
+    foreach temp [dict get $table temp-sweep] vref [dict get $table v(vref)] half [dict get $table v(half)] {
+        if {$vref < 0.45} {
+            error "chain: Vref is [format %.4f $vref] V at $temp degC, the chain's dead state"
+        }
+        if {$divider && abs($half - $vref / 2) > 0.002} {
+            error "chain: the divider sits [format %.2f [expr {1000 * ($half - $vref / 2)}]] mV from half of\
+                Vref at $temp degC, so the point is not settled"
+        }
+    }
+}
+
 proc chain::evaluate {table vdd after sizes} {
     variable stages
     check_bias $table $sizes
+    check_settled $table [expr {![dict exists $sizes addsub body] || [dict get $sizes addsub body] eq "source"}]
     set temps [dict get $table temp-sweep]
     set vref [dict get $table v(vref)]
     set result [dict create \

@@ -282,6 +282,19 @@ proc circuit::chain {sizes after {held {}} {hold 1.2} {hold_scale 1.0}} {
     return [join $lines \n]
 }
 
+# In the kit's mode ngspice starts every point of a temperature sweep afresh (a three-device
+# deck took seven Newton iterations a point against two with the mode unset), so a sweep from
+# 125 degC carries no solution down to the cold points, where the closed chain's op can then
+# fail or land on other states. An op that fails Newton, gmin and source stepping goes to a
+# 2 ms transient from the deck's own sources with Gear integration. With the trapezoidal rule and
+# 1 us steps, 1 ms left the bias line unsettled at ss and sf and longer runs stopped on too small
+# a timestep; 2 and 20 ms with Gear gave the same sweeps to the last digit. A chain that
+# oscillates (the Miller cap removed) never settles, so the shorter run also bounds its cost.
+# Returns the options line and the control line that go ahead of the analyses.
+proc circuit::op_recovery {} {
+    return [list ".options method=gear" "optran 1 1 1 10u 2m 0"]
+}
+
 # Rough levels for the first Newton step. Without them the sweep's first point can fail
 # plain gmin stepping and fall back on the transient op.
 proc circuit::chain_nodeset {after} {

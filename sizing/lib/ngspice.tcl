@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] .. .. tools figures.tcl]
 source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [info script]] .. .. tools kitmode.tcl]
 
 namespace eval sizing {
     variable kit sky130A
@@ -50,9 +51,8 @@ proc sizing::check_corners {kit corners} {
     }
 }
 
-# First lines of every deck. The chain decks often fail plain gmin stepping and fall back on
-# the transient op, which in ngspice 45 can evaluate temper in B sources at the wrong
-# temperature on a sweep's first point, so we give gmin stepping more room.
+# First lines of every deck. The chain decks often fail plain gmin stepping, so we give it more
+# room.
 proc sizing::preamble {title kit corner} {
     check_corners $kit [list $corner]
     set library [kit_library $kit]
@@ -77,6 +77,13 @@ proc sizing::run_decks {folder jobs} {
         error "sizing: no decks to run in $folder"
     }
     file mkdir $folder
+    # The runs start in the kit's own simulator mode and on one thread. A thread count set in
+    # the deck's control block comes after the circuit is set up, and with more threads the
+    # same deck took other paths through a transient op from run to run.
+    set kit [deck_kit $jobs]
+    if {$kit ne ""} {
+        kitmode::spiceinit $folder $kit {"set num_threads=1"}
+    }
     set names {}
     dict for {name deck} $jobs {
         if {![regexp {^[A-Za-z0-9_.-]+$} $name]} {
@@ -95,7 +102,8 @@ proc sizing::run_decks {folder jobs} {
     close $handle
 
     # num_threads=1 is set in every deck's control block
-    set script "cd [list $folder] && xargs -P $workers -I @ sh -c\
+    # SPICE_USERINIT_DIR, where it is set, comes ahead of the folder's own .spiceinit
+    set script "cd [list $folder] && SPICE_USERINIT_DIR=. xargs -P $workers -I @ sh -c\
         '$ngspice -b @.sp > @.log 2>&1; echo \$? > @.rc' < jobs"
     if {[catch {exec sh -c $script} message]} {
         error "sizing: running the decks in $folder failed: $message"
@@ -128,6 +136,22 @@ proc sizing::run_decks {folder jobs} {
         error "sizing: [join $problems {; }]"
     }
     return $logs
+}
+
+# The kit whose combined models the decks of JOBS load, or "" where none loads a kit
+proc sizing::deck_kit {jobs} {
+    set kits {}
+    dict for {name deck} $jobs {
+        foreach {line root} [regexp -all -line -inline {^\.lib\s+(\S+)/libs\.tech/combined/sky130\.lib\.spice\s} $deck] {
+            if {$root ni $kits} {
+                lappend kits $root
+            }
+        }
+    }
+    if {[llength $kits] > 1} {
+        error "sizing: the decks load models from more than one kit ([join $kits {, }])"
+    }
+    return [file tail [lindex $kits 0]]
 }
 
 # The first line of a log that says the run went wrong, or ""

@@ -7,6 +7,7 @@
 # usage: tclsh studies/chain_line/copies.tcl CORNER TEMP VDD TAIL_L TAIL_W
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. benches rk_blocks decks.tcl]
+source [file join $here .. .. tools kitmode.tcl]
 source [file join $here stage_loop_sizes.tcl]
 lassign $argv corner temp vdd tail_l tail_w
 dict set sizes stage tail l $tail_l
@@ -48,6 +49,7 @@ foreach g $groups {
 lappend lines .endc .end
 set folder [file join $here .. .. build studies chain_line copies]
 file mkdir $folder
+kitmode::spiceinit $folder sky130A {"set num_threads=1"}
 set name ${corner}_${temp}_[string map {. p} $vdd]_${tail_l}_$tail_w
 set handle [open [file join $folder $name.sp] w]
 puts $handle [join $lines \n]

@@ -2,6 +2,7 @@
 # Current of a copy under a bias diode (50 nA; 8/8 um, or the W/L given with -diode) at 27 degC,
 # 1.1 V, its drain at 0.5 V, as a ratio to the diode's, at tt, fs and sf, for the units named on
 # the command line (W/L in um, default 4/4 4/5 4/5.5 4/6 8/8)
+source [file join [file dirname [file normalize [info script]]] .. .. tools kitmode.tcl]
 set diode 8/8
 if {[lindex $argv 0] eq "-diode"} {
     set diode [lindex $argv 1]
@@ -11,6 +12,7 @@ lassign [split $diode /] diode_w diode_l
 set units [expr {[llength $argv] ? $argv : {4/4 4/5 4/5.5 4/6 8/8}}]
 set folder [file join [file dirname [file normalize [info script]]] .. .. build studies chain_line load_unit]
 file mkdir $folder
+kitmode::spiceinit $folder sky130A {"set num_threads=1"}
 puts "unit under the $diode um diode  [join {tt fs sf} {  }]"
 set rows {}
 foreach corner {tt fs sf} {
@@ -28,7 +30,8 @@ foreach corner {tt fs sf} {
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
-    set log [exec ngspice -b $path 2>@1]
+    # ngspice runs in the caller's folder and finds the kit's spinit through SPICE_USERINIT_DIR
+    set log [exec env SPICE_USERINIT_DIR=$folder ngspice -b $path 2>@1]
     foreach index [lsearch -all $units *] {
         if {![regexp -line "^i\\(v$index\\)/50n\\s*=\\s*(\\S+)" $log -> ratio]} {
             error "load_unit: no ratio for [lindex $units $index] at $corner"

@@ -7,6 +7,7 @@
 # drain sits one pfet Vgs above the stage's input, through a pair unit or a half-width one)
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. benches rk_blocks decks.tcl]
+source [file join $here .. .. tools kitmode.tcl]
 source [file join $here stage_loop_sizes.tcl]
 lassign $argv name corners temps vdds
 set options [dict create tail_l 4 tail_w 4 cascode 0 current "" pair_l "" replica none]
@@ -52,6 +53,7 @@ if {$replica ne "none"} {
 set folder [file join $here .. .. build studies chain_line psrr_$name]
 file delete -force $folder
 file mkdir $folder
+kitmode::spiceinit $folder sky130A {"set num_threads=1"}
 set runs {}
 foreach corner $corners {
     foreach temp $temps {

@@ -5,6 +5,12 @@ here=$(cd "$(dirname "$0")" && pwd)
 out="$here/../../build/review"
 mkdir -p "$out"
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+
+# The decks include core_parts.inc from this folder, so ngspice runs here and reads the kit's
+# spinit from the log folder through SPICE_USERINIT_DIR.
+. "$here/../../tools/kitmode.sh"
+kit_spiceinit "$out" || exit 1
+export SPICE_USERINIT_DIR="$out"
 cd "$here"
 
 for deck in well_bias averaging core_bias chain_bias vref_load; do

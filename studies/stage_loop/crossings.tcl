@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
 # The stage_loop and chain_step benches at the crossings: ss cold and ff hot at 1.1 V, each with
-# the MIM cap at its low and high corner. ngspice runs in its own mode, as rk_blocks sets it.
+# the MIM cap at its low and high corner. ngspice runs in the kit's mode, as rk_blocks does.
 
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root tools loop.tcl]
+source [file join $root tools kitmode.tcl]
 
 if {![info exists ::env(PDK_ROOT)]} {
     puts stderr "crossings: PDK_ROOT is not set"
@@ -15,11 +16,14 @@ if {![file isdirectory $kit]} {
     puts stderr "crossings: no kit at $kit"
     exit 1
 }
+
+# one .spiceinit for every run, found through SPICE_USERINIT_DIR
 set folder [file join $root build studies stage_loop crossings]
-file mkdir $folder
-set handle [open [file join $folder .spiceinit] w]
-puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-close $handle
+set extra {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
+if {[catch {kitmode::spiceinit $folder sky130A $extra} message]} {
+    puts stderr "crossings: $message"
+    exit 1
+}
 
 proc header {fet cap} {
     global kit

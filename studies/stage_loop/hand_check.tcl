@@ -6,6 +6,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root tools loop.tcl]
+source [file join $root tools kitmode.tcl]
 
 proc fail {message} {
     puts stderr "hand_check: $message"
@@ -17,6 +18,8 @@ file mkdir $folder
 if {![info exists ::env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
 set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 if {![file isfile $library]} {fail "no kit library $library"}
+# ngspice runs in the caller's folder, so it is pointed at this one through SPICE_USERINIT_DIR
+if {[catch {kitmode::spiceinit $folder sky130A {"set num_threads=1"}} message]} {fail $message}
 set handle [open [file join $root benches rk_blocks stage_loop.spice]]
 set bench [read $handle]
 close $handle
@@ -60,7 +63,7 @@ set deck "$body.control\nset num_threads=1\nop\n[join [lmap p $prints {string ca
 set handle [open [file join $folder op.sp] w]
 puts $handle $deck
 close $handle
-if {[catch {exec ngspice -b [file join $folder op.sp] 2>@1} log]} {fail "the op deck failed: $log"}
+if {[catch {exec env SPICE_USERINIT_DIR=$folder ngspice -b [file join $folder op.sp] 2>@1} log]} {fail "the op deck failed: $log"}
 set values {}
 foreach {role instance type} $devices {
     foreach quantity {gm gds cgg cdd} {
@@ -82,7 +85,7 @@ set bench_deck [string map [list "wrdata loop" "wrdata [file join $folder loop]"
 set handle [open [file join $folder bench.sp] w]
 puts $handle $bench_deck
 close $handle
-if {[catch {exec ngspice -b [file join $folder bench.sp] 2>@1} log]} {fail "the bench deck failed"}
+if {[catch {exec env SPICE_USERINIT_DIR=$folder ngspice -b [file join $folder bench.sp] 2>@1} log]} {fail "the bench deck failed"}
 set simulated [loop::margins [loop::response [file join $folder loop1_v.txt] [file join $folder loop1_i.txt]]]
 
 # hand model: the pair's common source S, the mirror's diode DB and its copy into DA, gm2 from DA into X, the native

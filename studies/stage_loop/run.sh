@@ -5,6 +5,11 @@ set -u
 here=$(cd "$(dirname "$0")" && pwd); root=$here/../..
 name=$1; overrides=$2; kind=${3:-loop}
 out=$root/build/studies/stage_loop/$name; mkdir -p "$out"; cd "$out" || exit 1
+
+# the kit's spinit, on one thread
+. "$here/../../tools/kitmode.sh"
+kit_spiceinit "$out" || exit 1
+
 points="tt:27:1.1 tt:-40:1.1 tt:125:1.1 ss:-40:1.1 ss:125:1.1 ff:-40:1.3 ff:125:1.3 sf:-40:1.1 sf:125:1.1 fs:-40:1.1 fs:125:1.3"
 for point in $points; do
     IFS=: read -r corner temp vdd <<< "$point"

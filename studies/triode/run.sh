@@ -8,6 +8,10 @@ mkdir -p "$out"
 out=$(cd "$out" && pwd)
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 
+# the kit's spinit, on one thread
+. "$here/../../tools/kitmode.sh"
+kit_spiceinit "$out" || exit 1
+
 attempts="attempt1_50k attempt1_200k attempt2_50k attempt2_200k attempt3_50k attempt3_200k"
 corners="tt:tt:1.2:27 ss_cold:ss:1.1:-40 ff_hot:ff:1.3:125 sf:sf:1.2:27 fs:fs:1.2:27"
 

@@ -1,0 +1,3 @@
+include = "signoff/renkit.limits.toml"
+[spice]
+init = ["unset ngbehavior"]

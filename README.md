@@ -80,13 +80,18 @@ describes each generator.
 The chain's sizes come from simulation, not from the thesis. `tclsh sizing/run.tcl` runs the
 kit's PNP, one PTAT stage under each bias law, the fit of N K and the Vref/2 subtractions over
 the whole chain at tt, ss and ff, the stage loop of the screened candidates at five corners, both
-temperature ends and both supply ends, the headroom of the chain and of the CTAT core, and three
-numpy re-checks. It writes its
+temperature ends and both supply ends, the headroom of the chain and of the CTAT core, every
+block device size against the kit's model bins, and three numpy re-checks. It writes its
 decks and sweeps to `build/sizing/`, and then writes `sizing/report.md` and `sizing/sizes.tcl`.
 CI does not run it, because the committed report is the record. A missing tool, kit or corner, a failed run or a
 figure that is not a number stops it before either file is written. The stage schematic
 `xschem/rk_ptat_stage.sch`, its primitive cells and the chain benches of `benches/rk_blocks`
 (written by `benches/rk_blocks/write_decks.tcl`) are built from `sizing/sizes.tcl`.
+
+Every ngspice run of the sizing, the studies and signoff starts in the kit's simulator mode
+(ngbehavior=hsa). The sizing and the study runners copy the kit's spinit into their run folders
+as `.spiceinit` (`tools/kitmode.tcl`), and signoff sets the mode itself. No configuration or deck
+of the project changes it, which `tests/t_kitmode.tcl` checks.
 
 ## The CTAT core
 

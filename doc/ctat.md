@@ -46,9 +46,14 @@ line carries the gates of thirty 12/6 um units (branches, tail and the start-up'
 MIM, and with one unit (the `startup` bench with `tail 1` in the sizes) the start-up at fs,
 -40 °C, 1.1 V was still 2.7 % away at 100 us.
 
+The amplifier's tail devices and the start-up's sense diode and its copies are 1.1/4 um, and the
+kick device 1.1/1.1 um. At 1 um of width or length they sat on edges of the kit's model bins,
+where the two bins disagree by more than 1 % (sizing report, section "Model bins"). Every other
+size of the core sits inside a bin or at the kit's smallest W or L.
+
 The start-up circuit copies the core current through twelve mirror units in series into an nfet
 diode, and sixteen copies of that diode hold SU low. With no core current a string of 32 long
-pfets (0.42/8 um each, gate at VSS) lifts SU, and a 1/1 um nfet pulls BIAS down. Once the core
+pfets (0.42/8 um each, gate at VSS) lifts SU, and a 1.1/1.1 um nfet pulls BIAS down. Once the core
 runs SU sits within a few millivolts of VSS, so the kick device has no gate voltage even at
 125 °C.
 
@@ -67,16 +72,16 @@ second stable state at zero current, which `rk_startup` removes.
 ## Results on the schematic
 
 `signoff run signoff/rk_blocks.toml` runs the `ctat` and `startup` benches of `benches/rk_blocks`
-on the exported netlists. The worst value of each row over its corners, from the CI run of commit
-ecf33ed, where ngspice runs in its own mode rather than with ngbehavior=hsa (see the PTAT stage's
-document); only the two law figures moved, by at most 0.005:
+on the exported netlists. The worst value of each row over its corners, from issue 22's run in the
+kit's simulator mode at the sizes above. Against the CI run of commit ecf33ed, which ran in
+ngspice's own mode, the law figures moved by at most 0.004 and the balance from 0.63 to 0.65 mV:
 
 | row | limit | worst | where | met |
 |---|---|---|---|---|
-| `ctat_law_cold` | 1.85 to 2.15 | 1.015 | ss, 1.2 V (tt 1.341, ff 1.457) | no |
-| `ctat_law_hot` | 1.85 to 2.15 | 1.328 | ff, 1.2 V (tt 1.463, ss 1.473) | no |
-| `ctat_vref_gain` | at most 3 /V | 2.2e-7 /V | ss, 27 °C | yes |
-| `ctat_balance` | at most 1 mV | 0.63 mV | fs, 125 °C, 1.3 V | yes |
+| `ctat_law_cold` | 1.85 to 2.15 | 1.019 | ss, 1.2 V (tt 1.344, ff 1.458) | no |
+| `ctat_law_hot` | 1.85 to 2.15 | 1.327 | ff, 1.2 V (tt 1.462, ss 1.472) | no |
+| `ctat_vref_gain` | at most 3 /V | 0 /V | every point | yes |
+| `ctat_balance` | at most 1 mV | 0.65 mV | fs, 125 °C, 1.3 V | yes |
 | `ctat_line` | at most 2 %/V | 0.94 %/V | fs, 125 °C | yes |
 | `ctat_idd` | at most 2.6 uA | 2.11 uA | ff, 125 °C, 1.3 V | yes |
 | `startup_started` | at most 2 % | 0.012 % | fs, -40 °C, 1.1 V | yes |
@@ -87,9 +92,10 @@ of the CTAT core" gives every node and margin at five corners and both supplies.
 pfet loads are the one shortfall there: at fs and 125 °C the mirror needs only about 85 mV of
 gate voltage, so the loads, whose Vsd equals it, sit below 3 kT/q while the rows still hold. The law rows are out of reach with
 three recorded attempts (`studies/ctat/attempt1.md` to `attempt3.md`). A law of 1.0 to 1.5 is
-nearer PTAT than T², and the sizing report's table of laws gives 76 ppm/K for a PTAT bias with N
-refitted, so the chain must be refitted to this core's law, or a generator that holds T² over the
-corners must be found.
+nearer PTAT than T². For a PTAT bias with N refitted, the sizing report's table of laws (section
+"The native's place, the add/subtract bodies and the bias law") gives 134.0 ppm/K at N = 40, the
+edge of its scan, so the chain must be refitted to this core's law, or a generator that holds T²
+over the corners must be found.
 
 The start-up bench integrates with Gear's method. With the trapezoidal rule the current into the
 bench's chain unit rings by a third of its value long after the start, while the device current

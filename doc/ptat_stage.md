@@ -22,7 +22,7 @@ report, section "The native's place, the add/subtract bodies and the bias law").
 | IN | input | the pair's side A |
 | FB | input | the pair's side B; the top ties it to OUT |
 | OUT | output | IN plus the stage's offset |
-| BIAS | input | gate line of the tail and load pfets (one unit is 4/4 um) |
+| BIAS | input | gate line of the tail and load pfets (one unit is 4/8 um) |
 
 OUT and FB are separate ports so that the loop-gain bench can open the loop between them. The
 pair's well is its common source (port B of `rk_stage_pair` on S), which keeps the offset off
@@ -42,13 +42,18 @@ holds the exported stage netlist, with its cells, equal to the netlist the study
 | mirror | `rk_stage_mirror` | 2 units against a 1-unit diode, nfet_01v8_lvt 4/1 um |
 | tail | pfet_01v8_lvt | 3 units of 4/8 um |
 | amplifier | nfet_01v8_lvt | 1 unit of 4/1 um |
-| cascode | nfet_03v3_nvt | 2 units of 4/0.6 um, gates at VSS |
+| cascode | nfet_03v3_nvt | 2 units of 3/0.59 um, gates at VSS |
 | load | pfet_01v8_lvt | 1 unit of 4/8 um |
 | Miller cap | `rk_stage_miller` | 0.25 pF |
-| nulling element | nfet_01v8_lvt | 1 unit of 1/1 um from DA to the cap, gate on NG |
-| its replica | nfet_01v8_lvt | 1 unit of 1/1 um from NG to Y, diode connected |
-| DA's level copy | nfet_01v8_lvt | 1/1 um from Y to VSS, diode connected |
+| nulling element | nfet_01v8_lvt | 1 unit of 1.1/1.1 um from DA to the cap, gate on NG |
+| its replica | nfet_01v8_lvt | 1 unit of 1.1/1.1 um from NG to Y, diode connected |
+| DA's level copy | nfet_01v8_lvt | 1.1/1 um from Y to VSS, diode connected |
 | bias copy | pfet_01v8_lvt | 2/16 um from VDD to NG, gate on BIAS |
+
+Every size sits inside one of the kit's model bins, or on an edge where the two bins agree within
+1 % (sizing report, section "Model bins"). The native cascodes sit just inside the lower L bin,
+because at 0.6 um the kit's mode takes the upper bin, where the native carries a third less
+current, and in that bin the amplifier runs out of drain voltage when cold (`studies/native_bin`).
 
 The bias is 50 nA a unit at 27 °C and must rise as T², so one stage draws 200 nA at 27 °C, and
 the nulling element's bias copy about 14 nA more. The tail unit is also the load's and the bias
@@ -87,15 +92,16 @@ into DA, now 6 bias units against 20 before, so the kick through the Miller cap 
 | `stage_loop` | each of the four stages at its level in the chain, loop opened at FB by a Middlebrook probe, with the subtract follower and the next stage as its load | `stage_pm` (at least 45 deg), `stage_gm` (at least 10 dB) |
 | `stage_step` | stage 1 as a follower, its input stepped by +0.2 V and -0.2 V at 5 us and back at 40 us | `stage_ripple` (at most 1 mV from 80 to 100 us) |
 | `chain_step` | the four stages and the add/subtract path with the core and averaging ideal, VDD ramped from 0 in 10 us | `chain_ripple` (at most 2 mV), `chain_started` (at most 5 mV against the operating point) |
-| `chain_line` | the same closed chain at 1.1 and 1.3 V, each followed down in temperature from 125 °C and read at the run's temperature | `chain_line` (at most 4 mV/V) |
+| `chain_line` | the same closed chain at 1.1 and 1.3 V, an operating point at each | `chain_line` (at most 4 mV/V) |
 | `chain_psrr` | the same closed chain, AC of 1 V on VDD about its operating point | `chain_psrr_dc` and `chain_psrr_1k` (at least 48 dB at 0.1 Hz and 1 kHz) |
 
 The decks are written by `benches/rk_blocks/write_decks.tcl` from `sizing/sizes.tcl`. On the
-schematic (`signoff sim signoff/rk_blocks.toml BENCH --schematic`, 30 points each) the least
-phase margin is 70.9 degrees (fs, 125 °C, 1.1 V) and the least gain margin 16.1 dB (ss, -40 °C,
-1.1 V). After the ±0.2 V steps stage 1 settles to within 3.2 uV. After the supply ramp the
-chain's error is at most 1.29 mV, and its Vref ripple from 80 to 100 us is at most 2.24 mV at
-ss, -40 °C, 1.3 V, the one point that misses `chain_ripple`'s 2 mV; the other 29 hold it. There
+schematic (`signoff run signoff/rk_blocks.toml`, in the kit's mode at issue 22's sizes, 30
+points each) the least phase margin is 77.4 degrees (fs, 125 °C, 1.1 V) and the least gain
+margin 15.5 dB (sf, 125 °C, 1.3 V). After the ±0.2 V steps stage 1 settles to within 3.4 uV.
+After the supply ramp the chain's error is at most 0.51 mV, and its Vref ripple from 80 to
+100 us is at most 2.99 mV at ss, -40 °C, 1.3 V, the one point that misses `chain_ripple`'s
+2 mV; the other 29 hold it (2.24 mV there in ngspice's own mode, issue 17's run). There
 the chain swings until about 60 us, and then the add/subtract divider, which carries
 picoamperes when cold, is still settling (`studies/chain_line/attempts.md`). With the 4/4 um
 tail unit of issue 16 that point held 0.68 mV; the longer unit of the supply fix moves the
@@ -103,19 +109,28 @@ start-up swings later. With the earlier stage (N = 15, K = 4) the chain relaxed 
 and the studies trace that to the same divider (`studies/stage_loop/attempts.md`). The
 add/subtract path still needs a divider that settles when cold.
 
-Two things about the benches' operating point. First, signoff starts ngspice with
-ngbehavior=hsa, and in that mode gmin and source stepping fail for these decks at several cold
-points, where the transient op then lands on a dead state. `signoff/rk_blocks.toml` therefore
-unsets ngbehavior for its benches. Second, the closed chain has a second operating point with
-every stage off and Vref near 0.29 V. `stage_loop` and `stage_step` hold Vref at 0.605 V (its
-value at tt, 27 °C), which moves each stage's input level by a few mV and leaves one operating
-point. `chain_step` and `chain_line` need the closed chain, so they follow the operating point
-down in temperature from 125 °C, as the sizing decks do, and read it at the run's temperature.
-`chain_psrr` needs an operating point at the run's own temperature for its AC. The divider
-carries picoamperes when cold, and with ngspice's default abstol of 1 pA the op at ss, -40 °C
-counts it as balanced 30 mV off Vref/2, so the supply benches set abstol to 1 fA and let
-ngspice's transient op run 1 ms where its steps fail. The post script refuses an op whose Vref
-lies outside 0.5 to 0.7 V or whose divider sits more than 2 mV from half of it.
+### Operating points in the kit's mode
+
+Every bench runs in the kit's simulator mode (ngbehavior=hsa, from the kit's spinit), as signoff
+starts it and as the kit's models were checked. In that mode ngspice starts each point of a
+temperature sweep afresh rather than from the point before (seven Newton iterations a point
+against two with the mode unset, on a three-device deck), so a sweep down from 125 °C no longer
+carries the chain's live state to the cold end. The closed chain also has a second operating
+point with every stage off and Vref near 0.29 V, and its cold divider carries picoamperes. Each
+bench therefore finds its operating point at the run's own temperature:
+
+| bench | how its operating point is found |
+|---|---|
+| `stage_loop`, `stage_step` | Vref held at 0.605 V (its value at tt, 27 °C), which leaves the open chain one operating point; Newton and gmin stepping find it |
+| `chain_line` | an op at each supply end; where Newton, gmin and source stepping fail, a 2 ms transient from the deck's own sources with Gear integration (`optran 1 1 1 10u 2m 0`) |
+| `chain_psrr` | the same op, then the AC about it |
+| `chain_step` | the same op with both ramps held at their end values, then put back for the transient, because the transient op takes every source at time zero, where the ramps start from nothing |
+
+The supply benches and `chain_step` set abstol to 1 fA. With the
+default 1 pA, the op at ss, -40 °C counts the divider as balanced 30 mV off Vref/2. The post
+script of the supply benches refuses an op whose Vref lies outside 0.5 to 0.7 V or whose divider
+sits more than 2 mV from half of it, so a run on the dead state or an unsettled divider gives no
+figure.
 
 ## Supply rejection
 
@@ -127,7 +142,7 @@ gives the chain 4 mV/V, and the rows 48 dB. Holding one supply path at a time sh
 followers carrying about 70 % of it and the tails the rest. Two changes bring the line under
 4 mV/V:
 
-- each subtract follower's drain sits under a native nfet_03v3_nvt of 4/0.6 um from VDD, whose
+- each subtract follower's drain sits under a native nfet_03v3_nvt of 3/0.59 um from VDD, whose
   gate is the follower's own gate, so the follower's Vds is its Vgs less the native's and no
   longer follows VDD;
 - the tail, load and bias-diode unit is 4/8 um instead of 4/4 um, which halves the tails'
@@ -139,10 +154,11 @@ the 4/4 um diode. The sizing fit drops any candidate whose line exceeds 4 mV/V a
 temperature end, and reports its DC rejection (sizing report, section "Supply rejection", which
 also holds each path's share and the attempts).
 
-On the schematic (`signoff sim signoff/rk_blocks.toml BENCH --schematic`) the chain's line is
-at most 3.25 mV/V (sf, 125 °C), so `chain_line` is met at all 15 points. The rejection is at
-least 48 dB at 26 of 30 points and misses at 1.1 V: 42.31 dB at sf, 125 °C, 42.50 dB at sf,
--40 °C, 46.02 dB at sf, 27 °C and 47.12 dB at ss, 125 °C, at DC and at 1 kHz alike. There stage
+On the schematic (`signoff run signoff/rk_blocks.toml`, in the kit's mode at issue 22's sizes)
+the chain's line is at most 3.25 mV/V (sf, 125 °C), so `chain_line` is met at all 15 points. The
+rejection is at least 48 dB at 26 of 30 points and misses at 1.1 V: 42.31 dB at sf, 125 °C,
+42.50 dB at sf, -40 °C, 46.01 dB at sf, 27 °C and 47.10 dB at ss, 125 °C, at DC and at 1 kHz
+alike, within 0.02 dB of issue 17's run in ngspice's own mode. There stage
 1's tail (cold: its input is the chain's Vref/2 and the pair's Vsg is 0.7 V) and stage 4's (hot:
 its input is the top of the chain) keep only about five thermal voltages of Vds, and in weak
 inversion the drain term (1 - exp(-Vds/VT)) then moves about 0.3 per volt whatever the length.
@@ -155,9 +171,11 @@ worst point, the same as the bench's AC.
 
 ## Hand checks of the sizing figures
 
-The least headroom margin in the sizing report, 8 mV at side A of stage 3's pair (fs, 1.1 V,
-10 °C), can be bracketed from the report's node table. At -40 °C stage 3's common source sits
-at 0.512 V and DA at 0.442 V, so side A has 70 mV against 3 kT/q of 60.3 mV, a margin of 9.7 mV.
-At 27 °C it has 0.475 - 0.389 = 86 mV against 77.6 mV, 8.4 mV. The reported 8 mV at 10 °C lies
-a little under both ends, as a margin that dips between them would. The sizing of issue 16 had
-its least margin, 12 mV, at stage 3's native cascode (sf, 1.1 V, 70 °C), checked the same way.
+The least headroom margin in the sizing report, 7 mV at stage 3's native cascode (sf, 1.1 V,
+60 °C), can be bracketed from the report's node table. The cascode's Vds is o3 less X. At 27 °C
+it is 0.333 - 0.247 = 86 mV against 3 kT/q of 77.6 mV, a margin of 8.4 mV, and at 125 °C
+0.470 - 0.356 = 114 mV against 102.9 mV, 11.1 mV. The reported 7 mV at 60 °C lies a little under
+both ends, as a margin that dips between them would. Side A of the same stage's pair at fs has
+the next least, 7 mV at 10 °C, against 8.7 mV at -40 °C (0.511 - 0.442 V) and 8.4 mV at 27 °C
+(0.475 - 0.389 V) from the same table. The sizing of issue 17, in ngspice's own mode with a
+4/0.6 um native, had its least margin, 8 mV, at that side A.

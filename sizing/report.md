@@ -1,6 +1,6 @@
 # Sizing of the PTAT chain
 
-This report is written by `tclsh sizing/run.tcl -kit sky130A -corners "tt ss ff"`, which runs every deck named below in `build/sizing/` and writes `sizing/sizes.tcl` beside it. Every run uses the kit's combined models, one thread and `seed=1`.
+This report is written by `tclsh sizing/run.tcl -kit sky130A -corners "tt ss ff" -hold "28 2 4 {1 2}"`, which runs every deck named below in `build/sizing/` and writes `sizing/sizes.tcl` beside it. Every run uses the kit's combined models in the kit's simulator mode (its spinit, which sets ngbehavior=hsa, is copied into each run folder), one thread and `seed=1`.
 
 | figure | value |
 |---|---|
@@ -9,12 +9,12 @@ This report is written by `tclsh sizing/run.tcl -kit sky130A -corners "tt ss ff"
 | N K | 56 |
 | subtractions s | 2, after stage 1 and 2 |
 | bias law of the chain | (T/300.15 K)^2, 50 nA a unit at 27 °C |
-| drift and Vref at 27 °C, tt, 1.2 V, ideal core | 20.0 ppm/K, 0.6046 V |
-| drift and Vref at 27 °C, ss, 1.2 V, ideal core | 36.4 ppm/K, 0.6009 V |
-| drift and Vref at 27 °C, ff, 1.2 V, ideal core | 26.5 ppm/K, 0.6088 V |
+| drift and Vref at 27 °C, tt, 1.2 V, ideal core | 19.4 ppm/K, 0.6045 V |
+| drift and Vref at 27 °C, ss, 1.2 V, ideal core | 34.9 ppm/K, 0.6008 V |
+| drift and Vref at 27 °C, ff, 1.2 V, ideal core | 26.4 ppm/K, 0.6087 V |
 | worst line of the chain, five corners, -40 to 125 °C | 3.25 mV/V (sf 125 °C) |
 | least DC rejection of the chain, five corners, 1.1 and 1.3 V | 42.3 dB (sf, 125 °C, 1.1 V) |
-| least headroom margin, five corners, 1.1 and 1.3 V | 8 mV (stage3.pair_a, fs, 1.1 V, 10.0 °C) |
+| least headroom margin, five corners, 1.1 and 1.3 V | 7 mV (stage3.cascode, sf, 1.1 V, 60.0 °C) |
 
 ## Kit PNP
 
@@ -48,10 +48,10 @@ One stage at the chosen sizes (N = 28, K = 2) runs as a follower, OUT on FB, wit
 |---|---|---|---|---|---|
 | T^0 | tt | 0.1888 / 0.2120 / 0.2463 | 0.349 | 110.2 | -1.01 |
 | T^0 | ss | 0.1871 / 0.2097 / 0.2443 | 0.347 | 108.4 | -1.29 |
-| T^0 | ff | 0.1906 / 0.2145 / 0.2488 | 0.352 | 111.8 | 1.04 |
+| T^0 | ff | 0.1906 / 0.2145 / 0.2488 | 0.352 | 111.9 | 1.04 |
 | T^1 | tt | 0.1859 / 0.2120 / 0.2520 | 0.401 | 93.5 | -1.20 |
 | T^1 | ss | 0.1842 / 0.2097 / 0.2497 | 0.397 | 92.5 | -1.45 |
-| T^1 | ff | 0.1876 / 0.2145 / 0.2550 | 0.408 | 94.1 | -1.05 |
+| T^1 | ff | 0.1876 / 0.2145 / 0.2550 | 0.408 | 94.1 | -1.04 |
 | T^2 | tt | 0.1831 / 0.2120 / 0.2588 | 0.459 | 75.7 | -2.08 |
 | T^2 | ss | 0.1815 / 0.2097 / 0.2560 | 0.452 | 75.5 | -2.23 |
 | T^2 | ff | 0.1847 / 0.2145 / 0.2623 | 0.470 | 75.2 | -2.02 |
@@ -62,7 +62,7 @@ A steeper law gives a steeper offset and a deeper bow. Which law the chain needs
 |---|---|---|---|
 | tt | 2.278 | 1.999 | 1.778 |
 | ss | 2.268 | 1.985 | 1.780 |
-| ff | 2.286 | 2.011 | 1.699 |
+| ff | 2.286 | 2.011 | 1.698 |
 
 Made by `tclsh sizing/run.tcl` (decks `build/sizing/stage/stage_law*_*.sp` and `build/sizing/slope_factor/slope_factor_*.sp`). Not run here: sf and fs, other inputs than 0.28 V, and mismatch.
 
@@ -70,40 +70,25 @@ Made by `tclsh sizing/run.tcl` (decks `build/sizing/stage/stage_law*_*.sp` and `
 
 Four equal stages and the add/subtract path run at schematic level from kit devices, one instance a unit, against one PNP unit. The core and the averaging are ideal: the PNP and the stage bias carry (T/300.15 K)^2 from ideal sources, and Vref = (VCTAT + VPTAT)/2 is a B source, so these figures are the chain's own. Every add/subtract device has its body on its source. All four stages share one N K. The fit runs at 1.2 V. It scans N from 6 to 22 at K = 3 with 4/4 um pair units for s = 1 and 3, and for s = 2 it scans K = 2 (N 10 to 34), 3 (N 6 to 22) and 4 (N 5 to 16) with pair units of 4/4 um and K = 2 (N 10 to 50), 3 (N 6 to 30) and 4 (N 5 to 20) with 4/2 um, in each of the three placements. A candidate stays when its Vref at 27 °C lies in 0.54 to 0.66 V at tt, ss and ff and its saturated devices all keep 3 kT/q there. Those then run in batches of 12, least worst-corner box drift first, at tt, ss, ff, sf and fs at 1.1, 1.105, 1.11, 1.29, 1.295 and 1.3 V, until a batch holds one whose margins all hold there, whose line holds the chain's 4 mV/V (section "Supply rejection") and whose stages all keep 45 degrees of phase margin (section "Stage loop"). Of those, the least drifting is chosen, or one within 5 ppm/K of it that drifts less at sf and fs.
 
+This run did not scan. It held N = 28, K = 2, 4/4 um pair units and the subtractions after stage 1 and 2, and put that one candidate through the screens, so the tables below hold it alone. In the kit's simulator mode every point of a DC sweep is a fresh operating point, and some scanned candidates (N = 6 to 9 at K = 3 with one subtraction) ran for more than eight minutes on a single point's transient op, so the whole scan of about 1,100 decks did not fit the time the sizing is given.
+
 | placement (after stage) | s | best N, K, pair L (um) | worst drift (ppm/K) | Vref at 27 °C, tt / ss / ff (V) | least margin at 1.2 V (mV) | holds the window and margins |
 |---|---|---|---|---|---|---|
-| 1 | 1 | 13, 3, 4 | 58.5 | 0.735 / 0.728 / 0.741 | -51 | no |
-| 2 | 1 | 12, 3, 4 | 50.5 | 0.726 / 0.719 / 0.732 | -42 | no |
-| 3 | 1 | 12, 3, 4 | 24.1 | 0.717 / 0.705 / 0.728 | -99 | no |
-| 1, 2 | 2 | 28, 2, 4 | 36.4 | 0.605 / 0.601 / 0.609 | 9 | yes |
-| 1, 3 | 2 | 15, 4, 2 | 35.3 | 0.609 / 0.605 / 0.613 | 19 | yes |
-| 2, 3 | 2 | 12, 3, 4 | 38.0 | 0.582 / 0.578 / 0.587 | 17 | yes |
-| 1, 2, 3 | 3 | 13, 3, 4 | 58.6 | 0.493 / 0.490 / 0.497 | -23 | no |
+| 1, 2 | 2 | 28, 2, 4 | 34.9 | 0.605 / 0.601 / 0.609 | 8 | yes |
 
-The 12 screened at both supplies and five corners (names give N, K, the pair unit's L and the placement):
+The 1 screened at both supplies and five corners (names give N, K, the pair unit's L and the placement):
 
 | candidate | worst drift at 1.2 V (ppm/K) | least margin (mV) | where | worst line (mV/V) | least DC rejection (dB) |
 |---|---|---|---|---|---|
-| n15_k4_l2_after1-3 | 35.3 | -61 | subtract3.cascode, ff, 1.1 V, 125.0 °C | 8.16 (sf, -40 °C) | 29.1 (sf, -40 °C, 1.1 V) |
-| n24_k3_l2_after1-3 | 35.9 | -64 | subtract3.cascode, ff, 1.1 V, 125.0 °C | 7.39 (sf, -40 °C) | 30.1 (sf, -40 °C, 1.1 V) |
-| n28_k2_l4_after1-2 | 36.4 | 8 | stage3.pair_a, fs, 1.1 V, 10.0 °C | 3.25 (sf, 125 °C) | 42.3 (sf, 125 °C, 1.1 V) |
-| n30_k2_l4_after1-3 | 36.5 | -60 | subtract3.cascode, ff, 1.1 V, 125.0 °C | 8.69 (sf, -40 °C) | 28.5 (sf, -40 °C, 1.1 V) |
-| n28_k2_l4_after1-3 | 37.1 | -55 | subtract3.cascode, ff, 1.1 V, 125.0 °C | 7.68 (sf, -40 °C) | 29.6 (sf, -40 °C, 1.1 V) |
-| n12_k3_l4_after2-3 | 38.0 | -62 | subtract2.cascode, ff, 1.1 V, 125.0 °C | 34.90 (sf, -40 °C) | 20.9 (sf, -40 °C, 1.1 V) |
-| n24_k3_l2_after1-2 | 38.8 | -5 | stage3.pair_a, fs, 1.1 V, 35.0 °C | 2.73 (sf, -40 °C) | 43.6 (sf, -40 °C, 1.1 V) |
-| n14_k4_l2_after1-2 | 39.4 | 5 | stage3.pair_a, fs, 1.1 V, 5.0 °C | 3.05 (sf, 125 °C) | 43.1 (sf, -40 °C, 1.1 V) |
-| n42_k2_l2_after1-3 | 39.4 | -64 | subtract3.cascode, ff, 1.1 V, 125.0 °C | 5.45 (sf, -40 °C) | 33.7 (sf, -40 °C, 1.1 V) |
-| n14_k4_l2_after1-3 | 40.2 | -56 | subtract3.cascode, ff, 1.1 V, 125.0 °C | 7.25 (sf, -40 °C) | 30.2 (sf, -40 °C, 1.1 V) |
-| n42_k2_l2_after1-2 | 40.3 | -25 | stage3.pair_a, fs, 1.1 V, 65.0 °C | 2.47 (sf, -40 °C) | 45.9 (sf, -40 °C, 1.1 V) |
-| n23_k3_l2_after1-2 | 40.5 | -6 | stage3.pair_a, fs, 1.1 V, 40.0 °C | 2.65 (sf, -40 °C) | 44.0 (sf, -40 °C, 1.1 V) |
+| n28_k2_l4_after1-2 | 34.9 | 7 | stage3.cascode, sf, 1.1 V, 60.0 °C | 3.25 (sf, 125 °C) | 42.3 (sf, 125 °C, 1.1 V) |
 
 The chosen chain is N = 28 (side B has 28 units of side A's one, 4/4 um each), K = 2:1 and N K = 56, with s = 2 subtractions after stage 1 and 2. Its drift at each supply:
 
 | VDD | drift tt (ppm/K) | drift ss (ppm/K) | drift ff (ppm/K) | Vref at 27 °C, tt (V) | Vref at 27 °C, ss (V) | Vref at 27 °C, ff (V) |
 |---|---|---|---|---|---|---|
-| 1.1 V | 20.5 | 36.8 | 26.2 | 0.6044 | 0.6006 | 0.6087 |
-| 1.2 V | 20.0 | 36.4 | 26.5 | 0.6046 | 0.6009 | 0.6088 |
-| 1.3 V | 19.6 | 36.1 | 26.6 | 0.6047 | 0.6010 | 0.6090 |
+| 1.1 V | 19.9 | 35.3 | 26.1 | 0.6043 | 0.6006 | 0.6086 |
+| 1.2 V | 19.4 | 34.9 | 26.4 | 0.6045 | 0.6008 | 0.6087 |
+| 1.3 V | 19.0 | 34.6 | 26.5 | 0.6047 | 0.6010 | 0.6089 |
 
 Each stage's offset at 27 °C and its end-to-end slope, tt, 1.2 V:
 
@@ -112,57 +97,56 @@ Each stage's offset at 27 °C and its end-to-end slope, tt, 1.2 V:
 | 1 | 0.2120 | 0.459 | -2.06 |
 | 2 | 0.2120 | 0.460 | -2.04 |
 | 3 | 0.2122 | 0.461 | -1.95 |
-| 4 | 0.2120 | 0.458 | -1.99 |
+| 4 | 0.2120 | 0.458 | -1.98 |
 
 The bias law sets the slope of every offset, so the core must hold it (a T^2 law is the chain's target). At the edges of a band of 0.15 either side, with the PNP on the same law:
 
 | law | drift tt (ppm/K) | drift ss (ppm/K) | drift ff (ppm/K) |
 |---|---|---|---|
-| T^1.85 | 40.0 | 57.9 | 20.2 |
-| T^2.15 | 37.5 | 30.2 | 59.2 |
+| T^1.85 | 39.4 | 56.4 | 20.2 |
+| T^2.15 | 37.5 | 30.2 | 59.4 |
 
 Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/scan/*.sp`, `screen/*.sp` and `law*/*.sp`). The drift at sf and fs is in section "Stage loop" (the specification's drift row names tt, ss and ff). Not run here: mismatch, a real core, real averaging OTAs and the buffer.
 
 ## Stage loop
 
-Each stage is run again at its level in the chain (Vref held at 0.605 V, the benches' value for tt, 27 °C), with its loop opened at FB by a Middlebrook probe (two AC runs) and its real load: the subtract follower where one follows and the next stage with its own loop closed (deck text from `benches/rk_blocks/decks.tcl`, the same as the `stage_loop` bench). The Miller cap is 0.25 pF in series with 1 nfet_01v8_lvt of 1/1 um, whose gate sits one replica Vgs above a copy of DA's level, fed by a pfet_01v8_lvt of 2/16 um from the bias line. The fit drops a candidate whose least phase margin over the four stages falls under 45 degrees at tt, ss, ff, sf or fs, -40 or 125 °C, 1.1 or 1.3 V, and where two candidates lie within 5 ppm/K of each other at tt, ss and ff it takes the one that drifts less at sf and fs.
+Each stage is run again at its level in the chain (Vref held at 0.605 V, the benches' value for tt, 27 °C), with its loop opened at FB by a Middlebrook probe (two AC runs) and its real load: the subtract follower where one follows and the next stage with its own loop closed (deck text from `benches/rk_blocks/decks.tcl`, the same as the `stage_loop` bench). The Miller cap is 0.25 pF in series with 1 nfet_01v8_lvt of 1.1/1.1 um, whose gate sits one replica Vgs above a copy of DA's level, fed by a pfet_01v8_lvt of 2/16 um from the bias line. The fit drops a candidate whose least phase margin over the four stages falls under 45 degrees at tt, ss, ff, sf or fs, -40 or 125 °C, 1.1 or 1.3 V, and where two candidates lie within 5 ppm/K of each other at tt, ss and ff it takes the one that drifts less at sf and fs.
 
 | candidate | least phase margin (deg) | where (corner, V, °C, stage) | least gain margin (dB) | where | worst drift at sf and fs (ppm/K) |
 |---|---|---|---|---|---|
-| n14_k4_l2_after1-2 | 49.6 | ss, 1.3, 125, 2 | 15.9 | ss, 1.1, -40, 3 | 100.8 |
-| n28_k2_l4_after1-2 | 71.3 | fs, 1.1, 125, 4 | 16.1 | ss, 1.1, -40, 3 | 90.5 |
+| n28_k2_l4_after1-2 | 77.9 | fs, 1.1, 125, 4 | 15.6 | sf, 1.3, 125, 3 | 91.8 |
 
 The chosen chain, n28_k2_l4_after1-2, at each point (least over the four stages):
 
 | corner | VDD (V) | temperature (°C) | phase margin (deg) | gain margin (dB) | crossover (kHz) | DC loop gain (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1.1 | -40 | 96.2 (stage 1) | 16.9 (stage 3) | 572 | 77.6 |
-| tt | 1.1 | 125 | 75.5 (stage 3) | 16.6 (stage 3) | 809 | 77.7 |
-| tt | 1.3 | -40 | 95.1 (stage 1) | 17.2 (stage 3) | 563 | 77.7 |
-| tt | 1.3 | 125 | 75.3 (stage 3) | 16.6 (stage 3) | 820 | 78.2 |
-| ss | 1.1 | -40 | 98.3 (stage 1) | 16.1 (stage 3) | 614 | 77.4 |
-| ss | 1.1 | 125 | 75.9 (stage 4) | 16.6 (stage 3) | 809 | 79.7 |
-| ss | 1.3 | -40 | 96.5 (stage 1) | 16.6 (stage 3) | 593 | 77.4 |
-| ss | 1.3 | 125 | 75.8 (stage 3) | 16.6 (stage 3) | 829 | 80.2 |
-| ff | 1.1 | -40 | 94.4 (stage 1) | 17.5 (stage 3) | 545 | 75.5 |
-| ff | 1.1 | 125 | 75.2 (stage 3) | 16.6 (stage 4) | 803 | 74.0 |
-| ff | 1.3 | -40 | 93.7 (stage 1) | 17.6 (stage 3) | 542 | 75.6 |
-| ff | 1.3 | 125 | 75.1 (stage 3) | 16.5 (stage 4) | 812 | 74.5 |
-| sf | 1.1 | -40 | 100.8 (stage 1) | 17.0 (stage 3) | 655 | 78.6 |
-| sf | 1.1 | 125 | 79.1 (stage 4) | 16.4 (stage 3) | 827 | 79.3 |
-| sf | 1.3 | -40 | 101.6 (stage 3) | 17.0 (stage 3) | 740 | 78.7 |
-| sf | 1.3 | 125 | 80.4 (stage 3) | 16.3 (stage 3) | 869 | 79.6 |
-| fs | 1.1 | -40 | 92.0 (stage 1) | 17.4 (stage 4) | 512 | 57.1 |
-| fs | 1.1 | 125 | 71.3 (stage 4) | 16.8 (stage 4) | 768 | 63.2 |
-| fs | 1.3 | -40 | 86.6 (stage 1) | 18.0 (stage 4) | 466 | 57.2 |
-| fs | 1.3 | 125 | 71.6 (stage 4) | 16.7 (stage 4) | 769 | 63.9 |
+| tt | 1.1 | -40 | 101.3 (stage 3) | 16.2 (stage 3) | 729 | 77.4 |
+| tt | 1.1 | 125 | 81.7 (stage 3) | 15.7 (stage 3) | 870 | 77.5 |
+| tt | 1.3 | -40 | 101.1 (stage 3) | 16.4 (stage 3) | 711 | 77.5 |
+| tt | 1.3 | 125 | 81.6 (stage 3) | 15.7 (stage 3) | 883 | 77.9 |
+| ss | 1.1 | -40 | 100.2 (stage 3) | 15.7 (stage 3) | 756 | 77.2 |
+| ss | 1.1 | 125 | 82.0 (stage 4) | 15.8 (stage 3) | 869 | 79.6 |
+| ss | 1.3 | -40 | 100.3 (stage 3) | 16.1 (stage 3) | 726 | 77.3 |
+| ss | 1.3 | 125 | 81.9 (stage 3) | 15.8 (stage 3) | 892 | 80.0 |
+| ff | 1.1 | -40 | 101.8 (stage 3) | 16.5 (stage 3) | 709 | 75.2 |
+| ff | 1.1 | 125 | 81.5 (stage 3) | 15.9 (stage 1) | 864 | 73.7 |
+| ff | 1.3 | -40 | 101.6 (stage 3) | 16.6 (stage 3) | 700 | 75.3 |
+| ff | 1.3 | 125 | 81.4 (stage 3) | 15.9 (stage 4) | 875 | 74.2 |
+| sf | 1.1 | -40 | 98.9 (stage 3) | 16.6 (stage 3) | 854 | 78.3 |
+| sf | 1.1 | 125 | 84.9 (stage 4) | 15.7 (stage 3) | 894 | 79.0 |
+| sf | 1.3 | -40 | 99.4 (stage 3) | 16.5 (stage 3) | 992 | 78.4 |
+| sf | 1.3 | 125 | 86.2 (stage 3) | 15.6 (stage 3) | 949 | 79.4 |
+| fs | 1.1 | -40 | 99.1 (stage 2) | 17.0 (stage 1) | 627 | 56.7 |
+| fs | 1.1 | 125 | 77.9 (stage 4) | 16.0 (stage 4) | 826 | 62.9 |
+| fs | 1.3 | -40 | 95.7 (stage 1) | 17.5 (stage 1) | 561 | 56.8 |
+| fs | 1.3 | 125 | 78.2 (stage 4) | 15.9 (stage 4) | 827 | 63.6 |
 
 Drift of the chosen chain at the skewed corners, which the specification's drift row does not bind:
 
 | VDD | drift sf (ppm/K) | drift fs (ppm/K) |
 |---|---|---|
-| 1.1 V | 45.7 | 89.3 |
-| 1.3 V | 45.6 | 90.5 |
+| 1.1 V | 45.5 | 90.6 |
+| 1.3 V | 45.4 | 91.8 |
 
 Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/loop/*.sp`). The compensations tried before this one, with their margins and their recovery after a supply ramp, are in `studies/stage_loop/attempts.md`. Not run here: the large-step benches (`stage_step`, `chain_step`), which run in signoff on the schematic, and mismatch.
 
@@ -170,7 +154,7 @@ Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/loop/*.sp`). The compe
 
 The chosen chain runs at tt, ss, ff, sf and fs at 1.1 and 1.3 V, from -40 to 125 °C in 5 °C steps, with the same ideal core and averaging as the fit. For each saturated device the table gives the least margin over the sweep, Vds less 3 kT/q in mV, and the temperature where it falls. Tail and load are the pfet current sources, pair A and B the two sides from the common source to their drains, mirror out the mirror's output (its drain is DA), amplifier the second stage's nfet (drain X) and cascode the native from OUT to X. A sink, a follower and the follower's native cascode (from VDD to the follower's drain) of the add/subtract path follow each subtraction.
 
-The least margin of all is 8 mV (stage3.pair_a at fs, 1.1 V, 10.0 °C).
+The least margin of all is 7 mV (stage3.cascode at sf, 1.1 V, 60.0 °C).
 
 | device | tt/1.1 | ss/1.1 | ff/1.1 | sf/1.1 | fs/1.1 | tt/1.3 | ss/1.3 | ff/1.3 | sf/1.3 | fs/1.3 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -178,42 +162,42 @@ The least margin of all is 8 mV (stage3.pair_a at fs, 1.1 V, 10.0 °C).
 | stage1.pair_a | 248 (125) | 303 (125) | 193 (125) | 409 (125) | 89 (125) | 248 (125) | 304 (125) | 193 (125) | 410 (125) | 90 (125) |
 | stage1.pair_b | 247 (125) | 304 (125) | 191 (125) | 407 (125) | 90 (125) | 248 (125) | 305 (125) | 192 (125) | 408 (125) | 91 (125) |
 | stage1.mirror_out | 184 (125) | 208 (125) | 161 (125) | 152 (125) | 218 (125) | 185 (125) | 208 (125) | 161 (125) | 152 (125) | 218 (125) |
-| stage1.amplifier | 80 (-40) | 48 (-40) | 113 (-40) | 131 (-40) | 30 (-40) | 80 (-40) | 48 (-40) | 113 (-40) | 131 (-40) | 30 (-40) |
-| stage1.cascode | 142 (125) | 172 (125) | 112 (125) | 84 (125) | 209 (125) | 143 (125) | 173 (125) | 113 (125) | 84 (125) | 209 (125) |
-| stage1.load | 435 (125) | 441 (125) | 429 (125) | 445 (125) | 418 (125) | 635 (125) | 640 (125) | 629 (125) | 644 (125) | 618 (125) |
-| subtract1.sink | 126 (-40) | 124 (-40) | 128 (-40) | 123 (-40) | 129 (-40) | 126 (-40) | 124 (-40) | 128 (-40) | 123 (-40) | 129 (-40) |
-| subtract1.follower | 434 (-40) | 416 (-40) | 452 (-40) | 463 (-40) | 405 (-40) | 442 (-40) | 424 (-40) | 460 (-40) | 471 (-40) | 413 (-40) |
-| subtract1.cascode | 137 (125) | 160 (125) | 113 (125) | 111 (125) | 158 (125) | 321 (125) | 345 (125) | 295 (125) | 294 (125) | 343 (125) |
-| stage2.tail | 286 (-40) | 205 (-40) | 366 (-40) | 153 (-40) | 422 (-40) | 485 (-40) | 404 (-40) | 565 (-40) | 351 (-40) | 622 (-40) |
+| stage1.amplifier | 82 (-40) | 49 (-40) | 115 (-40) | 133 (-40) | 30 (-40) | 81 (-40) | 48 (-40) | 115 (-40) | 133 (-40) | 30 (-40) |
+| stage1.cascode | 142 (125) | 173 (125) | 111 (125) | 83 (125) | 210 (125) | 143 (125) | 174 (125) | 112 (125) | 83 (125) | 211 (125) |
+| stage1.load | 436 (125) | 441 (125) | 430 (125) | 445 (125) | 418 (125) | 635 (125) | 640 (125) | 629 (125) | 644 (125) | 618 (125) |
+| subtract1.sink | 126 (-40) | 124 (-40) | 127 (-40) | 123 (-40) | 128 (-40) | 126 (-40) | 124 (-40) | 128 (-40) | 123 (-40) | 129 (-40) |
+| subtract1.follower | 435 (-40) | 417 (-40) | 454 (-40) | 465 (-40) | 406 (-40) | 444 (-40) | 425 (-40) | 463 (-40) | 474 (-40) | 414 (-40) |
+| subtract1.cascode | 139 (125) | 163 (125) | 114 (125) | 113 (125) | 162 (125) | 322 (125) | 348 (125) | 296 (125) | 295 (125) | 346 (125) |
+| stage2.tail | 286 (-40) | 205 (-40) | 366 (-40) | 153 (-40) | 422 (-40) | 485 (-40) | 404 (-40) | 565 (-40) | 352 (-40) | 622 (-40) |
 | stage2.pair_a | 207 (125) | 262 (125) | 153 (125) | 368 (125) | 52 (125) | 207 (125) | 263 (125) | 154 (125) | 368 (125) | 52 (125) |
 | stage2.pair_b | 207 (125) | 263 (125) | 152 (125) | 366 (125) | 53 (125) | 207 (125) | 263 (125) | 152 (125) | 367 (125) | 53 (125) |
-| stage2.mirror_out | 184 (125) | 208 (125) | 161 (125) | 152 (125) | 218 (125) | 185 (125) | 208 (125) | 162 (125) | 152 (125) | 218 (125) |
-| stage2.amplifier | 73 (-40) | 41 (-40) | 104 (-40) | 122 (-40) | 23 (-40) | 72 (-40) | 41 (-40) | 104 (-40) | 122 (-40) | 23 (-40) |
-| stage2.cascode | 105 (125) | 134 (125) | 77 (125) | 47 (125) | 174 (125) | 106 (125) | 135 (125) | 77 (125) | 48 (125) | 175 (125) |
-| stage2.load | 476 (125) | 482 (125) | 469 (125) | 486 (125) | 456 (125) | 676 (125) | 682 (125) | 669 (125) | 686 (125) | 656 (125) |
-| subtract2.sink | 11 (-40) | 8 (-40) | 13 (-40) | 8 (-40) | 13 (-40) | 11 (-40) | 9 (-40) | 13 (-40) | 9 (-40) | 13 (-40) |
-| subtract2.follower | 451 (-40) | 433 (-40) | 469 (-40) | 480 (-40) | 422 (-40) | 458 (-40) | 440 (-40) | 476 (-40) | 487 (-40) | 429 (-40) |
-| subtract2.cascode | 169 (125) | 193 (125) | 144 (125) | 144 (125) | 189 (125) | 354 (125) | 379 (125) | 328 (125) | 328 (125) | 374 (125) |
-| stage3.tail | 399 (-40) | 319 (-40) | 479 (-40) | 267 (-40) | 528 (-40) | 599 (-40) | 518 (-40) | 678 (-40) | 465 (-40) | 728 (-40) |
-| stage3.pair_a | 162 (55) | 218 (60) | 108 (45) | 324 (70) | 8 (10) | 163 (55) | 218 (60) | 109 (45) | 325 (70) | 8 (10) |
-| stage3.pair_b | 164 (70) | 220 (80) | 109 (60) | 324 (85) | 12 (35) | 165 (70) | 221 (80) | 110 (60) | 325 (85) | 13 (35) |
+| stage2.mirror_out | 185 (125) | 208 (125) | 161 (125) | 152 (125) | 218 (125) | 185 (125) | 208 (125) | 162 (125) | 152 (125) | 218 (125) |
+| stage2.amplifier | 74 (-40) | 41 (-40) | 106 (-40) | 124 (-40) | 23 (-40) | 73 (-40) | 41 (-40) | 106 (-40) | 124 (-40) | 22 (-40) |
+| stage2.cascode | 106 (125) | 136 (125) | 76 (125) | 46 (125) | 175 (125) | 106 (125) | 136 (125) | 77 (125) | 47 (125) | 176 (125) |
+| stage2.load | 476 (125) | 482 (125) | 470 (125) | 486 (125) | 456 (125) | 676 (125) | 682 (125) | 669 (125) | 686 (125) | 656 (125) |
+| subtract2.sink | 10 (-40) | 8 (-40) | 13 (-40) | 8 (-40) | 13 (-40) | 11 (-40) | 8 (-40) | 13 (-40) | 8 (-40) | 13 (-40) |
+| subtract2.follower | 452 (-40) | 434 (-40) | 471 (-40) | 482 (-40) | 423 (-40) | 460 (-40) | 441 (-40) | 479 (-40) | 490 (-40) | 430 (-40) |
+| subtract2.cascode | 172 (125) | 196 (125) | 146 (125) | 145 (125) | 193 (125) | 356 (125) | 382 (125) | 329 (125) | 329 (125) | 378 (125) |
+| stage3.tail | 400 (-40) | 319 (-40) | 479 (-40) | 267 (-40) | 528 (-40) | 599 (-40) | 519 (-40) | 678 (-40) | 466 (-40) | 728 (-40) |
+| stage3.pair_a | 162 (55) | 217 (60) | 108 (45) | 324 (70) | 7 (10) | 163 (55) | 218 (60) | 108 (45) | 325 (70) | 8 (10) |
+| stage3.pair_b | 164 (70) | 220 (80) | 109 (60) | 324 (85) | 12 (35) | 165 (70) | 221 (80) | 109 (60) | 325 (85) | 13 (35) |
 | stage3.mirror_out | 185 (125) | 208 (125) | 161 (125) | 152 (125) | 218 (125) | 185 (125) | 208 (125) | 162 (125) | 152 (125) | 218 (125) |
-| stage3.amplifier | 63 (-40) | 32 (-40) | 93 (-40) | 110 (-40) | 15 (-40) | 62 (-40) | 32 (-40) | 93 (-40) | 110 (-40) | 15 (-40) |
-| stage3.cascode | 64 (50) | 91 (45) | 38 (55) | 8 (65) | 130 (-5) | 65 (50) | 92 (45) | 39 (55) | 9 (65) | 131 (-5) |
-| stage3.load | 516 (125) | 523 (125) | 508 (125) | 527 (125) | 489 (125) | 716 (125) | 722 (125) | 708 (125) | 727 (125) | 689 (125) |
+| stage3.amplifier | 63 (-40) | 32 (-40) | 94 (-40) | 111 (-40) | 14 (-40) | 63 (-40) | 32 (-40) | 94 (-40) | 111 (-40) | 14 (-40) |
+| stage3.cascode | 64 (45) | 92 (40) | 37 (55) | 7 (60) | 130 (-40) | 65 (45) | 92 (40) | 38 (55) | 8 (65) | 131 (-40) |
+| stage3.load | 517 (125) | 523 (125) | 509 (125) | 527 (125) | 489 (125) | 716 (125) | 723 (125) | 708 (125) | 727 (125) | 689 (125) |
 | stage4.tail | 183 (125) | 109 (125) | 256 (125) | 62 (125) | 292 (125) | 382 (125) | 307 (125) | 455 (125) | 259 (125) | 491 (125) |
-| stage4.pair_a | 352 (-40) | 408 (-40) | 297 (-40) | 514 (-40) | 191 (-40) | 353 (-40) | 409 (-40) | 298 (-40) | 516 (-40) | 192 (-40) |
-| stage4.pair_b | 358 (-40) | 415 (-40) | 301 (-40) | 519 (-40) | 198 (-40) | 359 (-40) | 416 (-40) | 302 (-40) | 520 (-40) | 198 (-40) |
-| stage4.mirror_out | 184 (125) | 207 (125) | 161 (125) | 151 (125) | 217 (125) | 184 (125) | 208 (125) | 161 (125) | 152 (125) | 218 (125) |
-| stage4.amplifier | 77 (-40) | 46 (-40) | 110 (-40) | 127 (-40) | 27 (-40) | 77 (-40) | 45 (-40) | 110 (-40) | 127 (-40) | 27 (-40) |
-| stage4.cascode | 239 (-40) | 265 (-40) | 213 (-40) | 180 (-40) | 304 (-40) | 240 (-40) | 266 (-40) | 213 (-40) | 182 (-40) | 304 (-40) |
+| stage4.pair_a | 352 (-40) | 408 (-40) | 297 (-40) | 514 (-40) | 191 (-40) | 353 (-40) | 409 (-40) | 298 (-40) | 516 (-40) | 191 (-40) |
+| stage4.pair_b | 358 (-40) | 414 (-40) | 301 (-40) | 519 (-40) | 198 (-40) | 358 (-40) | 415 (-40) | 302 (-40) | 520 (-40) | 198 (-40) |
+| stage4.mirror_out | 184 (125) | 207 (125) | 160 (125) | 151 (125) | 217 (125) | 184 (125) | 208 (125) | 161 (125) | 152 (125) | 218 (125) |
+| stage4.amplifier | 78 (-40) | 46 (-40) | 112 (-40) | 129 (-40) | 27 (-40) | 78 (-40) | 45 (-40) | 111 (-40) | 129 (-40) | 27 (-40) |
+| stage4.cascode | 238 (-40) | 265 (-40) | 210 (-40) | 178 (-40) | 304 (-40) | 238 (-40) | 266 (-40) | 211 (-40) | 179 (-40) | 304 (-40) |
 | stage4.load | 258 (125) | 267 (125) | 247 (125) | 274 (125) | 224 (125) | 457 (125) | 466 (125) | 446 (125) | 473 (125) | 423 (125) |
 
 Node voltages in volts (27 °C lies between sweep points and is interpolated):
 
 | node at 1.1 V | tt -40 / 27 / 125 °C | ss -40 / 27 / 125 °C | ff -40 / 27 / 125 °C | sf -40 / 27 / 125 °C | fs -40 / 27 / 125 °C |
 |---|---|---|---|---|---|
-| vref | 0.606 / 0.604 / 0.606 | 0.604 / 0.601 / 0.601 | 0.609 / 0.609 / 0.611 | 0.601 / 0.597 / 0.597 | 0.614 / 0.617 / 0.623 |
+| vref | 0.606 / 0.604 / 0.606 | 0.603 / 0.601 / 0.601 | 0.609 / 0.609 / 0.611 | 0.601 / 0.597 / 0.597 | 0.614 / 0.616 / 0.623 |
 | e | 0.775 / 0.656 / 0.472 | 0.776 / 0.656 / 0.473 | 0.775 / 0.655 / 0.472 | 0.773 / 0.654 / 0.471 | 0.776 / 0.656 / 0.473 |
 | half | 0.303 / 0.302 / 0.303 | 0.302 / 0.300 / 0.301 | 0.304 / 0.304 / 0.306 | 0.300 / 0.299 / 0.298 | 0.307 / 0.308 / 0.312 |
 | bias | 0.520 / 0.622 / 0.755 | 0.437 / 0.540 / 0.674 | 0.602 / 0.704 / 0.836 | 0.383 / 0.486 / 0.622 | 0.661 / 0.762 / 0.892 |
@@ -221,56 +205,56 @@ Node voltages in volts (27 °C lies between sweep points and is interpolated):
 | xstage1.s | 0.870 / 0.769 / 0.638 | 0.951 / 0.849 / 0.717 | 0.789 / 0.689 / 0.560 | 1.001 / 0.900 / 0.767 | 0.734 / 0.636 / 0.513 |
 | xstage1.da | 0.409 / 0.356 / 0.287 | 0.432 / 0.379 / 0.311 | 0.386 / 0.333 / 0.264 | 0.376 / 0.324 / 0.255 | 0.441 / 0.389 / 0.321 |
 | xstage1.db | 0.403 / 0.354 / 0.288 | 0.425 / 0.375 / 0.310 | 0.382 / 0.332 / 0.266 | 0.371 / 0.322 / 0.256 | 0.435 / 0.385 / 0.320 |
-| xstage1.x | 0.141 / 0.214 / 0.317 | 0.109 / 0.181 / 0.281 | 0.173 / 0.248 / 0.352 | 0.191 / 0.264 / 0.366 | 0.090 / 0.164 / 0.267 |
-| o1 | 0.486 / 0.514 / 0.562 | 0.483 / 0.510 / 0.557 | 0.489 / 0.519 / 0.568 | 0.480 / 0.506 / 0.552 | 0.493 / 0.525 / 0.579 |
+| xstage1.x | 0.142 / 0.215 / 0.316 | 0.109 / 0.181 / 0.280 | 0.175 / 0.250 / 0.353 | 0.193 / 0.266 / 0.367 | 0.090 / 0.164 / 0.266 |
+| o1 | 0.486 / 0.514 / 0.562 | 0.483 / 0.510 / 0.556 | 0.489 / 0.519 / 0.568 | 0.480 / 0.506 / 0.552 | 0.493 / 0.525 / 0.579 |
 | i2 | 0.186 / 0.215 / 0.262 | 0.184 / 0.213 / 0.259 | 0.188 / 0.218 / 0.265 | 0.183 / 0.211 / 0.257 | 0.189 / 0.220 / 0.270 |
-| xstage2.s | 0.754 / 0.682 / 0.597 | 0.835 / 0.762 / 0.676 | 0.674 / 0.603 / 0.520 | 0.887 / 0.813 / 0.726 | 0.617 / 0.550 / 0.476 |
+| xstage2.s | 0.754 / 0.682 / 0.597 | 0.835 / 0.762 / 0.676 | 0.674 / 0.603 / 0.520 | 0.887 / 0.813 / 0.726 | 0.617 / 0.550 / 0.475 |
 | xstage2.da | 0.409 / 0.357 / 0.287 | 0.432 / 0.380 / 0.311 | 0.386 / 0.334 / 0.264 | 0.377 / 0.324 / 0.255 | 0.442 / 0.389 / 0.321 |
 | xstage2.db | 0.404 / 0.354 / 0.288 | 0.425 / 0.376 / 0.310 | 0.382 / 0.332 / 0.266 | 0.372 / 0.322 / 0.256 | 0.435 / 0.385 / 0.320 |
-| xstage2.x | 0.133 / 0.207 / 0.312 | 0.102 / 0.175 / 0.278 | 0.165 / 0.240 / 0.348 | 0.182 / 0.256 / 0.361 | 0.083 / 0.158 / 0.264 |
-| o2 | 0.369 / 0.427 / 0.521 | 0.366 / 0.422 / 0.515 | 0.372 / 0.432 / 0.528 | 0.363 / 0.419 / 0.511 | 0.375 / 0.438 / 0.541 |
-| i3 | 0.071 / 0.129 / 0.222 | 0.069 / 0.126 / 0.218 | 0.073 / 0.133 / 0.226 | 0.068 / 0.125 / 0.216 | 0.073 / 0.134 / 0.233 |
-| xstage3.s | 0.640 / 0.598 / 0.558 | 0.721 / 0.676 / 0.635 | 0.561 / 0.520 / 0.482 | 0.773 / 0.728 / 0.685 | 0.512 / 0.475 / 0.444 |
+| xstage2.x | 0.134 / 0.208 / 0.312 | 0.102 / 0.174 / 0.276 | 0.166 / 0.242 / 0.349 | 0.184 / 0.257 / 0.362 | 0.083 / 0.158 / 0.262 |
+| o2 | 0.369 / 0.427 / 0.521 | 0.365 / 0.422 / 0.515 | 0.372 / 0.432 / 0.527 | 0.363 / 0.419 / 0.511 | 0.375 / 0.438 / 0.541 |
+| i3 | 0.071 / 0.129 / 0.221 | 0.068 / 0.126 / 0.218 | 0.073 / 0.132 / 0.226 | 0.068 / 0.125 / 0.216 | 0.073 / 0.134 / 0.232 |
+| xstage3.s | 0.640 / 0.597 / 0.558 | 0.720 / 0.676 / 0.635 | 0.561 / 0.520 / 0.482 | 0.773 / 0.728 / 0.685 | 0.511 / 0.475 / 0.444 |
 | xstage3.da | 0.409 / 0.357 / 0.288 | 0.433 / 0.380 / 0.311 | 0.386 / 0.334 / 0.264 | 0.377 / 0.325 / 0.255 | 0.442 / 0.389 / 0.321 |
 | xstage3.db | 0.404 / 0.354 / 0.288 | 0.425 / 0.376 / 0.310 | 0.382 / 0.332 / 0.266 | 0.373 / 0.323 / 0.256 | 0.435 / 0.385 / 0.320 |
-| xstage3.x | 0.123 / 0.199 / 0.308 | 0.093 / 0.167 / 0.274 | 0.153 / 0.231 / 0.343 | 0.170 / 0.246 / 0.356 | 0.075 / 0.152 / 0.261 |
-| o3 | 0.254 / 0.341 / 0.481 | 0.250 / 0.336 / 0.474 | 0.258 / 0.348 / 0.489 | 0.248 / 0.333 / 0.470 | 0.266 / 0.360 / 0.508 |
-| i4 | 0.254 / 0.341 / 0.481 | 0.250 / 0.336 / 0.474 | 0.258 / 0.348 / 0.489 | 0.248 / 0.333 / 0.470 | 0.266 / 0.360 / 0.508 |
-| xstage4.s | 0.822 / 0.808 / 0.814 | 0.900 / 0.884 / 0.888 | 0.743 / 0.732 / 0.741 | 0.951 / 0.933 / 0.935 | 0.693 / 0.687 / 0.705 |
+| xstage3.x | 0.123 / 0.199 / 0.308 | 0.092 / 0.166 / 0.272 | 0.154 / 0.232 / 0.344 | 0.172 / 0.247 / 0.356 | 0.074 / 0.151 / 0.259 |
+| o3 | 0.254 / 0.341 / 0.481 | 0.250 / 0.336 / 0.474 | 0.258 / 0.348 / 0.489 | 0.248 / 0.333 / 0.470 | 0.265 / 0.360 / 0.508 |
+| i4 | 0.254 / 0.341 / 0.481 | 0.250 / 0.336 / 0.474 | 0.258 / 0.348 / 0.489 | 0.248 / 0.333 / 0.470 | 0.265 / 0.360 / 0.508 |
+| xstage4.s | 0.821 / 0.807 / 0.814 | 0.900 / 0.884 / 0.888 | 0.743 / 0.732 / 0.741 | 0.951 / 0.933 / 0.935 | 0.693 / 0.687 / 0.705 |
 | xstage4.da | 0.409 / 0.356 / 0.287 | 0.432 / 0.379 / 0.310 | 0.386 / 0.333 / 0.263 | 0.376 / 0.324 / 0.254 | 0.442 / 0.389 / 0.320 |
 | xstage4.db | 0.403 / 0.353 / 0.287 | 0.425 / 0.375 / 0.309 | 0.382 / 0.332 / 0.265 | 0.372 / 0.322 / 0.254 | 0.435 / 0.385 / 0.320 |
-| xstage4.x | 0.138 / 0.217 / 0.331 | 0.106 / 0.183 / 0.295 | 0.170 / 0.252 / 0.369 | 0.188 / 0.267 / 0.382 | 0.088 / 0.168 / 0.282 |
-| o4 | 0.437 / 0.553 / 0.739 | 0.431 / 0.545 / 0.730 | 0.443 / 0.562 / 0.750 | 0.428 / 0.541 / 0.723 | 0.452 / 0.577 / 0.773 |
+| xstage4.x | 0.139 / 0.218 / 0.332 | 0.106 / 0.183 / 0.294 | 0.172 / 0.253 / 0.371 | 0.190 / 0.269 / 0.383 | 0.088 / 0.167 / 0.281 |
+| o4 | 0.437 / 0.553 / 0.739 | 0.431 / 0.545 / 0.730 | 0.443 / 0.562 / 0.750 | 0.428 / 0.541 / 0.723 | 0.451 / 0.577 / 0.773 |
 
 | node at 1.3 V | tt -40 / 27 / 125 °C | ss -40 / 27 / 125 °C | ff -40 / 27 / 125 °C | sf -40 / 27 / 125 °C | fs -40 / 27 / 125 °C |
 |---|---|---|---|---|---|
-| vref | 0.606 / 0.605 / 0.606 | 0.604 / 0.601 / 0.602 | 0.609 / 0.609 / 0.612 | 0.601 / 0.598 / 0.598 | 0.614 / 0.617 / 0.623 |
+| vref | 0.606 / 0.605 / 0.606 | 0.604 / 0.601 / 0.602 | 0.609 / 0.609 / 0.611 | 0.601 / 0.598 / 0.598 | 0.614 / 0.617 / 0.623 |
 | e | 0.775 / 0.656 / 0.472 | 0.776 / 0.656 / 0.473 | 0.775 / 0.655 / 0.472 | 0.773 / 0.654 / 0.471 | 0.776 / 0.656 / 0.473 |
-| half | 0.303 / 0.302 / 0.303 | 0.302 / 0.301 / 0.301 | 0.305 / 0.304 / 0.306 | 0.301 / 0.299 / 0.299 | 0.307 / 0.308 / 0.312 |
+| half | 0.303 / 0.302 / 0.303 | 0.302 / 0.300 / 0.301 | 0.304 / 0.304 / 0.306 | 0.301 / 0.299 / 0.299 | 0.307 / 0.308 / 0.312 |
 | bias | 0.720 / 0.822 / 0.955 | 0.637 / 0.740 / 0.874 | 0.802 / 0.904 / 1.036 | 0.583 / 0.686 / 0.822 | 0.861 / 0.962 / 1.092 |
-| i1 | 0.303 / 0.302 / 0.303 | 0.302 / 0.301 / 0.301 | 0.305 / 0.304 / 0.306 | 0.301 / 0.299 / 0.299 | 0.307 / 0.308 / 0.312 |
-| xstage1.s | 0.871 / 0.770 / 0.639 | 0.952 / 0.850 / 0.718 | 0.790 / 0.690 / 0.561 | 1.004 / 0.901 / 0.768 | 0.734 / 0.637 / 0.514 |
-| xstage1.da | 0.409 / 0.357 / 0.288 | 0.432 / 0.380 / 0.311 | 0.386 / 0.334 / 0.264 | 0.377 / 0.324 / 0.255 | 0.442 / 0.389 / 0.321 |
+| i1 | 0.303 / 0.302 / 0.303 | 0.302 / 0.300 / 0.301 | 0.304 / 0.304 / 0.306 | 0.301 / 0.299 / 0.299 | 0.307 / 0.308 / 0.312 |
+| xstage1.s | 0.871 / 0.769 / 0.638 | 0.952 / 0.850 / 0.718 | 0.790 / 0.690 / 0.561 | 1.004 / 0.901 / 0.768 | 0.734 / 0.637 / 0.514 |
+| xstage1.da | 0.409 / 0.357 / 0.288 | 0.432 / 0.380 / 0.311 | 0.386 / 0.334 / 0.264 | 0.376 / 0.324 / 0.255 | 0.442 / 0.389 / 0.321 |
 | xstage1.db | 0.404 / 0.354 / 0.288 | 0.425 / 0.376 / 0.310 | 0.382 / 0.332 / 0.266 | 0.372 / 0.323 / 0.257 | 0.435 / 0.385 / 0.320 |
-| xstage1.x | 0.140 / 0.214 / 0.316 | 0.108 / 0.181 / 0.281 | 0.173 / 0.248 / 0.352 | 0.191 / 0.264 / 0.365 | 0.090 / 0.164 / 0.267 |
-| o1 | 0.486 / 0.514 / 0.562 | 0.484 / 0.510 / 0.557 | 0.489 / 0.519 / 0.568 | 0.481 / 0.507 / 0.553 | 0.493 / 0.526 / 0.579 |
-| i2 | 0.186 / 0.215 / 0.262 | 0.185 / 0.213 / 0.259 | 0.188 / 0.218 / 0.266 | 0.184 / 0.212 / 0.257 | 0.189 / 0.220 / 0.271 |
-| xstage2.s | 0.755 / 0.683 / 0.598 | 0.836 / 0.763 / 0.677 | 0.675 / 0.604 / 0.521 | 0.888 / 0.814 / 0.727 | 0.618 / 0.551 / 0.476 |
-| xstage2.da | 0.409 / 0.357 / 0.288 | 0.432 / 0.380 / 0.311 | 0.386 / 0.334 / 0.265 | 0.377 / 0.325 / 0.255 | 0.442 / 0.389 / 0.321 |
+| xstage1.x | 0.142 / 0.215 / 0.316 | 0.109 / 0.181 / 0.280 | 0.175 / 0.250 / 0.353 | 0.193 / 0.266 / 0.366 | 0.090 / 0.164 / 0.266 |
+| o1 | 0.486 / 0.514 / 0.562 | 0.483 / 0.510 / 0.557 | 0.489 / 0.519 / 0.568 | 0.481 / 0.507 / 0.553 | 0.493 / 0.526 / 0.579 |
+| i2 | 0.186 / 0.215 / 0.262 | 0.184 / 0.213 / 0.259 | 0.188 / 0.218 / 0.265 | 0.184 / 0.212 / 0.257 | 0.189 / 0.220 / 0.271 |
+| xstage2.s | 0.755 / 0.683 / 0.598 | 0.836 / 0.763 / 0.677 | 0.674 / 0.604 / 0.521 | 0.888 / 0.814 / 0.726 | 0.618 / 0.551 / 0.476 |
+| xstage2.da | 0.409 / 0.357 / 0.288 | 0.432 / 0.380 / 0.311 | 0.386 / 0.334 / 0.264 | 0.377 / 0.325 / 0.255 | 0.442 / 0.389 / 0.321 |
 | xstage2.db | 0.404 / 0.354 / 0.288 | 0.426 / 0.376 / 0.310 | 0.382 / 0.332 / 0.266 | 0.373 / 0.323 / 0.257 | 0.435 / 0.385 / 0.320 |
-| xstage2.x | 0.133 / 0.207 / 0.312 | 0.101 / 0.174 / 0.277 | 0.164 / 0.240 / 0.348 | 0.182 / 0.256 / 0.361 | 0.083 / 0.158 / 0.264 |
-| o2 | 0.369 / 0.427 / 0.521 | 0.366 / 0.423 / 0.515 | 0.373 / 0.433 / 0.528 | 0.364 / 0.420 / 0.511 | 0.376 / 0.439 / 0.541 |
-| i3 | 0.071 / 0.130 / 0.222 | 0.069 / 0.126 / 0.218 | 0.073 / 0.133 / 0.226 | 0.069 / 0.126 / 0.217 | 0.073 / 0.134 / 0.233 |
-| xstage3.s | 0.641 / 0.598 / 0.558 | 0.722 / 0.677 / 0.636 | 0.562 / 0.521 / 0.483 | 0.774 / 0.729 / 0.686 | 0.512 / 0.475 / 0.445 |
+| xstage2.x | 0.134 / 0.208 / 0.312 | 0.101 / 0.174 / 0.276 | 0.166 / 0.242 / 0.348 | 0.184 / 0.257 / 0.361 | 0.083 / 0.157 / 0.262 |
+| o2 | 0.369 / 0.427 / 0.521 | 0.366 / 0.423 / 0.515 | 0.373 / 0.433 / 0.528 | 0.364 / 0.420 / 0.511 | 0.376 / 0.438 / 0.541 |
+| i3 | 0.071 / 0.129 / 0.222 | 0.069 / 0.126 / 0.218 | 0.073 / 0.133 / 0.226 | 0.069 / 0.126 / 0.216 | 0.073 / 0.134 / 0.233 |
+| xstage3.s | 0.641 / 0.598 / 0.558 | 0.721 / 0.677 / 0.636 | 0.561 / 0.520 / 0.483 | 0.774 / 0.729 / 0.686 | 0.512 / 0.475 / 0.445 |
 | xstage3.da | 0.410 / 0.357 / 0.288 | 0.433 / 0.380 / 0.311 | 0.387 / 0.334 / 0.265 | 0.377 / 0.325 / 0.255 | 0.443 / 0.390 / 0.321 |
 | xstage3.db | 0.404 / 0.354 / 0.288 | 0.426 / 0.376 / 0.310 | 0.382 / 0.332 / 0.266 | 0.373 / 0.323 / 0.257 | 0.435 / 0.385 / 0.320 |
-| xstage3.x | 0.123 / 0.199 / 0.308 | 0.092 / 0.167 / 0.274 | 0.153 / 0.231 / 0.343 | 0.170 / 0.246 / 0.356 | 0.075 / 0.151 / 0.261 |
-| o3 | 0.254 / 0.342 / 0.481 | 0.251 / 0.336 / 0.475 | 0.258 / 0.348 / 0.489 | 0.249 / 0.334 / 0.471 | 0.266 / 0.360 / 0.508 |
-| i4 | 0.254 / 0.342 / 0.481 | 0.251 / 0.336 / 0.475 | 0.258 / 0.348 / 0.489 | 0.249 / 0.334 / 0.471 | 0.266 / 0.360 / 0.508 |
-| xstage4.s | 0.823 / 0.809 / 0.815 | 0.901 / 0.885 / 0.890 | 0.744 / 0.733 / 0.742 | 0.953 / 0.936 / 0.938 | 0.694 / 0.688 / 0.706 |
-| xstage4.da | 0.409 / 0.357 / 0.287 | 0.432 / 0.380 / 0.310 | 0.386 / 0.333 / 0.264 | 0.377 / 0.324 / 0.255 | 0.442 / 0.389 / 0.320 |
+| xstage3.x | 0.123 / 0.199 / 0.308 | 0.092 / 0.166 / 0.272 | 0.154 / 0.232 / 0.344 | 0.171 / 0.247 / 0.356 | 0.074 / 0.151 / 0.259 |
+| o3 | 0.254 / 0.342 / 0.481 | 0.250 / 0.336 / 0.475 | 0.258 / 0.348 / 0.489 | 0.249 / 0.334 / 0.470 | 0.266 / 0.360 / 0.508 |
+| i4 | 0.254 / 0.342 / 0.481 | 0.250 / 0.336 / 0.475 | 0.258 / 0.348 / 0.489 | 0.249 / 0.334 / 0.470 | 0.266 / 0.360 / 0.508 |
+| xstage4.s | 0.822 / 0.809 / 0.815 | 0.901 / 0.885 / 0.890 | 0.744 / 0.733 / 0.742 | 0.953 / 0.935 / 0.938 | 0.693 / 0.688 / 0.706 |
+| xstage4.da | 0.409 / 0.357 / 0.287 | 0.432 / 0.380 / 0.311 | 0.386 / 0.333 / 0.264 | 0.377 / 0.324 / 0.255 | 0.442 / 0.389 / 0.320 |
 | xstage4.db | 0.404 / 0.354 / 0.288 | 0.425 / 0.376 / 0.310 | 0.382 / 0.332 / 0.266 | 0.373 / 0.323 / 0.256 | 0.435 / 0.385 / 0.320 |
-| xstage4.x | 0.137 / 0.217 / 0.331 | 0.106 / 0.183 / 0.295 | 0.170 / 0.251 / 0.369 | 0.187 / 0.267 / 0.382 | 0.088 / 0.168 / 0.281 |
+| xstage4.x | 0.138 / 0.218 / 0.332 | 0.106 / 0.183 / 0.294 | 0.172 / 0.253 / 0.370 | 0.190 / 0.269 / 0.383 | 0.087 / 0.167 / 0.281 |
 | o4 | 0.437 / 0.554 / 0.740 | 0.432 / 0.546 / 0.731 | 0.443 / 0.563 / 0.751 | 0.429 / 0.542 / 0.724 | 0.452 / 0.577 / 0.774 |
 
 Currents at ff, 125 °C, 1.3 V:
@@ -282,10 +266,10 @@ Currents at ff, 125 °C, 1.3 V:
 | stage 3 (tail and load) | 0.386 | |
 | stage 4 (tail and load) | 0.383 | |
 | four stages | 1.539 | 2.5 |
-| add/subtract (divider from VREF, followers from VDD) | 0.060 | 1.0 |
+| add/subtract (divider from VREF, followers from VDD) | 0.067 | 1.0 |
 | bias diode of the stages (part of the core's budget) | 0.088 | |
 
-The divider's devices sit at a fixed Vgs of Vref/2, so the add/subtract path is far below threshold when cold: it draws 0.15 nA in all at ss, -40 °C, 1.1 V. Its settling and leakage at that current are not studied here.
+The divider's devices sit at a fixed Vgs of Vref/2, so the add/subtract path is far below threshold when cold: it draws 0.16 nA in all at ss, -40 °C, 1.1 V. Its settling and leakage at that current are not studied here.
 
 Made by `tclsh sizing/run.tcl` (decks `build/sizing/headroom/headroom_*.sp`). The core, the averaging OTAs and the buffer are ideal here, so their own nodes and currents are not in these tables.
 
@@ -295,13 +279,13 @@ The chain alone, with the core and the averaging ideal as in the fit, and the bi
 
 | path | -40 °C (mV/V) | 27 °C (mV/V) | 125 °C (mV/V) |
 |---|---|---|---|
-| whole chain | 1.32 | 1.66 | 1.95 |
+| whole chain | 1.31 | 1.66 | 1.95 |
 | tails | 0.99 | 1.22 | 1.33 |
 | second-stage loads | 0.07 | 0.06 | 0.07 |
 | nulling copies | 0.00 | 0.00 | 0.00 |
-| subtract followers | 0.26 | 0.38 | 0.54 |
+| subtract followers | 0.26 | 0.38 | 0.55 |
 | bias diode | none | none | none |
-| sum of the shares | 1.32 | 1.66 | 1.95 |
+| sum of the shares | 1.31 | 1.66 | 1.95 |
 | every copy held | 0.00 | 0.00 | 0.00 |
 
 The tails' share by hand: each tail unit copies the bias diode with its drain held at its stage's source level (from the chain at 1.1 V), so d(ln I)/dVDD from 1.1 to 1.3 V is its gds/Id. Each stage's offset moves by its mV per e-fold of tail current (the tails stepped by 5 % in the chain, tt, 1.2 V), and a stage offset reaches Vref at 1/2.5 for s = 2. The estimate is the sum over the four stages of gds/Id times mV per e-fold over 2.5:
@@ -309,9 +293,9 @@ The tails' share by hand: each tail unit copies the bias diode with its drain he
 | stage | gds/Id at -40 °C (1/V) | gds/Id at 27 °C (1/V) | gds/Id at 125 °C (1/V) | mV per e-fold at -40 °C | mV per e-fold at 27 °C | mV per e-fold at 125 °C |
 |---|---|---|---|---|---|---|
 | 1 | 0.0794 | 0.0473 | 0.0288 | 10.0 | 17.5 | 24.8 |
-| 2 | 0.0577 | 0.0400 | 0.0271 | 9.8 | 17.4 | 24.7 |
-| 3 | 0.0516 | 0.0367 | 0.0258 | 9.6 | 17.1 | 24.5 |
-| 4 | 0.0665 | 0.0536 | 0.0548 | 9.9 | 17.5 | 24.8 |
+| 2 | 0.0577 | 0.0400 | 0.0271 | 9.9 | 17.4 | 24.7 |
+| 3 | 0.0516 | 0.0367 | 0.0258 | 9.6 | 17.2 | 24.5 |
+| 4 | 0.0664 | 0.0536 | 0.0548 | 10.0 | 17.5 | 24.8 |
 
 | tails' share | -40 °C (mV/V) | 27 °C (mV/V) | 125 °C (mV/V) |
 |---|---|---|---|
@@ -323,14 +307,15 @@ The attempts, each at the chosen N K over tt, ss, ff, sf and fs and -40, 27 and 
 
 | form | worst line (mV/V) | where | least DC rejection (dB) | where | copies' area (um²) | cascodes' area (um²) | current (uA) |
 |---|---|---|---|---|---|---|---|
-| 4/4 um tail unit, bare followers | 10.11 | sf, 125 °C | 36.7 | sf, -40 °C, 1.1 V | 336 | 0.0 | 1.355 |
-| 4/4 um tail unit, native cascode on each follower | 4.21 | sf, 125 °C | 41.2 | sf, -40 °C, 1.1 V | 336 | 4.8 | 1.354 |
-| 8/8 um tail unit, native cascode on each follower | 2.43 | sf, 125 °C | 46.3 | sf, -40 °C, 1.1 V | 960 | 4.8 | 1.395 |
-| 4/8 um tail unit, native cascode on each follower (chosen) | 3.25 | sf, 125 °C | 42.3 | sf, 125 °C, 1.1 V | 544 | 4.8 | 1.579 |
+| 4/4 um tail unit, bare followers | 9.99 | sf, 125 °C | 36.8 | sf, -40 °C, 1.1 V | 336 | 0.0 | 1.359 |
+| 4/4 um tail unit, native cascode on each follower | 4.21 | sf, 125 °C | 41.2 | sf, -40 °C, 1.1 V | 336 | 3.5 | 1.359 |
+| 8/8 um tail unit, native cascode on each follower | 2.44 | sf, 125 °C | 46.3 | sf, -40 °C, 1.1 V | 960 | 3.5 | 1.400 |
+| 4/8 um tail unit, native cascode on each follower (chosen) | 3.25 | sf, 125 °C | 42.3 | sf, 125 °C, 1.1 V | 544 | 3.5 | 1.584 |
 
 The rows ask at most 4.0 mV/V of line and at least 48.0 dB of rejection at DC and 1 kHz, at 1.1 and 1.3 V. The fit drops a candidate whose line exceeds 4.0 mV/V at any of the five corners and three temperatures, and reports its least DC rejection beside it (section "N K, s and the subtraction points"). At sf and 1.1 V the rejection stays under 48.0 dB: stage 1's tail when cold, and stage 4's when hot, sit a few thermal voltages from the edge of saturation, where the drain term of the weak-inversion current moves whatever the length. A replica of the tail's Vds at a bias diode of each stage, less bias current, a 4/2 um pair unit and wider mirror units were run and are in `studies/chain_line/attempts.md`; less current reaches the rows, and sizing part 2 sets the stage current. The 8/8 um tail unit moves Vref less than the chosen one, but its gates load the bias line, and in the `chain_step` bench the chain then moved 4.8 mV from 80 to 100 us after the supply ramp at ss, -40 °C (the same study).
 
 Made by `tclsh sizing/run.tcl`, or for this section alone `tclsh sizing/supply.tcl`, on `sizing/sizes.tcl` (decks `build/sizing/supply/shares/*.sp` and `build/sizing/supply/attempts/*/*/*.sp`). Not run here: AC (the `chain_psrr` bench runs it in signoff), mismatch, a real core, real averaging OTAs and the buffer.
+
 ## Headroom of the CTAT core
 
 The CTAT core (`rk_ctat`) and its start-up (`rk_startup`) run as exported from xschem, with VREF held at 0.6 V by an ideal source and nothing else on BIAS. They run at tt, ss, ff, sf and fs at 1.1 and 1.3 V, with the temperature swept from 125 down to -40 °C in 5 °C steps. As for the chain, a saturated device's margin is its Vds (Vsd for a pfet) less 3 kT/q, and the table gives the least margin over the sweep in mV with the temperature where it falls. MA1, MB1 and MT1 are the mirror outputs onto G, GB and TB. MLA1 and MLB1 are the amplifier's loads, MPA1 and MPB1 its input pair and MTT1 its tail. In the start-up, the copy stack MS1..MS12 from VDD to SD and the pull-up stack MU1..MU32 from VDD to SU each count as one device.
@@ -342,23 +327,23 @@ These fall short of 3 kT/q somewhere in the sweep: MLA1 (fs/1.1, fs/1.3), MLB1 (
 |---|---|---|---|---|---|---|---|---|---|---|
 | MA1 | 146 (-40) | 109 (-40) | 171 (-40) | 192 (-40) | 65 (-40) | 346 (-40) | 309 (-40) | 371 (-40) | 392 (-40) | 265 (-40) |
 | MB1 | 146 (-40) | 109 (-40) | 171 (-40) | 192 (-40) | 65 (-40) | 346 (-40) | 309 (-40) | 371 (-40) | 392 (-40) | 265 (-40) |
-| MT1 | 536 (-40) | 522 (-40) | 547 (-40) | 553 (-40) | 511 (-40) | 736 (-40) | 722 (-40) | 747 (-40) | 753 (-40) | 712 (-40) |
-| MLA1 | 138 (125) | 200 (125) | 77 (125) | 287 (125) | -15 (125) | 138 (125) | 200 (125) | 77 (125) | 287 (125) | -14 (125) |
+| MT1 | 541 (-40) | 527 (-40) | 552 (-40) | 557 (-40) | 516 (-40) | 741 (-40) | 727 (-40) | 752 (-40) | 757 (-40) | 717 (-40) |
+| MLA1 | 138 (125) | 200 (125) | 77 (125) | 287 (125) | -14 (125) | 138 (125) | 200 (125) | 77 (125) | 287 (125) | -14 (125) |
 | MLB1 | 140 (125) | 202 (125) | 77 (125) | 289 (125) | -18 (125) | 139 (125) | 201 (125) | 77 (125) | 288 (125) | -19 (125) |
 | MPA1 | 201 (-40) | 147 (-40) | 253 (-40) | 32 (-40) | 370 (-40) | 399 (-40) | 345 (-40) | 452 (-40) | 230 (-40) | 568 (-40) |
 | MPB1 | 200 (-40) | 144 (-40) | 252 (-40) | 31 (-40) | 368 (-40) | 399 (-40) | 343 (-40) | 451 (-40) | 229 (-40) | 568 (-40) |
-| MTT1 | 45 (125) | 31 (125) | 60 (125) | 64 (125) | 26 (125) | 47 (125) | 33 (125) | 61 (125) | 66 (125) | 28 (125) |
-| MS1..MS12 | 638 (-40) | 622 (-40) | 653 (-40) | 658 (-40) | 612 (-40) | 839 (-40) | 823 (-40) | 853 (-40) | 859 (-40) | 813 (-40) |
-| MSD1 | 178 (125) | 188 (125) | 167 (125) | 158 (125) | 196 (125) | 178 (125) | 187 (125) | 167 (125) | 157 (125) | 196 (125) |
+| MTT1 | 45 (125) | 31 (125) | 59 (125) | 64 (125) | 26 (125) | 47 (125) | 33 (125) | 61 (125) | 66 (125) | 28 (125) |
+| MS1..MS12 | 642 (-40) | 626 (-40) | 656 (-40) | 662 (-40) | 616 (-40) | 843 (-40) | 827 (-40) | 857 (-40) | 862 (-40) | 817 (-40) |
+| MSD1 | 172 (125) | 182 (125) | 162 (125) | 152 (125) | 190 (125) | 172 (125) | 181 (125) | 161 (125) | 152 (125) | 190 (125) |
 | MU1..MU32 | 992 (125) | 992 (125) | 992 (125) | 994 (125) | 988 (125) | 1188 (125) | 1188 (125) | 1188 (125) | 1191 (125) | 1182 (125) |
 
 The sense sinks MSM1..MSM16 and the kick device MK1 are not saturated by design. Once the core runs, the sinks are meant to hold SU close to VSS, so they sit in triode and MK1, whose gate is SU, stays off. The table gives the highest V(SU) over the sweep, which is the sinks' Vds and the Vgs of MK1, and the highest Vgs less Vth of MK1, both in mV.
-V(SU) is highest at fs, 1.3 V, -40 °C (29 mV). MK1 stays at least 366 mV below its threshold everywhere.
+V(SU) is highest at fs, 1.3 V, -40 °C (29 mV). MK1 stays at least 362 mV below its threshold everywhere.
 
 | figure | tt/1.1 | ss/1.1 | ff/1.1 | sf/1.1 | fs/1.1 | tt/1.3 | ss/1.3 | ff/1.3 | sf/1.3 | fs/1.3 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| V(SU) | 5.3 (-20) | 5.2 (125) | 5.9 (-40) | 3.1 (125) | 10.0 (20) | 13.9 (-40) | 11.8 (-40) | 14.1 (-40) | 5.7 (-40) | 29.3 (-40) |
-| MK1, Vgs less Vth | -402 (125) | -426 (125) | -378 (125) | -369 (125) | -433 (125) | -398 (125) | -422 (125) | -374 (125) | -366 (125) | -427 (125) |
+| V(SU) | 5.3 (-20) | 5.1 (125) | 5.9 (-40) | 3.1 (125) | 9.9 (20) | 13.9 (-40) | 11.8 (-40) | 14.1 (-40) | 5.7 (-40) | 29.1 (-40) |
+| MK1, Vgs less Vth | -396 (125) | -420 (125) | -372 (125) | -364 (125) | -427 (125) | -392 (125) | -416 (125) | -369 (125) | -362 (125) | -420 (125) |
 
 R1 must stay in triode. Its native half MN1..MN6 runs from R to M with its gate on G, and its lvt half MP1..MP4 runs from M to E2 with its gate on VSS and its well on M. We take the native half's Vov as V(G) - V(M) less the Vth of its bottom unit MN6, and the lvt half's as V(M) less the magnitude of the Vth of MP1, both as ngspice reports them at each point. A half is in triode while Vds/Vov stays below 1.
 
@@ -380,10 +365,10 @@ Every named node over all corners, supplies and temperatures:
 | GB | 0.555 | sf, 1.1 V, 125 °C | 0.975 | fs, 1.3 V, -40 °C |
 | M | 0.387 | ss, 1.1 V, 125 °C | 0.743 | ff, 1.3 V, -40 °C |
 | R | 0.457 | ss, 1.1 V, 125 °C | 0.785 | ff, 1.3 V, -40 °C |
-| TB | 0.426 | sf, 1.3 V, 125 °C | 0.528 | fs, 1.1 V, -40 °C |
+| TB | 0.418 | sf, 1.3 V, 125 °C | 0.523 | fs, 1.1 V, -40 °C |
 | TS | 0.129 | fs, 1.1 V, 125 °C | 0.329 | sf, 1.3 V, -40 °C |
 | VCTAT | 0.457 | ss, 1.1 V, 125 °C | 0.785 | ff, 1.3 V, -40 °C |
-| SD | 0.260 | sf, 1.3 V, 125 °C | 0.427 | fs, 1.1 V, -40 °C |
+| SD | 0.255 | sf, 1.3 V, 125 °C | 0.423 | fs, 1.1 V, -40 °C |
 | SU | 0.002 | sf, 1.1 V, -40 °C | 0.029 | fs, 1.3 V, -40 °C |
 
 Made by `tclsh sizing/run.tcl` through `sizing::core_headroom_step` (decks `build/sizing/core_headroom/core_headroom_*.sp`).
@@ -391,39 +376,118 @@ Not run here: mismatch, the chain on BIAS and the averaging OTAs.
 
 ## The native's place, the add/subtract bodies and the bias law
 
-The design review's fault 3 asks for the native nfet_03v3_nvt where its negative Vgs adds headroom, and suggests a cascode on the mirror's output with its gate at a fixed low voltage. We tried that place first, with the same sizes and the gate at VSS. The native's |Vgs| sets the mirror output's drain, and it grows with temperature and at the fast n corners, while the second stage's Vgs, which sets the cascode's drain, falls in both. So the cascode runs out of drain voltage when hot, and at the slow n corners the mirror's output runs out when cold. On the second stage's amplifier, still with its gate at VSS, the native keeps the amplifier's drain 3 kT/q up for nothing and leaves the first stage's drains at the mirror's level. Least margin (Vds less 3 kT/q) of the chosen chain with the native moved to the mirror's output:
-
-| corner and VDD | least margin (mV) | device | temperature (°C) |
-|---|---|---|---|
-| tt, 1.1 V | -69 | stage4.cascode | 125 |
-| ss, 1.1 V | -29 | stage4.cascode | 125 |
-| ff, 1.1 V | -91 | stage4.cascode | 125 |
-| sf, 1.1 V | -96 | stage4.cascode | 125 |
-| fs, 1.1 V | -5 | stage4.cascode | 125 |
-| tt, 1.3 V | -69 | stage4.cascode | 125 |
-| ss, 1.3 V | -28 | stage4.cascode | 125 |
-| ff, 1.3 V | -91 | stage4.cascode | 125 |
-| sf, 1.3 V | -96 | stage4.cascode | 125 |
-| fs, 1.3 V | -4 | stage4.cascode | 125 |
+The design review's fault 3 asks for the native nfet_03v3_nvt where its negative Vgs adds headroom, and suggests a cascode on the mirror's output with its gate at a fixed low voltage. We tried that place first, with the same sizes and the gate at VSS. The native's |Vgs| sets the mirror output's drain, and it grows with temperature and at the fast n corners, while the second stage's Vgs, which sets the cascode's drain, falls in both. So the cascode runs out of drain voltage when hot, and at the slow n corners the mirror's output runs out when cold. On the second stage's amplifier, still with its gate at VSS, the native keeps the amplifier's drain 3 kT/q up for nothing and leaves the first stage's drains at the mirror's level. The sizing report of commit 7f68989 tables the least margin of the chosen chain with the native moved to the mirror's output (down to 91 mV short), from runs in ngspice's own mode. That form is not run here. It cannot carry the nulling element, so its stage oscillates, and in the kit's simulator mode every point of a DC sweep is a fresh operating point whose last resort, a transient from the deck's sources, then never settles.
 
 Fault 4 puts every add/subtract device in its own well with its body on its source. With the divider's top device and the followers' bodies at VSS instead, the same chain gives, at 1.2 V:
 
 | corner | drift (ppm/K) | Vref at 27 °C (V) |
 |---|---|---|
-| tt | 156.6 | 0.5917 |
-| ss | 180.1 | 0.5881 |
-| ff | 121.0 | 0.5959 |
+| tt | 156.9 | 0.5917 |
+| ss | 181.0 | 0.5881 |
+| ff | 121.2 | 0.5959 |
 
 The law of the stage bias was fixed at T^2 for the fit. With the same K, pair unit and placement, N refitted from 10 to 40 for a constant bias and for a PTAT bias (the PNP on the same law) gives, at 1.2 V, the least worst-corner drift with Vref at 27 °C inside its window:
 
 | law | N | worst drift (ppm/K) | Vref at 27 °C, tt / ss / ff (V) | least margin at 1.2 V (mV) |
 |---|---|---|---|---|
-| T^0 | 40 | 329.9 | 0.630 / 0.626 / 0.634 | 25 |
-| T^1 | 40 | 134.7 | 0.630 / 0.626 / 0.634 | 27 |
+| T^0 | 40 | 329.4 | 0.630 / 0.626 / 0.634 | 25 |
+| T^1 | 40 | 134.0 | 0.630 / 0.626 / 0.634 | 27 |
 
 These two were not screened at 1.1 and 1.3 V or at sf and fs.
 
-Made by `tclsh sizing/run.tcl` (decks `build/sizing/variants/cascode/*.sp`, `body/*.sp`, `law0/*.sp` and `law1/*.sp`).
+Made by `tclsh sizing/run.tcl` (decks `build/sizing/variants/body/*.sp`, `law0/*.sp` and `law1/*.sp`).
+
+## Model bins
+
+The kit's combined models split each MOS device into bins of W and L, and a size on an edge takes whichever bin the simulator mode picks. Every run of this report and of signoff is in the kit's mode (ngbehavior=hsa, from the kit's spinit). Each device of the chain (on its ideal core, at the sizes below) and of the CTAT core with its start-up (`benches/rk_blocks/ctat.spice`) was run at 1.2 V from 125 °C down to -40 °C in 1 °C steps at each corner. Each instance was then run alone with the terminal voltages of its own operating point at -40, 27 and 125 °C, at the drawn size and one grid (0.005 um) narrower, wider, shorter and longer. The step is the second difference of the logarithm of the current scaled by L/W over the three points of an axis, given as a ratio less one, so a jump between two bins at the drawn size shows and the size's own smooth change cancels. It is taken on an axis whose drawn value sits on an edge between two bins; an axis inside a bin, or at the kit's smallest W or L where no bin lies beyond, has no edge to jump. Tied dummies carry no current and are left out, and a device under 10.0 mV of Vds (the nulling element) is run at that Vds. A size whose step exceeds 1.0 % moves inside a bin.
+
+| device | W/L (um) | instances | bin W range (um) | bin L range (um) | on an edge | largest W step (%) | largest L step (%) | within 1.0 % |
+|---|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 1.1/1 | 4 in chain | 1 to 3 | 0.5 to 1, 1 to 2 | L 1 | no edge | 0.81 (ff, -40 °C, chain Xstage1.xnlevel) | yes |
+| nfet_01v8_lvt | 1.1/1.1 | 8 in chain, 1 in ctat | 1 to 3 | 1 to 2 | none | no edge | no edge | yes |
+| nfet_01v8_lvt | 1.1/4 | 6 in chain, 19 in ctat | 1 to 3 | 2 to 4, 4 to 8 | L 4 | no edge | 0.09 (ff, -40 °C, chain Xsubtract2.xsink) | yes |
+| nfet_01v8_lvt | 4/1 | 16 in chain | 3 to 5 | 0.5 to 1, 1 to 2 | L 1 | no edge | 0.19 (ff, -40 °C, chain Xstage3.xamp1) | yes |
+| nfet_01v8_lvt | 4/2 | 2 in ctat | 3 to 5 | 1 to 2, 2 to 4 | L 2 | no edge | 0.50 (ff, -40 °C, ctat Xctat.xmpa1) | yes |
+| nfet_03v3_nvt | 0.42/0.5 | 18 in ctat | 0.42 to 0.7 | 0.5 to 0.6 | none | no edge | no edge | yes |
+| nfet_03v3_nvt | 3/0.59 | 10 in chain | 1 to 4 | 0.5 to 0.6 | none | no edge | no edge | yes |
+| pfet_01v8_lvt | 0.42/8 | 32 in ctat | 0.42 to 0.55 | 4 to 8, 8 to 20.2 | L 8 | no edge | 0.04 (ss, -40 °C, ctat Xstartup.xmu32) | yes |
+| pfet_01v8_lvt | 12/6 | 33 in ctat | 7 to 1010 | 4 to 8 | none | no edge | no edge | yes |
+| pfet_01v8_lvt | 2/16 | 4 in chain | 1 to 3 | 8 to 20.2 | none | no edge | no edge | yes |
+| pfet_01v8_lvt | 4/0.35 | 4 in ctat | 3 to 5 | 0.35 to 0.5 | none | no edge | no edge | yes |
+| pfet_01v8_lvt | 4/4 | 116 in chain | 3 to 5 | 2 to 4, 4 to 8 | L 4 | no edge | 0.18 (ff, -40 °C, chain Xstage3.xpb1_1) | yes |
+| pfet_01v8_lvt | 4/8 | 17 in chain | 3 to 5 | 4 to 8, 8 to 20.2 | L 8 | no edge | 0.05 (ff, -40 °C, chain Xstage3.xload1) | yes |
+
+Drain currents at 27 °C of the instance with the largest step at each corner (nA; a dash where no bin holds the neighbour):
+
+| device W/L (um) | corner | instance | drawn | W - 0.005 | W + 0.005 | L - 0.005 | L + 0.005 |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt 1.1/1 | tt | Xstage1.xnlevel | 14.12 | 14.04 | 14.21 | 14.14 | 14.14 |
+| nfet_01v8_lvt 1.1/1 | ss | Xstage1.xnlevel | 13.67 | 13.58 | 13.76 | 13.61 | 13.69 |
+| nfet_01v8_lvt 1.1/1 | ff | Xstage1.xnlevel | 14.57 | 14.49 | 14.65 | 14.67 | 14.58 |
+| nfet_01v8_lvt 1.1/1 | sf | Xstage1.xnlevel | 13.65 | 13.57 | 13.73 | 13.68 | 13.66 |
+| nfet_01v8_lvt 1.1/1 | fs | Xstage1.xnlevel | 14.56 | 14.47 | 14.66 | 14.57 | 14.59 |
+| nfet_01v8_lvt 1.1/1.1 | tt | Xstage1.xnz1 | 4.745 | 4.715 | 4.774 | 4.741 | 4.749 |
+| nfet_01v8_lvt 1.1/1.1 | ss | Xstage1.xnz1 | 4.737 | 4.704 | 4.769 | 4.731 | 4.743 |
+| nfet_01v8_lvt 1.1/1.1 | ff | Xstage1.xnz1 | 4.748 | 4.722 | 4.774 | 4.746 | 4.75 |
+| nfet_01v8_lvt 1.1/1.1 | sf | Xstage1.xnz1 | 4.309 | 4.284 | 4.333 | 4.307 | 4.31 |
+| nfet_01v8_lvt 1.1/1.1 | fs | Xstage1.xnz1 | 5.167 | 5.132 | 5.202 | 5.16 | 5.174 |
+| nfet_01v8_lvt 1.1/4 | tt | Xsubtract2.xsink | 1.552 | 1.543 | 1.561 | 1.553 | 1.551 |
+| nfet_01v8_lvt 1.1/4 | ss | Xsubtract2.xsink | 0.7654 | 0.7608 | 0.77 | 0.766 | 0.7648 |
+| nfet_01v8_lvt 1.1/4 | ff | Xstartup.xmsm1 | 2.298 | 2.287 | 2.31 | 2.3 | 2.296 |
+| nfet_01v8_lvt 1.1/4 | sf | Xstartup.xmsm1 | 2.3 | 2.288 | 2.312 | 2.302 | 2.298 |
+| nfet_01v8_lvt 1.1/4 | fs | Xsubtract2.xsink | 0.7845 | 0.7799 | 0.7891 | 0.785 | 0.7839 |
+| nfet_01v8_lvt 4/1 | tt | Xstage2.xmo1 | 50.1 | 50.03 | 50.18 | 50.13 | 50.07 |
+| nfet_01v8_lvt 4/1 | ss | Xstage3.xamp1 | 50.56 | 50.48 | 50.63 | 50.54 | 50.56 |
+| nfet_01v8_lvt 4/1 | ff | Xstage3.xmo1 | 50.56 | 50.49 | 50.63 | 50.6 | 50.51 |
+| nfet_01v8_lvt 4/1 | sf | Xstage3.xamp1 | 50.47 | 50.39 | 50.54 | 50.53 | 50.42 |
+| nfet_01v8_lvt 4/1 | fs | Xstage3.xmo1 | 50.8 | 50.72 | 50.87 | 50.79 | 50.79 |
+| nfet_01v8_lvt 4/2 | tt | Xctat.xmpb1 | 49.78 | 49.72 | 49.84 | 49.84 | 49.77 |
+| nfet_01v8_lvt 4/2 | ss | Xctat.xmpa1 | 35.97 | 35.92 | 36.02 | 35.92 | 35.97 |
+| nfet_01v8_lvt 4/2 | ff | Xctat.xmpb1 | 69.93 | 69.85 | 70.02 | 70.21 | 69.92 |
+| nfet_01v8_lvt 4/2 | sf | Xctat.xmpa1 | 68.64 | 68.55 | 68.72 | 68.73 | 68.62 |
+| nfet_01v8_lvt 4/2 | fs | Xctat.xmpa1 | 38.17 | 38.12 | 38.22 | 38.21 | 38.17 |
+| nfet_03v3_nvt 0.42/0.5 | tt | Xctat.xmn1 | 405.4 | - | 409.6 | - | 385.9 |
+| nfet_03v3_nvt 0.42/0.5 | ss | Xctat.xmn1 | 294.3 | - | 297.9 | - | 279.1 |
+| nfet_03v3_nvt 0.42/0.5 | ff | Xctat.xmn1 | 568.1 | - | 573.2 | - | 543.3 |
+| nfet_03v3_nvt 0.42/0.5 | sf | Xctat.xmn1 | 586.9 | - | 592.3 | - | 563.8 |
+| nfet_03v3_nvt 0.42/0.5 | fs | Xctat.xmn1 | 312.9 | - | 317.2 | - | 296 |
+| nfet_03v3_nvt 3/0.59 | tt | Xstage1.xnc1 | 25.2 | 25.15 | 25.24 | 29.54 | 21.51 |
+| nfet_03v3_nvt 3/0.59 | ss | Xstage1.xnc1 | 25.12 | 25.08 | 25.17 | 29.25 | 21.6 |
+| nfet_03v3_nvt 3/0.59 | ff | Xstage1.xnc1 | 25.27 | 25.23 | 25.31 | 29.85 | 21.42 |
+| nfet_03v3_nvt 3/0.59 | sf | Xstage1.xnc1 | 25.08 | 25.04 | 25.11 | 29.45 | 21.38 |
+| nfet_03v3_nvt 3/0.59 | fs | Xstage1.xnc1 | 25.34 | 25.29 | 25.39 | 29.66 | 21.68 |
+| pfet_01v8_lvt 0.42/8 | tt | Xstartup.xmu32 | 21.63 | - | 21.88 | 21.64 | 21.61 |
+| pfet_01v8_lvt 0.42/8 | ss | Xstartup.xmu32 | 15.47 | - | 15.71 | 15.49 | 15.46 |
+| pfet_01v8_lvt 0.42/8 | ff | Xstartup.xmu32 | 28.51 | - | 28.76 | 28.53 | 28.49 |
+| pfet_01v8_lvt 0.42/8 | sf | Xstartup.xmu32 | 14.87 | - | 15.1 | 14.88 | 14.86 |
+| pfet_01v8_lvt 0.42/8 | fs | Xstartup.xmu32 | 28.3 | - | 28.54 | 28.32 | 28.28 |
+| pfet_01v8_lvt 12/6 | tt | Xctat.xma1 | 50.67 | 50.65 | 50.69 | 50.73 | 50.62 |
+| pfet_01v8_lvt 12/6 | ss | Xctat.xma1 | 36.79 | 36.77 | 36.8 | 36.83 | 36.75 |
+| pfet_01v8_lvt 12/6 | ff | Xctat.xma1 | 70.88 | 70.85 | 70.91 | 70.96 | 70.8 |
+| pfet_01v8_lvt 12/6 | sf | Xctat.xma1 | 69.36 | 69.33 | 69.39 | 69.44 | 69.29 |
+| pfet_01v8_lvt 12/6 | fs | Xctat.xma1 | 39.12 | 39.1 | 39.13 | 39.16 | 39.07 |
+| pfet_01v8_lvt 2/16 | tt | Xstage1.xnsource | 14.12 | 14.1 | 14.15 | 14.13 | 14.12 |
+| pfet_01v8_lvt 2/16 | ss | Xstage1.xnsource | 13.67 | 13.64 | 13.7 | 13.67 | 13.66 |
+| pfet_01v8_lvt 2/16 | ff | Xstage1.xnsource | 14.57 | 14.54 | 14.6 | 14.58 | 14.57 |
+| pfet_01v8_lvt 2/16 | sf | Xstage1.xnsource | 13.65 | 13.62 | 13.68 | 13.65 | 13.64 |
+| pfet_01v8_lvt 2/16 | fs | Xstage1.xnsource | 14.56 | 14.54 | 14.59 | 14.57 | 14.56 |
+| pfet_01v8_lvt 4/0.35 | tt | Xctat.xmp1 | 1237 | 1235 | 1238 | - | 1201 |
+| pfet_01v8_lvt 4/0.35 | ss | Xctat.xmp1 | 682.7 | 681.9 | 683.4 | - | 657.8 |
+| pfet_01v8_lvt 4/0.35 | ff | Xctat.xmp1 | 1807 | 1805 | 1810 | - | 1761 |
+| pfet_01v8_lvt 4/0.35 | sf | Xctat.xmp1 | 547.8 | 547.3 | 548.4 | - | 523.7 |
+| pfet_01v8_lvt 4/0.35 | fs | Xctat.xmp1 | 1860 | 1858 | 1863 | - | 1818 |
+| pfet_01v8_lvt 4/4 | tt | Xstage3.xpb1_1 | 1.793 | 1.792 | 1.794 | 1.795 | 1.79 |
+| pfet_01v8_lvt 4/4 | ss | Xstage3.xpb1_1 | 1.781 | 1.78 | 1.782 | 1.786 | 1.778 |
+| pfet_01v8_lvt 4/4 | ff | Xstage3.xpb1_1 | 1.804 | 1.803 | 1.805 | 1.805 | 1.801 |
+| pfet_01v8_lvt 4/4 | sf | Xstage3.xpb1_1 | 1.775 | 1.773 | 1.776 | 1.777 | 1.771 |
+| pfet_01v8_lvt 4/4 | fs | Xstage2.xpb1_1 | 1.807 | 1.805 | 1.808 | 1.809 | 1.803 |
+| pfet_01v8_lvt 4/8 | tt | Xstage3.xload1 | 50.69 | 50.64 | 50.74 | 50.72 | 50.66 |
+| pfet_01v8_lvt 4/8 | ss | Xstage3.xload1 | 50.56 | 50.5 | 50.61 | 50.58 | 50.53 |
+| pfet_01v8_lvt 4/8 | ff | Xstage3.xload1 | 50.83 | 50.78 | 50.88 | 50.88 | 50.8 |
+| pfet_01v8_lvt 4/8 | sf | Xstage3.xload1 | 50.47 | 50.41 | 50.52 | 50.51 | 50.44 |
+| pfet_01v8_lvt 4/8 | fs | Xstage3.xload1 | 50.95 | 50.9 | 51 | 50.99 | 50.92 |
+
+Made by `tclsh sizing/bins.tcl` or `tclsh sizing/run.tcl` (decks `build/sizing/bins/*.sp`).
 
 ## Re-checks
 
@@ -433,6 +497,6 @@ Each check is a numpy script in `sizing/recheck/` run on the raw sweep of its st
 |---|---|---|---|
 | PNP slope at 27 °C, 400n_t2 | -1.823 mV/K (numpy fit) | -1.886 mV/K (thesis section 1.3.1, eta 4, Vg0 1.17 V) | 0.063 mV/K |
 | stage offset at 27 °C | 0.2120 V | 0.2081 V, n(T) (kT/q) ln(56) | largest over the sweep 13.3 mV |
-| box drift of the chosen chain | 19.99 ppm/K (Tcl) | 19.99 ppm/K (numpy) | 0.000 ppm/K |
+| box drift of the chosen chain | 19.42 ppm/K (Tcl) | 19.42 ppm/K (numpy) | -0.000 ppm/K |
 
 The thesis expression is steeper than the kit by a few percent because its constants (eta 4, Vg0 1.17 V) are not the kit's (xti 5, eg 1.125 eV). The stage offset sits above n VT ln(N K) because side A runs in moderate inversion, where the local n of the single device is not the whole story; a factor of 2 or a swapped sign would still stand out in both.

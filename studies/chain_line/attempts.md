@@ -5,8 +5,10 @@ chain alone, with the core and the averaging ideal and the bias diode and every 
 runs are on the stage-loop sizing (N = 28, K = 2, 4/4 um pair units, subtractions after stages 1
 and 2, 50 nA a bias unit; `stage_loop_sizes.tcl`) unless a line says otherwise. `run.sh` makes
 every file in `results/`; each table below names its file. All runs are schematic level, with
-the kit's combined models and one thread. On the stage-loop sizing the load uses the tail's unit,
-so where a run changes the tail unit below, the loads and the bias diode change with it.
+the kit's combined models and one thread. They were made in ngspice's own mode, before the study
+runners copied the kit's spinit, and they were not rerun in the kit's mode. On the stage-loop
+sizing the load uses the tail's unit, so where a run changes the tail unit below, the loads and
+the bias diode change with it.
 
 ## Where the line came from
 

@@ -5,7 +5,8 @@ Run: `tclsh studies/ctat/run.tcl` (decks `attempt1_fixed_gate.sp`, `attempt2_nat
 4/0.35 um) with an ideal mirror and amplifier. In the second and third deck the replica (six
 native units) takes its current from a sink on VREF and puts it into D1's emitter. The exponent x
 of I proportional to T^x is fitted from -40 to 27 °C (cold) and from 27 to 125 °C (hot). The band
-is 1.85 to 2.15.
+is 1.85 to 2.15. The runs were made in ngspice's own mode, before the study runners copied the kit's
+spinit, and they were not rerun in the kit's mode.
 
 | gate scheme | tt cold / hot | ss cold / hot | ff cold / hot |
 |---|---|---|---|

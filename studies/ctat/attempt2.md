@@ -3,6 +3,8 @@
 Runs: `tclsh studies/ctat/run.tcl` (deck `attempt4_self_biased.sp`, ideal mirror and amplifier),
 and `signoff run signoff/rk_blocks.toml` for the schematic of `rk_ctat` (rows `ctat_law_cold` and
 `ctat_law_hot`), once on the first version of the core (commit 4d87b40) and once on the design.
+The `run.tcl` runs were made in ngspice's own mode, before the study runners copied the kit's
+spinit, and they were not rerun in the kit's mode.
 
 | core | tt cold / hot | ss cold / hot | ff cold / hot |
 |---|---|---|---|

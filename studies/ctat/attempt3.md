@@ -4,7 +4,8 @@ Run: `tclsh studies/ctat/run.tcl` (deck `attempt5_generator.sp`), ideal parts. T
 I3 + k Ic, where I3 flows in a PNP unit whose base sits at VREF/nx while a loop holds its emitter
 at D1's, so I3 = Ic exp(-VREF/(nx VT)). The sum of a copy of the core current and this Arrhenius
 term straightens a law that a single power can't, and it depends only on a PNP, a mirror ratio and
-a fraction of VREF.
+a fraction of VREF. The runs were made in ngspice's own mode, before the study runners copied the
+kit's spinit, and they were not rerun in the kit's mode.
 
 | core under the generator | nx, k | tt cold / hot | ss cold / hot | ff cold / hot |
 |---|---|---|---|---|

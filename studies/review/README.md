@@ -16,7 +16,8 @@ compare.
 
 runs every deck one at a time, writes the logs to `build/review/` and prints the result lines.
 Each deck also runs alone with `ngspice -b DECK` from this directory. The figures below are from
-that command, run for this page.
+that command, run for this page. Those runs were made in ngspice's own mode, before the study
+runners copied the kit's spinit, and they were not rerun in the kit's mode.
 
 | deck | case | what it holds |
 |---|---|---|

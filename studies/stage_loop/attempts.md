@@ -15,7 +15,9 @@ stage reads phase margin / gain margin / crossover. Those runs used the plain co
 with `reltol=1e-6`, and several cold points (ss and fs, -40 °C) fell back on the transient
 operating point and show no crossing or a margin above 180 degrees. We read those points as not
 measured. The study decks have since moved to the bench's `reltol=1e-4 gmin=1e-14`, and the
-runs were not repeated with them.
+runs were not repeated with them. These runs, like the hand check below, were made in ngspice's
+own mode, before the study runners copied the kit's spinit, and they were not rerun in the kit's
+mode. The crossings below were rerun in the kit's mode.
 
 | attempt | Miller cap | nulling element | least phase margin (study loop deck) | Vref peak to peak after the ramp |
 |---|---|---|---|---|
@@ -48,8 +50,12 @@ The sizing fit then screened every candidate on the `stage_loop` deck and, betwe
 within 5 ppm/K, took the one that drifts less at sf and fs: N = 28, K = 2 with 4/4 um pair units.
 Its first stage sinks at most 6 bias units into DA instead of 20, and with it every row is met
 on the schematic: 65.8 degrees and 14.0 dB at the worst points, 1.4 uV after the steps, and
-0.68 mV of ripple and 1.05 mV of error after the ramp (`signoff sim signoff/rk_blocks.toml BENCH
---schematic`). The add/subtract divider still needs more current when cold (architecture, "Add
+0.68 mV of ripple and 1.05 mV of error after the ramp (issue 16's runs of `signoff sim
+signoff/rk_blocks.toml BENCH --schematic`, in ngspice's own mode). With issue 17's 4/8 um tail
+unit the same benches, still in ngspice's own mode, gave 70.9 degrees (fs, 125 °C, 1.1 V) and
+16.1 dB. In the kit's mode, at issue 22's sizes (natives of 3/0.59 um, nulling devices of
+1.1/1.1 um), `signoff run signoff/rk_blocks.toml` gives 77.4 degrees (fs, 125 °C, 1.1 V) and
+15.5 dB (sf, 125 °C, 1.3 V). The add/subtract divider still needs more current when cold (architecture, "Add
 and subtract"), because the margin against relaxation with it is not known.
 
 Not tried: the thesis' final stage (figure 2.7), which copies both pair currents to the output
@@ -80,8 +86,9 @@ holds. With the earlier stage (N = 15, K = 4) the same script read 2085 against 
 ## Crossings
 
 `crossings.tcl` runs `stage_loop` and `chain_step` at ss, -40 °C and ff, 125 °C, 1.1 V, each
-with the MIM cap at its low and high corner (`results/crossings.txt`, the chosen stage). The
-least phase margin is 67.6 degrees (ff, 125 °C, MIM low, stage 4), every gain margin is 13.9 dB
-or more, and the chain settles at all four crossings (ripple at most 0.34 mV, error at most
-1.05 mV). With the earlier stage (N = 15, K = 4) the chain relaxed at ss, -40 °C with the MIM
-cap low (252 mV).
+with the MIM cap at its low and high corner (`results/crossings.txt`, the chosen stage at issue
+22's sizes, in the kit's mode). The least phase margin is 77.9 degrees (ff, 125 °C, MIM low,
+stage 3), every gain margin is 15.6 dB or more, and the chain settles at all four crossings
+(ripple at most 1.73 mV at ss, -40 °C, MIM low, error at most 0.23 mV). The run of issue 16, in
+ngspice's own mode, gave 67.6 degrees and a ripple of at most 0.34 mV. With the earlier stage
+(N = 15, K = 4) the chain relaxed at ss, -40 °C with the MIM cap low (252 mV).

@@ -92,6 +92,9 @@ For 6.72 um in 16 fingers only delvto changes, to -0.1012 V, which gives 0.4731 
 
 ## Figures
 
+The VTH scan above and the figures below were made in ngspice's own mode, before the study runners
+copied the kit's spinit, and they were not rerun in the kit's mode.
+
 Fingers form, from `run.sh`:
 
 | attempt | cell | corner | r_ratio_min | r_ratio_max | vds_vov_max | vov_p_min (V) | misses |

@@ -4,7 +4,8 @@ The pfet half of R1 is 6.72 um in 16 fingers of 0.42 um at L 0.35 um, the least 
 scan (0.4731 V at ss, -40 °C, against 0.5098 V for one 0.42 um finger). The native string is the
 committed cell's. Decks `attempt1_50k.sp` and `attempt1_200k.sp`, run by
 `PDK_ROOT=/opt/pdk studies/triode/run.sh` at the five locked corners; the figures and the method are
-in this folder's README ("Figures").
+in this folder's README ("Figures"). The runs were made in ngspice's own mode, before the study
+runners copied the kit's spinit, and they were not rerun in the kit's mode.
 
 | row | ss_cold | sf (fingers form) | sf (split form) |
 |---|---|---|---|

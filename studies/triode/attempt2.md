@@ -4,7 +4,9 @@ The pfet half is one 26.88 um device in 64 fingers at L 0.35 um, so it is 2.5 % 
 rk_triode_50k and 0.6 % in rk_triode_200k at tt, and the native string (4 and 16 units of
 0.6/0.55 um) takes the rest. Lengths from 0.35 to 4 um were scanned first; |VTH| only rises above
 0.35 um. Decks `attempt2_50k.sp` and `attempt2_200k.sp`, run by
-`PDK_ROOT=/opt/pdk studies/triode/run.sh`; figures in this folder's README ("Figures").
+`PDK_ROOT=/opt/pdk studies/triode/run.sh`; figures in this folder's README ("Figures"). The runs
+were made in ngspice's own mode, before the study runners copied the kit's spinit, and they were not
+rerun in the kit's mode.
 
 | row | ss_cold | sf (fingers form) | sf (split form) |
 |---|---|---|---|

@@ -4,7 +4,8 @@ The pfet string runs from P to M with its source and well on P, where the stack 
 the native string from M to N with its gate 0.3 V above N. The pfet is 6.72 um in 16 fingers at
 L 0.35 um (2 strings in rk_triode_50k, 6 in rk_triode_200k). Decks `attempt3_50k.sp` and
 `attempt3_200k.sp`, run by `PDK_ROOT=/opt/pdk studies/triode/run.sh`; figures in this folder's
-README ("Figures").
+README ("Figures"). The runs were made in ngspice's own mode, before the study runners copied the
+kit's spinit, and they were not rerun in the kit's mode.
 
 | row | ss_cold | sf (fingers form) | sf (split form) |
 |---|---|---|---|
