@@ -296,8 +296,9 @@ proc sizing::chain_section {result corners} {
             subtractions after stage [join $after { and }], and put that one candidate through the screens,\
             so the tables below hold it alone. In the kit's simulator mode every point of a DC sweep is a\
             fresh operating point, and some scanned candidates (N = 6 to 9 at K = 3 with one subtraction)\
-            ran for more than eight minutes on a single point's transient op, so the whole scan of\
-            about 1,100 decks did not fit the time the sizing is given."
+            ran for more than eight minutes on a single point's transient op (then 20 ms long, now 2 ms),\
+            so the scan of about 1,100 decks was not rerun. The held candidate is the one that the scan\
+            chose in ngspice's own mode (commit 7f68989)."
     }
     lappend lines ""
     lappend lines "| placement (after stage) | s | best N, K, pair L (um) | worst drift (ppm/K) | Vref at 27 °C, [join $corners { / }] (V) | least margin at 1.2 V (mV) | holds the window and margins |"

@@ -70,7 +70,7 @@ Made by `tclsh sizing/run.tcl` (decks `build/sizing/stage/stage_law*_*.sp` and `
 
 Four equal stages and the add/subtract path run at schematic level from kit devices, one instance a unit, against one PNP unit. The core and the averaging are ideal: the PNP and the stage bias carry (T/300.15 K)^2 from ideal sources, and Vref = (VCTAT + VPTAT)/2 is a B source, so these figures are the chain's own. Every add/subtract device has its body on its source. All four stages share one N K. The fit runs at 1.2 V. It scans N from 6 to 22 at K = 3 with 4/4 um pair units for s = 1 and 3, and for s = 2 it scans K = 2 (N 10 to 34), 3 (N 6 to 22) and 4 (N 5 to 16) with pair units of 4/4 um and K = 2 (N 10 to 50), 3 (N 6 to 30) and 4 (N 5 to 20) with 4/2 um, in each of the three placements. A candidate stays when its Vref at 27 °C lies in 0.54 to 0.66 V at tt, ss and ff and its saturated devices all keep 3 kT/q there. Those then run in batches of 12, least worst-corner box drift first, at tt, ss, ff, sf and fs at 1.1, 1.105, 1.11, 1.29, 1.295 and 1.3 V, until a batch holds one whose margins all hold there, whose line holds the chain's 4 mV/V (section "Supply rejection") and whose stages all keep 45 degrees of phase margin (section "Stage loop"). Of those, the least drifting is chosen, or one within 5 ppm/K of it that drifts less at sf and fs.
 
-This run did not scan. It held N = 28, K = 2, 4/4 um pair units and the subtractions after stage 1 and 2, and put that one candidate through the screens, so the tables below hold it alone. In the kit's simulator mode every point of a DC sweep is a fresh operating point, and some scanned candidates (N = 6 to 9 at K = 3 with one subtraction) ran for more than eight minutes on a single point's transient op, so the whole scan of about 1,100 decks did not fit the time the sizing is given.
+This run did not scan. It held N = 28, K = 2, 4/4 um pair units and the subtractions after stage 1 and 2, and put that one candidate through the screens, so the tables below hold it alone. In the kit's simulator mode every point of a DC sweep is a fresh operating point, and some scanned candidates (N = 6 to 9 at K = 3 with one subtraction) ran for more than eight minutes on a single point's transient op (then 20 ms long, now 2 ms), so the scan of about 1,100 decks was not rerun. The held candidate is the one that the scan chose in ngspice's own mode (commit 7f68989).
 
 | placement (after stage) | s | best N, K, pair L (um) | worst drift (ppm/K) | Vref at 27 °C, tt / ss / ff (V) | least margin at 1.2 V (mV) | holds the window and margins |
 |---|---|---|---|---|---|---|
