@@ -74,7 +74,7 @@ second stable state at zero current, which `rk_startup` removes.
 `signoff run signoff/rk_blocks.toml` runs the `ctat` and `startup` benches of `benches/rk_blocks`
 on the exported netlists. The worst value of each row over its corners, from issue 22's run in the
 kit's simulator mode at the sizes above. Against the CI run of commit ecf33ed, which ran in
-ngspice's own mode, the law figures moved by at most 0.004 and the balance from 0.63 to 0.65 mV:
+ngspice's own mode, the law figures moved by at most 0.005 and the balance from 0.63 to 0.65 mV:
 
 | row | limit | worst | where | met |
 |---|---|---|---|---|
