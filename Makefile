@@ -27,12 +27,14 @@ CTAT_SIZES := sizing/ctat_sizes.tcl
 CTAT_SCHEMATICS := $(VIEWS)/xschem/rk_ctat.sch $(VIEWS)/xschem/rk_startup.sch
 CTAT_NETLISTS := $(VIEWS)/cells/rk_ctat.spice $(VIEWS)/cells/rk_startup.spice
 
-# The chain benches of rk_blocks are written from the same sizes
-BENCH_DECKS := $(VIEWS)/benches/stage_loop.spice $(VIEWS)/benches/stage_step.spice $(VIEWS)/benches/chain_step.spice \
-	$(VIEWS)/benches/chain_line.spice $(VIEWS)/benches/chain_psrr.spice
+# The chain benches of rk_blocks are written from the same sizes, and their twins on the
+# laid-out primitives from the stage's exported netlist too
+BENCH_NAMES := stage_loop stage_step chain_step chain_loop chain_line chain_psrr \
+	chain_step_laid chain_loop_laid
+BENCH_DECKS := $(BENCH_NAMES:%=$(VIEWS)/benches/%.spice)
 
 # Cells with no matched group by design: the checker proves their rings and dummies only
-NO_GROUP := rk_triode_50k rk_triode_200k rk_mim_0p5 rk_mim_1p0 rk_stage_miller rk_ring_ptap rk_ring_ntap rk_ring_dnw
+NO_GROUP := rk_triode_50k rk_triode_200k rk_mim_0p5 rk_mim_1p0 rk_stage_miller rk_stage_mirror_cap rk_ring_ptap rk_ring_ntap rk_ring_dnw
 
 .PHONY: all layouts views update-views check-geometry signoff signoff-renkit signoff-rk_bgr signoff-rk_blocks test sizing clean
 .DELETE_ON_ERROR:
@@ -54,8 +56,8 @@ $(STAGE_CELLS:%=build/mag/%.mag): $(SIZES)
 # committed copies in xschem/ and cells/ equal to them; update-views refreshes those copies.
 views: $(BUILT_NETLISTS) $(STAGE_NETLIST) $(CTAT_NETLISTS) $(BENCH_DECKS)
 
-$(BENCH_DECKS) &: $(SIZES) sizing/lib/circuit.tcl benches/rk_blocks/decks.tcl benches/rk_blocks/write_decks.tcl
-	tclsh benches/rk_blocks/write_decks.tcl $(VIEWS)/benches
+$(BENCH_DECKS) &: $(SIZES) sizing/lib/circuit.tcl benches/rk_blocks/decks.tcl benches/rk_blocks/write_decks.tcl $(STAGE_NETLIST)
+	tclsh benches/rk_blocks/write_decks.tcl $(VIEWS)/benches $(STAGE_NETLIST)
 
 $(VIEWS)/xschem/%.sch: $(GENERATORS) xschem/write_schematics.tcl
 	RENKIT_VIEWS=$(VIEWS) tclsh xschem/write_schematics.tcl $*

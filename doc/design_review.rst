@@ -484,3 +484,9 @@ points a row unless a row names fewer.
        1.3 V), ``chain_line`` 3.25 mV/V (sf, 125 °C), ``chain_started`` 0.51 mV (ss, -40 °C,
        1.3 V); ``chain_ripple`` misses at one point (2.99 mV at ss, -40 °C, 1.3 V) and the
        rejection rows at four, as before.
+   * - 26
+     - With the pair, mirror and Miller cap as laid out, the PTAT chain oscillated after the
+       ramp (269 mV at tt, 27 °C).
+     - ``chain_ripple``
+     - 0.3 pF on the mirror's diode; add/subtract units 10 and 20.
+     - ``chain_loop_laid``, ``chain_step_laid``

@@ -11,13 +11,25 @@
 # the amplifier runs out of drain voltage at fs and ss, -40 degC, and at 4/0.55 um the stronger
 # device leaves the cascode short at sf, 125 degC (studies/native_bin).
 #
-# The add/subtract devices and the nulling element, its replica and DA's level copy are 1.1 um
-# wide and the nulling devices 1.1 um long, inside their bins. At 1 um the kit's bins disagree by
-# up to 6 % at ss, -40 degC.
+# The add/subtract devices and the nulling element and its replica are 1.1 um wide and the
+# nulling devices 1.1 um long, inside their bins. At 1 um the kit's bins disagree by up to 6 % at
+# ss, -40 degC. DA's level copy is the amplifier's 1 um length at the copy's current.
 #
-# The Miller cap is 0.25 pF in series with a weak-inversion nfet of about 2 Mohm at 27 degC
-# (studies/stage_loop). A larger cap gives wider small-signal margins, but the closed chain then
-# relaxes after a supply ramp.
+# The Miller cap is 0.25 pF in series with a weak-inversion nfet whose bias copy is 1.4/16 um:
+# 2.4 Mohm at tt, 1.2 V, 27 degC (3.6 at -40 degC, 1.6 at 125 degC; ngspice op of stage_loop).
+# A larger cap gives wider small-signal margins, but the closed chain then relaxes after a
+# supply ramp.
+#
+# The mirror's diode (DB) carries a 0.3 pF cap to VSS. The pair's layout couples FB and S, which
+# follows FB, into DB, and the feedforward reaches DA through the mirror in the wrong sign near
+# the crossover. The cap puts the mirror's pole under the crossover, so that above it side A alone
+# drives DA. Its one plate is 12.09 um, 0.2996 pF by the MIM generator's area law; the
+# generator's default plate of 11.03 um is a quarter picofarad.
+#
+# Each subtract follower and its sink are 10 units and each divider device 20. A follower on one
+# unit carries tens of pA when cold, so the next stage's input floats and side A's gate couples
+# it to the stage's own S. Twice the units in the divider keep its middle settling after the
+# start-up kick, against the sinks' gates that load it.
 #
 # The tail, load and bias-diode unit is 4/8 um and each subtract follower's drain sits under a
 # native cascode whose gate is the follower's own gate, so that neither carries VDD into an
@@ -36,10 +48,11 @@ set design {
         mirror {model nfet_01v8_lvt w 4 l 1 a 3 b 1}
         amplifier {model nfet_01v8_lvt w 4 l 1 units 1}
         cascode {model nfet_03v3_nvt w 3 l 0.59 units 2}
+        mirror_cap {c 0.3 unit 12.09}
         miller {c 0.25}
-        nulling {model nfet_01v8_lvt w 1.1 l 1.1 units 1 replica 1 source_w 2 source_l 16 level_w 1.1}
+        nulling {model nfet_01v8_lvt w 1.1 l 1.1 units 1 replica 1 source_w 1.4 source_l 16 level_w 0.77}
     }
-    addsub {model nfet_01v8_lvt w 1.1 l 4 cascode {model nfet_03v3_nvt w 3 l 0.59}}
+    addsub {model nfet_01v8_lvt w 1.1 l 4 units 10 divider_units 20 cascode {model nfet_03v3_nvt w 3 l 0.59}}
     chain {stages 4 subtract_after {1 3}}
     bias {current 50e-9 law 2}
     pnp {current 400e-9 law 2}

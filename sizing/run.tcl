@@ -42,7 +42,7 @@ proc sizing::sizes_text {sizes command} {
     foreach key {stage addsub chain bias pnp} {
         if {$key eq "stage"} {
             lappend lines "    stage \{"
-            foreach part {pair tail load mirror amplifier cascode miller nulling} {
+            foreach part {pair tail load mirror mirror_cap amplifier cascode miller nulling} {
                 lappend lines "        $part [list [dict get $sizes stage $part]]"
             }
             lappend lines "    \}"

@@ -5,12 +5,13 @@ set sizes {
         tail {model pfet_01v8_lvt w 4 l 8 units 3}
         load {units 1 w 4 l 8}
         mirror {model nfet_01v8_lvt w 4 l 1 a 2 b 1}
+        mirror_cap {c 0.3 unit 12.09}
         amplifier {model nfet_01v8_lvt w 4 l 1 units 1}
         cascode {model nfet_03v3_nvt w 3 l 0.59 units 2}
         miller {c 0.25}
-        nulling {model nfet_01v8_lvt w 1.1 l 1.1 units 1 replica 1 source_w 2 source_l 16 level_w 1.1}
+        nulling {model nfet_01v8_lvt w 1.1 l 1.1 units 1 replica 1 source_w 1.4 source_l 16 level_w 0.77}
     }
-    addsub {model nfet_01v8_lvt w 1.1 l 4 cascode {model nfet_03v3_nvt w 3 l 0.59}}
+    addsub {model nfet_01v8_lvt w 1.1 l 4 units 10 divider_units 20 cascode {model nfet_03v3_nvt w 3 l 0.59}}
     chain {stages 4 subtract_after {1 2}}
     bias {current 50e-9 law 2}
     pnp {current 400e-9 law 2}

@@ -50,7 +50,8 @@ proc stage_loop_margins {values} {
 test "decks: the committed bench decks equal the ones written from sizing/sizes.tcl" {
     set dir [scratch stage_loop_decks]
     exec tclsh benches/rk_blocks/write_decks.tcl $dir
-    foreach name {stage_loop stage_step chain_step chain_line chain_psrr} {
+    foreach name {stage_loop stage_step chain_step chain_loop chain_line chain_psrr
+            chain_step_laid chain_loop_laid} {
         set built [stage_loop_text [file join $dir $name.spice]]
         set committed [stage_loop_text benches/rk_blocks/$name.spice]
         expect_equal [expr {$built eq $committed}] 1 "$name.spice"
@@ -71,6 +72,69 @@ test "decks: stage 3 sits at the second follower's output and stage 4 at stage 3
     set text [join [decks::stage_loop rk_ptat_stage [stage_loop_sizes]] \n]
     foreach line {"Ein3 tin3 0 i3 0 1" "Ein4 tin4 0 o3 0 1" "Ein1 tin1 0 half 0 1"} {
         if {[string first $line $text] < 0} {error "no line \"$line\""}
+    }
+}
+
+test "decks: each laid twin places the exported stage's lines under its own name" {
+    set netlist [stage_loop_text cells/rk_ptat_stage.spice]
+    set decks [decks::all [stage_loop_sizes] $netlist]
+    set want [lsearch -all -inline -regexp [split $netlist \n] {^X}]
+    foreach name {chain_step chain_loop} {
+        set lines [split [dict get $decks ${name}_laid] \n]
+        set first [lsearch -exact $lines ".subckt rk_ptat_stage_laid VDD VSS IN FB OUT BIAS"]
+        set last [lsearch -exact $lines ".ends rk_ptat_stage_laid"]
+        if {$first < 0 || $last < $first} {error "${name}_laid has no rk_ptat_stage_laid"}
+        expect_equal [lrange $lines [expr {$first + 1}] [expr {$last - 1}]] $want "${name}_laid's stage"
+        if {[lsearch -regexp $lines { rk_ptat_stage$}] >= 0} {error "${name}_laid places rk_ptat_stage"}
+        set placed [llength [lsearch -all -regexp $lines {^X.* rk_ptat_stage_laid$}]]
+        set plain [llength [lsearch -all -regexp [split [dict get $decks $name] \n] {^X.* rk_ptat_stage$}]]
+        expect_equal $placed $plain "stages in ${name}_laid"
+    }
+    foreach cell [decks::stage_cells [stage_loop_sizes]] {
+        if {[lsearch -regexp $want " $cell\$"] < 0} {error "the stage netlist places no $cell"}
+    }
+}
+
+test "decks: without the stage netlist no laid twin is written" {
+    set decks [decks::all [stage_loop_sizes]]
+    expect_equal [lsort [dict keys $decks]] {chain_line chain_loop chain_psrr chain_step stage_loop stage_step}
+}
+
+foreach {case text pattern} {
+    no_subcircuit "XMtail1 S BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=4\n" "*no .subckt rk_ptat_stage*"
+    no_ends ".subckt rk_ptat_stage VDD VSS IN FB OUT BIAS\nXpair IN FB DA DB S S rk_stage_pair\n" "*no .ends*"
+    twice ".subckt rk_ptat_stage A\n.ends\n.subckt rk_ptat_stage A\n.ends\n" "*defines rk_ptat_stage twice*"
+    garbled ".subckt rk_ptat_stage A\nR1 A B 1k\n.ends\n" "*no instance: \"R1 A B 1k\"*"
+} {
+    test "decks: a stage netlist with $case is refused" [list expect_error $pattern \
+        [list decks::laid_stage [subst -nocommands -novariables $text] rk_ptat_stage_laid]]
+}
+
+test "decks: the writer stops on a missing stage netlist and writes no deck" {
+    set dir [scratch stage_loop_no_stage]
+    if {![catch {exec tclsh benches/rk_blocks/write_decks.tcl [file join $dir out] [file join $dir none.spice]} message]} {
+        error "the writer passed without a stage netlist"
+    }
+    if {![string match "*no readable stage netlist*" $message]} {error "unclear message: $message"}
+    expect_equal [glob -nocomplain [file join $dir out *.spice]] {} "decks written"
+}
+
+test "decks: the chain loop opens every stage at its own FB in the chain, with Vref held" {
+    set text [dict get [decks::all [stage_loop_sizes]] chain_loop]
+    foreach line [list "Vvref vref 0 $decks::fixed_vref" "Xstage1 vdd 0 half fl1 o1 bias rk_ptat_stage" \
+            "Xstage2 vdd 0 i2 fl2 o2 bias rk_ptat_stage" "Xstage3 vdd 0 i3 fl3 o3 bias rk_ptat_stage" \
+            "Xstage4 vdd 0 o3 fl4 o4 bias rk_ptat_stage"] {
+        if {[string first $line $text] < 0} {error "no line \"$line\""}
+    }
+    for {set index 1} {$index <= 4} {incr index} {
+        foreach line [list "Vl$index fb$index fl$index 0" "Vz$index fb$index o$index dc 0 ac 0" \
+                "Iz$index 0 fb$index dc 0 ac 0" \
+                "wrdata loop${index}_v.txt vr(o$index) vi(o$index) vr(fb$index) vi(fb$index)"] {
+            if {[string first $line $text] < 0} {error "no line \"$line\""}
+        }
+    }
+    if {[string first "Xdut" $text] >= 0 || [string first "Baverage" $text] >= 0} {
+        error "the chain loop has a copy of a stage or closes the chain"
     }
 }
 
@@ -99,6 +163,28 @@ test "circuit: the Miller cap sits behind the nulling element, whose gate is the
     foreach line {"Xmiller mz out" "Xnz1 da ng mz vss" "Xnreplica1 ng ng y vss" "Xnlevel y y vss vss" "Xnsource ng bias vdd vdd"} {
         if {[string first $line $text] < 0} {error "no \"$line\" in the stage"}
     }
+}
+
+test "circuit: the mirror's node cap sits from DB to VSS" {
+    set text [circuit::stage s [dict get [stage_loop_sizes] stage]]
+    if {[string first "Xmirrorcap db vss sky130_fd_pr__cap_mim_m3_1 " $text] < 0} {error "no mirror cap in the stage"}
+}
+
+test "circuit: each add/subtract device has the sizes' units, and one unit without them" {
+    set sizes [stage_loop_sizes]
+    dict set sizes addsub units 3
+    dict set sizes addsub divider_units 5
+    set divider [circuit::divider d $sizes]
+    set subtract [circuit::subtract f $sizes]
+    expect_equal [regexp -all -line {^Xtop_\d+ vref vref half half } $divider] 5 "divider top units"
+    expect_equal [regexp -all -line {^Xbottom_\d+ half half vss vss } $divider] 5 "divider bottom units"
+    expect_equal [regexp -all -line {^Xfollower_\d+ fd in out out } $subtract] 3 "follower units"
+    expect_equal [regexp -all -line {^Xsink_\d+ out half vss vss } $subtract] 3 "sink units"
+    dict unset sizes addsub units
+    dict unset sizes addsub divider_units
+    expect_equal [regexp -all -line {^Xtop vref vref half half } [circuit::divider d $sizes]] 1 "one divider unit"
+    dict set sizes addsub units 0
+    expect_error "*addsub.units must be a whole number*" {circuit::subtract f $sizes}
 }
 
 test "circuit: a nulling element with the cascode on the mirror is refused" {

@@ -297,9 +297,12 @@ test "decks: the supply benches close the chain, cascode each follower and write
     foreach name {chain_line chain_psrr} {
         set text [dict get $decks $name]
         foreach line [list "Baverage vref 0 V = 0.5 * (v(e) + v(o4))" "Xs1cascode vdd o1 fd1 0 " \
-                "Xs1follower fd1 o1 i2 i2 " "abstol=1e-15"] {
+                "Xs1follower_1 fd1 o1 i2 i2 " "abstol=1e-15"] {
             if {[string first $line $text] < 0} {error "$name lacks \"$line\""}
         }
+        set units [circuit::addsub_units $sizes units]
+        expect_equal [llength [regexp -all -inline -line {^Xs1follower_\d+ fd1 o1 i2 i2 } $text]] $units \
+            "$name: follower units under the cascode"
         if {[string first "Vvref" $text] >= 0} {error "$name holds Vref"}
     }
     set line [dict get $decks chain_line]

@@ -63,7 +63,8 @@ proc stage::rows {sizes} {
     lappend input {*}[units Mcascode [circuit::count $sizes {cascode units}] $cascode_model \
         [circuit::length $sizes {cascode w}] [circuit::length $sizes {cascode l}] \
         {D OUT G VSS S X B VSS}]
-    set sink [list [views::cell Xmirror rk_mirror.sym rk_stage_mirror {IN DB OUT DA S VSS B VSS}]]
+    set sink [list [views::cell Xmirror rk_mirror.sym rk_stage_mirror {IN DB OUT DA S VSS B VSS}] \
+        [views::cell Xmirrorcap rk_mimcap.sym rk_stage_mirror_cap {TOP DB BOT VSS}]]
     lappend sink {*}[units Mamplifier [circuit::count $sizes {amplifier units}] $amplifier_model \
         [circuit::length $sizes {amplifier w}] [circuit::length $sizes {amplifier l}] \
         {D X G DA S VSS B VSS}]
@@ -96,11 +97,13 @@ proc stage::schematic {sizes} {
     foreach key {ma sa mb sb} {
         set $key [circuit::count $sizes [list pair $key]]
     }
-    set summary [format "pair rk_stage_pair (N = %g), mirror rk_stage_mirror (K = %d/%d),\
-        %d tail, %d load, %d amplifier and %d native cascode units, Miller rk_stage_miller (%g pF)\
-        behind a nulling element of %d nfet_01v8_lvt unit" \
+    set summary [format "pair rk_stage_pair (N = %g), mirror rk_stage_mirror (K = %d/%d) with\
+        rk_stage_mirror_cap (%g pF) on its diode, %d tail, %d load, %d amplifier and %d native\
+        cascode units, Miller rk_stage_miller (%g pF) behind a nulling element of %d\
+        nfet_01v8_lvt unit" \
         [expr {double($mb) * $sa / ($ma * $sb)}] \
         [circuit::count $sizes {mirror a}] [circuit::count $sizes {mirror b}] \
+        [circuit::length $sizes {mirror_cap c}] \
         [circuit::count $sizes {tail units}] [circuit::count $sizes {load units}] \
         [circuit::count $sizes {amplifier units}] [circuit::count $sizes {cascode units}] \
         [circuit::length $sizes {miller c}] [circuit::count $sizes {nulling units}]]

@@ -9,10 +9,10 @@ namespace eval decks {
     variable fixed_vref 0.605
 }
 
-# One add/subtract nfet in its own well, body on its source
-proc decks::addsub {name drain gate source sizes} {
-    return [circuit::mos $name $drain $gate $source $source [circuit::require $sizes {addsub model}] \
-        [circuit::length $sizes {addsub w}] [circuit::length $sizes {addsub l}]]
+# One add/subtract nfet of the sizes' units for KEY, each unit in its own well with its body on
+# its source
+proc decks::addsub {name drain gate source sizes key} {
+    return [circuit::addsub_device $name $drain $gate $source $sizes [circuit::addsub_units $sizes $key]]
 }
 
 # A subtract follower from OUT's level IN down to NEXT: its native cascode from VDD, gate on IN,
@@ -25,8 +25,8 @@ proc decks::subtract {name vdd in next drain half sizes} {
     } else {
         set drain $vdd
     }
-    lappend lines [addsub ${name}follower $drain $in $next $sizes]
-    lappend lines [addsub ${name}sink $next $half 0 $sizes]
+    lappend lines {*}[addsub ${name}follower $drain $in $next $sizes units]
+    lappend lines {*}[addsub ${name}sink $next $half 0 $sizes units]
     return $lines
 }
 
@@ -41,8 +41,9 @@ proc decks::law_current {name from to sizes key {scale ""}} {
 # The chain closed through an ideal core and averaging: nodes half, i1..i4, o1..o4, vref.
 # With OPEN, Vref is held at its value at tt, 27 degC in the sizing report instead, so that the
 # chain has one operating point; closed, it also has one with every stage off. SCALE names a
-# node whose voltage multiplies the ideal currents.
-proc decks::chain {stage sizes {open 0} {scale ""}} {
+# node whose voltage multiplies the ideal currents. With PROBED, each stage's FB is node fbK,
+# joined to its OUT by a Middlebrook probe (decks::probe).
+proc decks::chain {stage sizes {open 0} {scale ""} {probed 0}} {
     variable fixed_vref
     variable stages
     set after [circuit::require $sizes {chain subtract_after}]
@@ -59,11 +60,16 @@ proc decks::chain {stage sizes {open 0} {scale ""}} {
         lappend lines "Baverage vref 0 V = 0.5 * (v(e) + v(o$stages))"
     }
     lappend lines "* add/subtract path"
-    lappend lines [addsub divtop vref vref half $sizes]
-    lappend lines [addsub divbottom half half 0 $sizes]
+    lappend lines {*}[addsub divtop vref vref half $sizes divider_units]
+    lappend lines {*}[addsub divbottom half half 0 $sizes divider_units]
     set input half
     for {set index 1} {$index <= $stages} {incr index} {
-        lappend lines "Xstage$index vdd 0 $input o$index o$index bias $stage"
+        if {$probed} {
+            lappend lines "Xstage$index vdd 0 $input fl$index o$index bias $stage" \
+                {*}[probe fb$index fl$index o$index $index]
+        } else {
+            lappend lines "Xstage$index vdd 0 $input o$index o$index bias $stage"
+        }
         if {$index in $after} {
             set next i[expr {$index + 1}]
             lappend lines {*}[subtract s$index vdd o$index $next fd$index half $sizes]
@@ -75,10 +81,16 @@ proc decks::chain {stage sizes {open 0} {scale ""}} {
     return $lines
 }
 
+# Middlebrook probe K between a stage's OUT and its FB pin (node PIN): Vz in series, with FB on
+# its plus side, Vl to read the current into the pin and Iz into FB. It stays at zero until the
+# control script turns one source on.
+proc decks::probe {fb pin out index} {
+    return [list "Vl$index $fb $pin 0" "Vz$index $fb $out dc 0 ac 0" "Iz$index 0 $fb dc 0 ac 0"]
+}
+
 # Each stage again at the chain's levels, with its loop opened at FB by a Middlebrook
-# probe (Vz in series, Iz into FB) and its real load: the follower where one follows and the
-# next stage with its own loop closed. The probes stay at zero until the control script turns
-# one on.
+# probe and its real load: the follower where one follows and the next stage with its own loop
+# closed. Each copy's input is an ideal copy of its level in the chain.
 proc decks::stage_loop {stage sizes} {
     variable stages
     set after [circuit::require $sizes {chain subtract_after}]
@@ -96,9 +108,7 @@ proc decks::stage_loop {stage sizes} {
         }
         lappend lines "Ein$index tin$index 0 $level 0 1"
         lappend lines "Xdut$index vdd 0 tin$index tfl$index tout$index tbias $stage"
-        lappend lines "Vl$index tfb$index tfl$index 0"
-        lappend lines "Vz$index tfb$index tout$index dc 0 ac 0"
-        lappend lines "Iz$index 0 tfb$index dc 0 ac 0"
+        lappend lines {*}[probe tfb$index tfl$index tout$index $index]
         if {$index < $stages} {
             set load tout$index
             if {$index in $after} {
@@ -111,12 +121,14 @@ proc decks::stage_loop {stage sizes} {
     return $lines
 }
 
-proc decks::stage_loop_control {{prefix ""}} {
+# Two AC runs a probe, each stage's in turn, into loopK_v.txt and loopK_i.txt. OUT and FB name
+# each probe's nodes without its stage number.
+proc decks::stage_loop_control {{prefix ""} {out tout} {fb tfb}} {
     variable stages
     set lines [list .control "set num_threads=1" "set wr_singlescale" op]
     for {set index 1} {$index <= $stages} {incr index} {
         foreach {kind source vectors} [list \
-            v vz$index "vr(tout$index) vi(tout$index) vr(tfb$index) vi(tfb$index)" \
+            v vz$index "vr($out$index) vi($out$index) vr($fb$index) vi($fb$index)" \
             i iz$index "real(i(vz$index)) imag(i(vz$index)) real(i(vl$index)) imag(i(vl$index))"] {
             lappend lines "alter $source acmag=1" "ac dec 20 0.1 1e9" \
                 "wrdata ${prefix}loop${index}_$kind.txt $vectors" "alter $source acmag=0"
@@ -153,9 +165,39 @@ proc decks::chain_step {stage sizes} {
     return $lines
 }
 
-proc decks::header {title includes} {
-    set lines [list $title ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"]
-    foreach cell $includes {
+# The stage of its exported netlist NETLIST (the text of cells/rk_ptat_stage.spice) as a
+# subcircuit named NAME. It places the stage's primitives by their own names, so that signoff
+# gives them their extracted netlists, while rk_ptat_stage itself takes its cells' schematics.
+proc decks::laid_stage {netlist name} {
+    set lines {}
+    set state before
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase {^\.subckt\s+rk_ptat_stage\s+(.*)$} $line -> ports]} {
+            if {$state ne "before"} {
+                error "decks: the stage netlist defines rk_ptat_stage twice"
+            }
+            set state inside
+            lappend lines ".subckt $name [string trim $ports]"
+        } elseif {$state eq "inside" && [regexp -nocase {^\.ends} $line]} {
+            set state after
+            lappend lines ".ends $name"
+        } elseif {$state eq "inside" && [regexp {^[Xx]} $line]} {
+            lappend lines $line
+        } elseif {$state eq "inside" && ![regexp {^\s*(\*|$)} $line]} {
+            error "decks: the stage netlist has a line that is no instance: \"$line\""
+        }
+    }
+    switch $state {
+        before {error "decks: the stage netlist has no .subckt rk_ptat_stage"}
+        inside {error "decks: the stage netlist has no .ends"}
+    }
+    return $lines
+}
+
+# The library and cell lines under a deck's title
+proc decks::header_includes {cells} {
+    set lines [list ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"]
+    foreach cell $cells {
         lappend lines ".include cells/$cell.spice"
     }
     return $lines
@@ -182,47 +224,75 @@ proc decks::settling {prepare nodes} {
     return $lines
 }
 
-# The five bench decks as a dict of name to text
-proc decks::all {sizes} {
-    set stage rk_ptat_stage
-    set cells {rk_ptat_stage rk_stage_pair rk_stage_mirror rk_stage_miller}
+# The stage's primitive cells, as the stage's sizes name them
+proc decks::stage_cells {sizes} {
+    set cells {rk_stage_pair rk_stage_mirror rk_stage_miller}
+    if {[dict exists $sizes stage mirror_cap]} {
+        lappend cells rk_stage_mirror_cap
+    }
+    return $cells
+}
+
+# The bench decks as a dict of name to text. Given the stage's exported netlist NETLIST, the two
+# benches of the closed chain, chain_loop and chain_step, also get a twin, NAME_laid, on a copy of
+# the stage whose primitives signoff takes from their layouts.
+proc decks::all {sizes {netlist ""}} {
+    set primitives [stage_cells $sizes]
     set note "* Generated by benches/rk_blocks/write_decks.tcl from sizing/sizes.tcl; do not edit"
+    set variants [list {} rk_ptat_stage [header_includes [concat rk_ptat_stage $primitives]] {} ""]
+    if {$netlist ne ""} {
+        set note_laid "* Generated by benches/rk_blocks/write_decks.tcl from sizing/sizes.tcl and the stage's exported netlist; do not edit"
+        lappend variants _laid rk_ptat_stage_laid [header_includes $primitives] \
+            [concat [list $note_laid "* the stage, its pair, mirror and caps from their layouts"] \
+                [laid_stage $netlist rk_ptat_stage_laid]] ", the stage's primitives as laid out"
+    }
     # The divider carries tens of pA when cold, so gmin must stay far under its conductance
     set options ".options gmin=1e-14 reltol=1e-4"
-    set result {}
-
-    set lines [header "stage_loop: loop gain of each PTAT stage at its chain level, broken at FB" $cells]
-    lappend lines $note $options "Vdd vdd 0 {vdd}" {*}[stage_loop $stage $sizes] {*}[stage_loop_control] .end
-    dict set result stage_loop [join $lines \n]\n
-
-    set lines [header "stage_step: stage 1 as a follower from input steps of +0.2 V and -0.2 V" $cells]
-    lappend lines $note $options "Vdd vdd 0 {vdd}" {*}[stage_step $stage $sizes] ".options method=gear"
-    lappend lines {*}[settling {op "let up_op = v(toutup)" "let down_op = v(toutdown)"} \
-        {up toutup op1.up_op down toutdown op1.down_op}]
-    dict set result stage_step [join $lines \n]\n
-
     # The supply benches resolve the divider's picoamperes when cold: with the default abstol of
     # 1 pA the operating point at ss, -40 degC counts the divider as balanced 30 mV off its level
     set supply_options ".options gmin=1e-14 reltol=1e-4 abstol=1e-15"
-
     lassign [circuit::op_recovery] recovery_options recovery
-    set lines [header "chain_step: the four stages and the add/subtract path from a 10 us supply ramp" $cells]
-    lappend lines $note $supply_options "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})" {*}[chain_step $stage $sizes] $recovery_options
-    # The transient op takes the sources at time zero, where the ramps start from nothing, so the
-    # ramps are held at their end for the reference op and put back for the transient
-    lappend lines {*}[settling [list "let vsupply = @vdd\[dc\]" \
-        "alter @vdd\[pwl\] = \[ 0 \$&vsupply 1 \$&vsupply \]" "alter @vramp\[pwl\] = \[ 0 1 1 1 \]" \
-        $recovery op "let vref_op = v(vref)" \
-        "alter @vdd\[pwl\] = \[ 0 0 10u \$&vsupply \]" "alter @vramp\[pwl\] = \[ 0 0 10u 1 \]"] \
-        {vref vref op1.vref_op}]
-    dict set result chain_step [join $lines \n]\n
+    set result {}
 
-    set lines [header "chain_line: Vref of the closed chain at 1.1 and 1.3 V, core and averaging ideal" $cells]
+    foreach {suffix stage includes body laid} $variants {
+        set top [expr {$suffix eq "" ? [list $note] : $body}]
+
+        if {$suffix eq ""} {
+            set lines [list "stage_loop: loop gain of each PTAT stage at its chain level, broken at FB" {*}$includes]
+            lappend lines {*}$top $options "Vdd vdd 0 {vdd}" {*}[stage_loop $stage $sizes] {*}[stage_loop_control] .end
+            dict set result stage_loop [join $lines \n]\n
+
+            set lines [list "stage_step: stage 1 as a follower from input steps of +0.2 V and -0.2 V" {*}$includes]
+            lappend lines {*}$top $options "Vdd vdd 0 {vdd}" {*}[stage_step $stage $sizes] ".options method=gear"
+            lappend lines {*}[settling {op "let up_op = v(toutup)" "let down_op = v(toutdown)"} \
+                {up toutup op1.up_op down toutdown op1.down_op}]
+            dict set result stage_step [join $lines \n]\n
+        }
+
+        set lines [list "chain_loop$suffix: loop gain of each PTAT stage in the chain, broken at its FB$laid" {*}$includes]
+        lappend lines {*}$top $options "Vdd vdd 0 {vdd}" {*}[chain $stage $sizes 1 "" 1] \
+            {*}[stage_loop_control "" o fb] .end
+        dict set result chain_loop$suffix [join $lines \n]\n
+
+        set lines [list "chain_step$suffix: the four stages and the add/subtract path from a 10 us supply ramp$laid" {*}$includes]
+        lappend lines {*}$top $supply_options "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})" {*}[chain_step $stage $sizes] $recovery_options
+        # The transient op takes the sources at time zero, where the ramps start from nothing, so the
+        # ramps are held at their end for the reference op and put back for the transient
+        lappend lines {*}[settling [list "let vsupply = @vdd\[dc\]" \
+            "alter @vdd\[pwl\] = \[ 0 \$&vsupply 1 \$&vsupply \]" "alter @vramp\[pwl\] = \[ 0 1 1 1 \]" \
+            $recovery op "let vref_op = v(vref)" \
+            "alter @vdd\[pwl\] = \[ 0 0 10u \$&vsupply \]" "alter @vramp\[pwl\] = \[ 0 0 10u 1 \]"] \
+            {vref vref op1.vref_op}]
+        dict set result chain_step$suffix [join $lines \n]\n
+    }
+
+    lassign [lrange $variants 1 2] stage includes
+    set lines [list "chain_line: Vref of the closed chain at 1.1 and 1.3 V, core and averaging ideal" {*}$includes]
     lappend lines $note $supply_options $recovery_options "Vdd vdd 0 {vdd}" {*}[chain $stage $sizes]
     lappend lines {*}[line_control $recovery]
     dict set result chain_line [join $lines \n]\n
 
-    set lines [header "chain_psrr: Vref's response to 1 V of AC on VDD, core and averaging ideal" $cells]
+    set lines [list "chain_psrr: Vref's response to 1 V of AC on VDD, core and averaging ideal" {*}$includes]
     lappend lines $note $supply_options $recovery_options "Vdd vdd 0 dc {vdd} ac 1" {*}[chain $stage $sizes]
     lappend lines {*}[psrr_control $recovery]
     dict set result chain_psrr [join $lines \n]\n

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Writes the stage_loop, stage_step, chain_step, chain_line and chain_psrr decks from sizing/sizes.tcl, into FOLDER when given
+# Writes the rk_blocks chain bench decks from sizing/sizes.tcl into FOLDER, and their twins on the laid-out primitives from the stage netlist STAGE
+# Usage: write_decks.tcl [FOLDER [STAGE]]
 
 set here [file dirname [file normalize [info script]]]
 if {[catch {
@@ -10,8 +11,15 @@ if {[catch {
     }
     source $sizes_file
     set folder [expr {[llength $argv] ? [lindex $argv 0] : $here}]
+    set stage [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $here .. .. cells rk_ptat_stage.spice]}]
+    if {![file readable $stage]} {
+        error "no readable stage netlist $stage"
+    }
+    set handle [open $stage]
+    set netlist [read $handle]
+    close $handle
     file mkdir $folder
-    dict for {name text} [decks::all $sizes] {
+    dict for {name text} [decks::all $sizes $netlist] {
         set handle [open [file join $folder $name.spice] w]
         puts -nonewline $handle $text
         close $handle

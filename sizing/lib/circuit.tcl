@@ -114,7 +114,7 @@ proc circuit::stage {name sizes {held {}}} {
     lassign [load_unit $sizes] lw ll
     lappend lines {*}[parallel load out {*}$supply(loads) [lindex $supply(loads) 1] $tmodel $lw $ll \
         [count $sizes {load units}]]
-    set side [format %.2f [expr {sqrt([length $sizes {miller c}] * 1000 / 2.0)}]]
+    set side [mim_side [length $sizes {miller c}]]
     if {[dict exists $sizes nulling]} {
         if {$place ne "amplifier"} {
             error "circuit: the nulling element needs the native cascode on the amplifier"
@@ -124,8 +124,17 @@ proc circuit::stage {name sizes {held {}}} {
     } else {
         lappend lines "Xmiller da out [model cap_mim_m3_1] w=$side l=$side"
     }
+    if {[dict exists $sizes mirror_cap]} {
+        set side [mim_side [length $sizes {mirror_cap c}]]
+        lappend lines "* mirror node cap" "Xmirrorcap db vss [model cap_mim_m3_1] w=$side l=$side"
+    }
     lappend lines ".ends $name"
     return [join $lines \n]
+}
+
+# Side in um of one square MIM plate of C pF at 2 fF/um2
+proc circuit::mim_side {c} {
+    return [format %.2f [expr {sqrt($c * 1000 / 2.0)}]]
 }
 
 # The load's unit W and L: its own where the sizes give them, else the tail's. A longer load
@@ -164,22 +173,39 @@ proc circuit::cascode_place {sizes} {
     return $place
 }
 
-# An add/subtract subcircuit of two equal nfets, each {name drain gate source}. Each sits in its
-# own well with its body on its source (the design), or with every body at VSS for comparison.
-# EXTRA lines go in before .ends.
-proc circuit::addsub_pair {name ports upper lower sizes {extra {}}} {
-    set w [length $sizes {addsub w}]
-    set l [length $sizes {addsub l}]
-    set device [require $sizes {addsub model}]
+# Units of each add/subtract device: the divider's from addsub.divider_units, the followers' and
+# sinks' from addsub.units, one each where the sizes give none
+proc circuit::addsub_units {sizes key} {
+    if {![dict exists $sizes addsub $key]} {
+        return 1
+    }
+    return [count $sizes [list addsub $key]]
+}
+
+# One add/subtract device of UNITS parallel units, each in its own well with its body on its
+# source (the design), or with every body at VSS for comparison
+proc circuit::addsub_device {role drain gate source sizes units} {
     set body [expr {[dict exists $sizes addsub body] ? [dict get $sizes addsub body] : "source"}]
     if {$body ni {source vss}} {
         error "circuit: addsub.body must be source or vss, not \"$body\""
     }
+    set well [expr {$body eq "source" ? $source : "vss"}]
+    set model [require $sizes {addsub model}]
+    set w [length $sizes {addsub w}]
+    set l [length $sizes {addsub l}]
+    if {$units == 1} {
+        return [list [mos $role $drain $gate $source $well $model $w $l]]
+    }
+    return [parallel ${role}_ $drain $gate $source $well $model $w $l $units]
+}
+
+# An add/subtract subcircuit of two equal devices, each {name drain gate source}, of UNITS
+# units each. EXTRA lines go in before .ends.
+proc circuit::addsub_pair {name ports upper lower sizes units {extra {}}} {
     set lines [list ".subckt $name $ports"]
     foreach device_ports [list $upper $lower] {
         lassign $device_ports role drain gate source
-        set well [expr {$body eq "source" ? $source : "vss"}]
-        lappend lines [mos $role $drain $gate $source $well $device $w $l]
+        lappend lines {*}[addsub_device $role $drain $gate $source $sizes $units]
     }
     lappend lines {*}$extra ".ends $name"
     return [join $lines \n]
@@ -187,17 +213,19 @@ proc circuit::addsub_pair {name ports upper lower sizes {extra {}}} {
 
 # Two equal nfets from VREF make HALF
 proc circuit::divider {name sizes} {
-    return [addsub_pair $name "vref half vss" {top vref vref half} {bottom half half vss} $sizes]
+    return [addsub_pair $name "vref half vss" {top vref vref half} {bottom half half vss} $sizes \
+        [addsub_units $sizes divider_units]]
 }
 
 # Source follower whose Vgs is the divider's Vref/2, on a sink that copies the divider's current.
 # Where the sizes give addsub.cascode, a native from VDD with its gate on IN holds the follower's
 # drain one native Vgs from IN (node FD), so that the follower's Vds does not follow VDD.
 proc circuit::subtract {name sizes} {
+    set units [addsub_units $sizes units]
     if {![dict exists $sizes addsub cascode]} {
-        return [addsub_pair $name "vdd in out half vss" {follower vdd in out} {sink out half vss} $sizes]
+        return [addsub_pair $name "vdd in out half vss" {follower vdd in out} {sink out half vss} $sizes $units]
     }
-    return [addsub_pair $name "vdd in out half vss" {follower fd in out} {sink out half vss} $sizes \
+    return [addsub_pair $name "vdd in out half vss" {follower fd in out} {sink out half vss} $sizes $units \
         [list [addsub_cascode cascode vdd in fd vss $sizes]]]
 }
 

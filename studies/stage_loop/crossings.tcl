@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
-# The stage_loop and chain_step benches at the crossings: ss cold and ff hot at 1.1 V, each with
-# the MIM cap at its low and high corner. ngspice runs in the kit's mode, as rk_blocks does.
+# The stage_loop, chain_loop and chain_step benches and their twins on the laid-out primitives
+# at the crossings: ss cold and ff hot at 1.1 V, each with the MIM cap at its low and high
+# corner. ngspice runs in the kit's mode, as rk_blocks does. The twins take the primitives'
+# netlists that `signoff extract signoff/rk_blocks.toml CELL` writes to build/extracted.
 
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
@@ -44,24 +46,39 @@ proc deck {bench fet cap temp vdd} {
     set text [read $handle]
     close $handle
     set text [regsub -line {^\.lib .*$} $text "[header $fet $cap]\n.temp $temp\n.param vdd=$vdd\n.option seed=1"]
-    return [string map [list ".include cells/" ".include $root/cells/"] $text]
+    if {![string match *_laid $bench]} {
+        return [string map [list ".include cells/" ".include $root/cells/"] $text]
+    }
+    foreach cell [regexp -all -inline -line {^\.include cells/(\S+)\.spice$} $text] {
+        if {[string match .include* $cell]} continue
+        set extracted [file join $root build extracted $cell.spice]
+        if {![file isfile $extracted]} {
+            error "no extracted netlist $extracted (run signoff extract signoff/rk_blocks.toml $cell)"
+        }
+        set text [string map [list ".include cells/$cell.spice" ".include $extracted"] $text]
+    }
+    return $text
 }
 
 set results {}
 foreach {fet temp} {ss -40 ff 125} {
     foreach cap {low high} {
-        foreach bench {stage_loop chain_step} {
+        foreach bench {stage_loop chain_loop chain_step chain_loop_laid chain_step_laid} {
             set name ${bench}_${fet}_${temp}_cap_$cap
             set run [file join $folder $name]
             file mkdir $run
+            if {[catch {deck $bench $fet $cap $temp 1.1} text]} {
+                puts stderr "crossings: $text"
+                exit 1
+            }
             set handle [open [file join $run run.sp] w]
-            puts $handle [deck $bench $fet $cap $temp 1.1]
+            puts $handle $text
             close $handle
             if {[catch {exec env SPICE_USERINIT_DIR=$folder sh -c "cd [list $run] && ngspice -b run.sp" 2>@1} log]} {
                 puts stderr "crossings: $name failed"
                 exit 1
             }
-            if {$bench eq "stage_loop"} {
+            if {[string match *_loop* $bench]} {
                 set stages {}
                 for {set k 1} {$k <= 4} {incr k} {
                     lappend stages [loop::margins [loop::response [file join $run loop${k}_v.txt] [file join $run loop${k}_i.txt]]]

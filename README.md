@@ -86,7 +86,8 @@ decks and sweeps to `build/sizing/`, and then writes `sizing/report.md` and `siz
 CI does not run it, because the committed report is the record. A missing tool, kit or corner, a failed run or a
 figure that is not a number stops it before either file is written. The stage schematic
 `xschem/rk_ptat_stage.sch`, its primitive cells and the chain benches of `benches/rk_blocks`
-(written by `benches/rk_blocks/write_decks.tcl`) are built from `sizing/sizes.tcl`.
+(written by `benches/rk_blocks/write_decks.tcl`, the laid twins also from the exported stage
+netlist) are built from `sizing/sizes.tcl`.
 
 Every ngspice run of the sizing, the studies and signoff starts in the kit's simulator mode
 (ngbehavior=hsa). The sizing and the study runners copy the kit's spinit into their run folders
@@ -100,5 +101,6 @@ from kit devices and the primitives' cells at the sizes of `sizing/ctat_sizes.tc
 `xschem/write_ctat.tcl` turns into their schematics. `signoff/rk_blocks.toml` holds them to
 their own rows on the schematic until they are laid out. `doc/ctat.md` describes the design and
 its results, and `studies/ctat` the attempts at the chain's bias law. The same configuration
-holds the PTAT stage to its loop, step and chain rows (`doc/ptat_stage.md`, and the compensations
-tried in `studies/stage_loop`).
+holds the PTAT stage to its loop, step and chain rows, on the primitives' schematics and, in the
+`_laid` twins, on their extracted layouts (`doc/ptat_stage.md`, and the compensations tried in
+`studies/stage_loop`).

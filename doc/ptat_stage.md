@@ -7,7 +7,8 @@ K/(K + 1) of the tail current on one unit, and side B takes FB and carries the r
 mirror's diode sits on side B and its K units on side A. The first stage's output (DA) drives a
 common-source nfet whose drain is cascoded by native nfet_03v3_nvt devices with their gates at
 VSS, and a pfet from the bias line loads OUT. A MIM cap from OUT back to DA, through a
-nulling element, sets the dominant pole.
+nulling element, sets the dominant pole, and a second MIM cap holds the mirror's diode (DB) to
+VSS.
 
 The native's negative Vgs is what lets the cascode work with its gate on VSS. It holds the
 amplifier's drain (X) at 3 kT/q or more with no bias line, and the first stage's drains stay at
@@ -31,7 +32,7 @@ the supply.
 ## Sizes
 
 The sizes come from the sizing study and live in `sizing/sizes.tcl`, which `sizing/run.tcl`
-writes. The cell table (`renkit/cells.tcl`) makes the stage's three primitive cells from it, and
+writes. The cell table (`renkit/cells.tcl`) makes the stage's four primitive cells from it, and
 `xschem/write_stage.tcl` writes `xschem/rk_ptat_stage.sch` from it, so a new sizing run flows
 into the layouts and the schematic with `make views`. The test `tests/t_stage_schematic.tcl`
 holds the exported stage netlist, with its cells, equal to the netlist the study simulated.
@@ -44,11 +45,12 @@ holds the exported stage netlist, with its cells, equal to the netlist the study
 | amplifier | nfet_01v8_lvt | 1 unit of 4/1 um |
 | cascode | nfet_03v3_nvt | 2 units of 3/0.59 um, gates at VSS |
 | load | pfet_01v8_lvt | 1 unit of 4/8 um |
+| mirror cap | `rk_stage_mirror_cap` | 0.3 pF from DB to VSS, one plate of 12.09 um |
 | Miller cap | `rk_stage_miller` | 0.25 pF |
 | nulling element | nfet_01v8_lvt | 1 unit of 1.1/1.1 um from DA to the cap, gate on NG |
 | its replica | nfet_01v8_lvt | 1 unit of 1.1/1.1 um from NG to Y, diode connected |
-| DA's level copy | nfet_01v8_lvt | 1.1/1 um from Y to VSS, diode connected |
-| bias copy | pfet_01v8_lvt | 2/16 um from VDD to NG, gate on BIAS |
+| DA's level copy | nfet_01v8_lvt | 0.77/1 um from Y to VSS, diode connected |
+| bias copy | pfet_01v8_lvt | 1.4/16 um from VDD to NG, gate on BIAS |
 
 Every size sits inside one of the kit's model bins, or on an edge where the two bins agree within
 1 % (sizing report, section "Model bins"). The native cascodes sit just inside the lower L bin,
@@ -56,7 +58,7 @@ because at 0.6 um the kit's mode takes the upper bin, where the native carries a
 current, and in that bin the amplifier runs out of drain voltage when cold (`studies/native_bin`).
 
 The bias is 50 nA a unit at 27 °C and must rise as T², so one stage draws 200 nA at 27 °C, and
-the nulling element's bias copy about 14 nA more. The tail unit is also the load's and the bias
+the nulling element's bias copy 10.8 nA more (ngspice op of `stage_loop` at tt, 1.2 V). The tail unit is also the load's and the bias
 diode's, so the diode that feeds BIAS must be a 4/8 um pfet_01v8_lvt (the core's present BIAS
 device is a 12/6 um unit, which the bandgap's assembly has to reconcile). The stage has no
 layout yet.
@@ -65,11 +67,13 @@ layout yet.
 
 A plain Miller cap cannot hold this stage. The second stage runs on one 50 nA unit, so its gm
 (about 1.4 uS) puts the right-half-plane zero below the crossover, and the stage of sizing part 1
-had -50 to -61 degrees of phase margin. The cap therefore sits behind a nulling resistance of
-about 2 Mohm at 27 °C. That resistance is the channel of an nfet in weak inversion at zero Vds,
+had -50 to -61 degrees of phase margin. The cap therefore sits behind a nulling resistance,
+2.4 Mohm at tt, 1.2 V, 27 °C (3.6 Mohm at -40 °C and 1.6 Mohm at 125 °C; ngspice op of
+`stage_loop` at this issue's sizes). That resistance is the channel of an nfet in weak inversion at zero Vds,
 VT over its forward current. Its gate (NG) sits one Vgs above Y, which a level device holds at
 DA's voltage, and a small pfet copy of the bias line feeds both. The forward current therefore
-follows the bias as T², and the resistance falls as 1/T, the way 1/gm of the amplifier does.
+follows the bias as T², and the resistance falls with temperature, the way 1/gm of the
+amplifier does.
 
 The cap is small on purpose. After a supply ramp every stage swings to a rail, and each time DA
 crosses its range the cap moves OUT. With 1 pF and 1 Mohm the margins were wide, yet the closed
@@ -79,35 +83,61 @@ resistance, and with the earlier N = 15, K = 4 stage the margins peaked sharply 
 must not be changed without rerunning `stage_loop`. The copy was 2/7 um under a 4/4 um bias
 diode. Under the 4/8 um diode of the supply fix (section "Supply rejection") a 2/7 um copy
 carries 2.4 times as much, and under an 8/8 um diode 1.5 times, which cost the stage loop 25 to
-30 degrees; the copy is now 2/16 um, which carries what 2/7 um did
-(`studies/chain_line/attempts.md`).
+30 degrees (`studies/chain_line/attempts.md`). The copy is now 1.4/16 um and the level device
+0.77/1 um, which raise the resistance to hold the in-chain phase margin with the mirror cap
+below.
 
 The sizing fit now screens every candidate on the `stage_loop` deck and, of two within 5 ppm/K,
 takes the one that drifts less at sf and fs. That moved the stage from N = 15, K = 4 with 4/2 um
 pair units to N = 28, K = 2 with 4/4 um units. The first stage can sink at most K times its tail
 into DA, now 6 bias units against 20 before, so the kick through the Miller cap is smaller.
 
+The pair's layout adds what its schematic lacks: side B's 28 units couple FB, and S, which follows
+FB through side B's gates, into the mirror's diode (DB), and in the netlist that signoff extracts
+the pair's n-well puts about 116 fF from S to the substrate. Through the mirror that coupling
+reaches DA near the crossover in the wrong sign. A 0.3 pF MIM cap (`rk_stage_mirror_cap`) from DB
+to VSS puts the mirror's pole under the crossover, so that above it side A alone drives DA. The
+add/subtract path feeds stages 2 and 3 from a subtract follower's source, and stage 1 from the
+divider's middle. With one unit each these carried tens of picoamperes when cold and left those
+inputs floating at the crossover, where side A's gate couples them to the stage's own S. Each
+follower and sink is therefore 10 units and each divider device 20; the add/subtract path then
+draws 0.892 uA at ff, 125 °C, 1.3 V against its budget of 1.0 uA (sizing report, section
+"Headroom").
+
 | bench | what it runs | rows |
 |---|---|---|
-| `stage_loop` | each of the four stages at its level in the chain, loop opened at FB by a Middlebrook probe, with the subtract follower and the next stage as its load | `stage_pm` (at least 45 deg), `stage_gm` (at least 10 dB) |
+| `stage_loop` | each of the four stages at its level in the chain, loop opened at FB by a Middlebrook probe, on a copy whose IN an ideal source holds at its chain level, with a subtract follower and the next stage as its load | `stage_pm` (at least 45 deg), `stage_gm` (at least 10 dB) |
+| `chain_loop` | the same four loops opened at FB inside the chain itself, with Vref held at 0.605 V, so that each IN is driven as the chain drives it | `chain_pm` (at least 45 deg), `chain_gm` (at least 10 dB) |
 | `stage_step` | stage 1 as a follower, its input stepped by +0.2 V and -0.2 V at 5 us and back at 40 us | `stage_ripple` (at most 1 mV from 80 to 100 us) |
 | `chain_step` | the four stages and the add/subtract path with the core and averaging ideal, VDD ramped from 0 in 10 us | `chain_ripple` (at most 2 mV), `chain_started` (at most 5 mV against the operating point) |
 | `chain_line` | the same closed chain at 1.1 and 1.3 V, an operating point at each | `chain_line` (at most 4 mV/V) |
 | `chain_psrr` | the same closed chain, AC of 1 V on VDD about its operating point | `chain_psrr_dc` and `chain_psrr_1k` (at least 48 dB at 0.1 Hz and 1 kHz) |
+| `chain_loop_laid`, `chain_step_laid` | the same decks on `rk_ptat_stage_laid`, a copy of the stage's exported netlist inside the deck, so that signoff gives its pair, mirror and caps the netlists extracted from their layouts | the rows above with `_laid` |
 
-The decks are written by `benches/rk_blocks/write_decks.tcl` from `sizing/sizes.tcl`. On the
-schematic (`signoff run signoff/rk_blocks.toml`, in the kit's mode at issue 22's sizes, 30
-points each) the least phase margin is 77.4 degrees (fs, 125 °C, 1.1 V) and the least gain
-margin 15.5 dB (sf, 125 °C, 1.3 V). After the ±0.2 V steps stage 1 settles to within 3.4 uV.
-After the supply ramp the chain's error is at most 0.51 mV, and its Vref ripple from 80 to
-100 us is at most 2.99 mV at ss, -40 °C, 1.3 V, the one point that misses `chain_ripple`'s
-2 mV; the other 29 hold it (2.24 mV there in ngspice's own mode, issue 17's run). There
-the chain swings until about 60 us, and then the add/subtract divider, which carries
-picoamperes when cold, is still settling (`studies/chain_line/attempts.md`). With the 4/4 um
-tail unit of issue 16 that point held 0.68 mV; the longer unit of the supply fix moves the
-start-up swings later. With the earlier stage (N = 15, K = 4) the chain relaxed at fs, -40 °C,
-and the studies trace that to the same divider (`studies/stage_loop/attempts.md`). The
-add/subtract path still needs a divider that settles when cold.
+`stage_loop`'s margins hold only under its ideal drive. In the chain a subtract follower's
+source drives stages 2 and 3, and the divider's middle stage 1, and their impedance near the
+crossover takes gain margin away, which `chain_loop` measures; the layout's capacitance, which
+the primitives' schematics lack, is in the `_laid` twins only.
+
+The decks are written by `benches/rk_blocks/write_decks.tcl` from `sizing/sizes.tcl`, and the
+laid twins also from the exported stage netlist. In issue 29's run (`signoff run
+signoff/rk_blocks.toml`, in the kit's mode, 30 points each), on the schematics:
+
+- `stage_loop`: least phase margin 69.2 degrees (sf, -40 °C, 1.1 V), least gain margin 11.8 dB
+  (sf, 125 °C, 1.3 V);
+- `chain_loop`: least phase margin 56.7 degrees (sf, -40 °C, 1.3 V); the gain margin misses 10 dB
+  at 12 points, least 3.94 dB (sf, 125 °C, 1.3 V);
+- `stage_step`: stage 1 settles to within 0.09 uV after the ±0.2 V steps;
+- `chain_step`: Vref ripple from 80 to 100 us at most 1.09 mV and error at most 0.05 mV (both at
+  ss, -40 °C, 1.3 V).
+
+With the pair, mirror and caps as laid out:
+
+- `chain_loop_laid`: at least 47.0 degrees (fs, 27 °C, 1.3 V) and 12.2 dB (sf, 27 °C, 1.3 V);
+- `chain_step_laid`: error at most 0.45 mV; the ripple misses 2 mV at ss, -40 °C, 4.23 mV at
+  1.1 V and 2.46 mV at 1.3 V, and holds at the other 28 points.
+
+No row runs these benches under mismatch yet.
 
 ### Operating points in the kit's mode
 
@@ -116,7 +146,8 @@ starts it and as the kit's models were checked. In that mode ngspice starts each
 temperature sweep afresh rather than from the point before (seven Newton iterations a point
 against two with the mode unset, on a three-device deck), so a sweep down from 125 °C no longer
 carries the chain's live state to the cold end. The closed chain also has a second operating
-point with every stage off and Vref near 0.29 V, and its cold divider carries picoamperes. Each
+point with every stage off and Vref near 0.29 V, and its cold divider carries little current (the
+add/subtract path draws 2.16 nA in all at ss, -40 °C, 1.1 V, sizing report, section "Headroom"). Each
 bench therefore finds its operating point at the run's own temperature:
 
 | bench | how its operating point is found |
@@ -149,16 +180,15 @@ followers carrying about 70 % of it and the tails the rest. Two changes bring th
   channel-length modulation. An 8/8 um unit halves it again, but its gates load the bias line
   so much that the ramp bench's 30 nA at -40 °C slews it for about 100 us.
 
-The nulling element's bias copy became 2/16 um, which carries what the 2/7 um copy did under
-the 4/4 um diode. The sizing fit drops any candidate whose line exceeds 4 mV/V at any corner and
+The sizing fit drops any candidate whose line exceeds 4 mV/V at any corner and
 temperature end, and reports its DC rejection (sizing report, section "Supply rejection", which
 also holds each path's share and the attempts).
 
-On the schematic (`signoff run signoff/rk_blocks.toml`, in the kit's mode at issue 22's sizes)
-the chain's line is at most 3.25 mV/V (sf, 125 °C), so `chain_line` is met at all 15 points. The
-rejection is at least 48 dB at 26 of 30 points and misses at 1.1 V: 42.31 dB at sf, 125 °C,
-42.50 dB at sf, -40 °C, 46.01 dB at sf, 27 °C and 47.10 dB at ss, 125 °C, at DC and at 1 kHz
-alike, within 0.02 dB of issue 17's run in ngspice's own mode. There stage
+On the schematic (issue 29's `signoff run signoff/rk_blocks.toml`, in the kit's mode) the
+chain's line is at most 3.19 mV/V (sf, 125 °C), so `chain_line` is met at all 15 points. The
+rejection is at least 48 dB at 26 of 30 points and misses at 1.1 V: 42.51 dB at sf, 125 °C,
+42.58 dB at sf, -40 °C, 46.14 dB at sf, 27 °C and 47.28 dB at ss, 125 °C, at DC and at 1 kHz
+alike. There stage
 1's tail (cold: its input is the chain's Vref/2 and the pair's Vsg is 0.7 V) and stage 4's (hot:
 its input is the top of the chain) keep only about five thermal voltages of Vds, and in weak
 inversion the drain term (1 - exp(-Vds/VT)) then moves about 0.3 per volt whatever the length.
@@ -166,16 +196,16 @@ A replica of the tail's Vds at a bias diode of each stage left the chain with ot
 high supply; a 4/2 um pair unit lowers the pair's Vsg but runs stage 3's pair out of drain
 voltage at fs; less current (30 nA a unit gave 50.1 dB with the 8/8 um unit) reaches the rows
 and is the lever left to sizing part 2, which sets the stage current from the noise bandwidth
-(`studies/chain_line/attempts.md`). The sizing's three-point DC slope gives 42.3 dB at the
-worst point, the same as the bench's AC.
+(`studies/chain_line/attempts.md`). The sizing's three-point DC slope gives 42.5 dB at the
+worst point, the same as the bench's AC to 0.1 dB.
 
 ## Hand checks of the sizing figures
 
 The least headroom margin in the sizing report, 7 mV at stage 3's native cascode (sf, 1.1 V,
-60 °C), can be bracketed from the report's node table. The cascode's Vds is o3 less X. At 27 °C
-it is 0.333 - 0.247 = 86 mV against 3 kT/q of 77.6 mV, a margin of 8.4 mV, and at 125 °C
-0.470 - 0.356 = 114 mV against 102.9 mV, 11.1 mV. The reported 7 mV at 60 °C lies a little under
+65 °C), can be bracketed from the report's node table. The cascode's Vds is o3 less X. At 27 °C
+it is 0.332 - 0.247 = 85 mV against 3 kT/q of 77.6 mV, a margin of 7.4 mV, and at 125 °C
+0.469 - 0.356 = 113 mV against 102.9 mV, 10.1 mV. The reported 7 mV at 65 °C lies a little under
 both ends, as a margin that dips between them would. Side A of the same stage's pair at fs has
-the next least, 7 mV at 10 °C, against 8.7 mV at -40 °C (0.511 - 0.442 V) and 8.4 mV at 27 °C
-(0.475 - 0.389 V) from the same table. The sizing of issue 17, in ngspice's own mode with a
+the next least, 7 mV at 10 °C, against 8.7 mV at -40 °C (0.511 - 0.442 V) and 7.4 mV at 27 °C
+(0.474 - 0.389 V) from the same table. The sizing of issue 17, in ngspice's own mode with a
 4/0.6 um native, had its least margin, 8 mV, at that side A.

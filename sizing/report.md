@@ -9,12 +9,12 @@ This report is written by `tclsh sizing/run.tcl -kit sky130A -corners "tt ss ff"
 | N K | 56 |
 | subtractions s | 2, after stage 1 and 2 |
 | bias law of the chain | (T/300.15 K)^2, 50 nA a unit at 27 °C |
-| drift and Vref at 27 °C, tt, 1.2 V, ideal core | 19.4 ppm/K, 0.6045 V |
-| drift and Vref at 27 °C, ss, 1.2 V, ideal core | 34.9 ppm/K, 0.6008 V |
-| drift and Vref at 27 °C, ff, 1.2 V, ideal core | 26.4 ppm/K, 0.6087 V |
-| worst line of the chain, five corners, -40 to 125 °C | 3.25 mV/V (sf 125 °C) |
-| least DC rejection of the chain, five corners, 1.1 and 1.3 V | 42.3 dB (sf, 125 °C, 1.1 V) |
-| least headroom margin, five corners, 1.1 and 1.3 V | 7 mV (stage3.cascode, sf, 1.1 V, 60.0 °C) |
+| drift and Vref at 27 °C, tt, 1.2 V, ideal core | 21.2 ppm/K, 0.6041 V |
+| drift and Vref at 27 °C, ss, 1.2 V, ideal core | 36.9 ppm/K, 0.6004 V |
+| drift and Vref at 27 °C, ff, 1.2 V, ideal core | 25.6 ppm/K, 0.6083 V |
+| worst line of the chain, five corners, -40 to 125 °C | 3.19 mV/V (sf 125 °C) |
+| least DC rejection of the chain, five corners, 1.1 and 1.3 V | 42.5 dB (sf, 125 °C, 1.1 V) |
+| least headroom margin, five corners, 1.1 and 1.3 V | 7 mV (stage3.cascode, sf, 1.1 V, 65.0 °C) |
 
 ## Kit PNP
 
@@ -74,21 +74,21 @@ This run did not scan. It held N = 28, K = 2, 4/4 um pair units and the subtract
 
 | placement (after stage) | s | best N, K, pair L (um) | worst drift (ppm/K) | Vref at 27 °C, tt / ss / ff (V) | least margin at 1.2 V (mV) | holds the window and margins |
 |---|---|---|---|---|---|---|
-| 1, 2 | 2 | 28, 2, 4 | 34.9 | 0.605 / 0.601 / 0.609 | 8 | yes |
+| 1, 2 | 2 | 28, 2, 4 | 36.9 | 0.604 / 0.600 / 0.608 | 8 | yes |
 
 The 1 screened at both supplies and five corners (names give N, K, the pair unit's L and the placement):
 
 | candidate | worst drift at 1.2 V (ppm/K) | least margin (mV) | where | worst line (mV/V) | least DC rejection (dB) |
 |---|---|---|---|---|---|
-| n28_k2_l4_after1-2 | 34.9 | 7 | stage3.cascode, sf, 1.1 V, 60.0 °C | 3.25 (sf, 125 °C) | 42.3 (sf, 125 °C, 1.1 V) |
+| n28_k2_l4_after1-2 | 36.9 | 7 | stage3.cascode, sf, 1.1 V, 65.0 °C | 3.19 (sf, 125 °C) | 42.5 (sf, 125 °C, 1.1 V) |
 
 The chosen chain is N = 28 (side B has 28 units of side A's one, 4/4 um each), K = 2:1 and N K = 56, with s = 2 subtractions after stage 1 and 2. Its drift at each supply:
 
 | VDD | drift tt (ppm/K) | drift ss (ppm/K) | drift ff (ppm/K) | Vref at 27 °C, tt (V) | Vref at 27 °C, ss (V) | Vref at 27 °C, ff (V) |
 |---|---|---|---|---|---|---|
-| 1.1 V | 19.9 | 35.3 | 26.1 | 0.6043 | 0.6006 | 0.6086 |
-| 1.2 V | 19.4 | 34.9 | 26.4 | 0.6045 | 0.6008 | 0.6087 |
-| 1.3 V | 19.0 | 34.6 | 26.5 | 0.6047 | 0.6010 | 0.6089 |
+| 1.1 V | 21.7 | 37.3 | 25.3 | 0.6039 | 0.6001 | 0.6081 |
+| 1.2 V | 21.2 | 36.9 | 25.6 | 0.6041 | 0.6004 | 0.6083 |
+| 1.3 V | 20.8 | 36.6 | 25.7 | 0.6042 | 0.6005 | 0.6084 |
 
 Each stage's offset at 27 °C and its end-to-end slope, tt, 1.2 V:
 
@@ -103,50 +103,50 @@ The bias law sets the slope of every offset, so the core must hold it (a T^2 law
 
 | law | drift tt (ppm/K) | drift ss (ppm/K) | drift ff (ppm/K) |
 |---|---|---|---|
-| T^1.85 | 39.4 | 56.4 | 20.2 |
-| T^2.15 | 37.5 | 30.2 | 59.4 |
+| T^1.85 | 41.6 | 58.9 | 21.8 |
+| T^2.15 | 36.2 | 29.0 | 57.2 |
 
 Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/scan/*.sp`, `screen/*.sp` and `law*/*.sp`). The drift at sf and fs is in section "Stage loop" (the specification's drift row names tt, ss and ff). Not run here: mismatch, a real core, real averaging OTAs and the buffer.
 
 ## Stage loop
 
-Each stage is run again at its level in the chain (Vref held at 0.605 V, the benches' value for tt, 27 °C), with its loop opened at FB by a Middlebrook probe (two AC runs) and its real load: the subtract follower where one follows and the next stage with its own loop closed (deck text from `benches/rk_blocks/decks.tcl`, the same as the `stage_loop` bench). The Miller cap is 0.25 pF in series with 1 nfet_01v8_lvt of 1.1/1.1 um, whose gate sits one replica Vgs above a copy of DA's level, fed by a pfet_01v8_lvt of 2/16 um from the bias line. The fit drops a candidate whose least phase margin over the four stages falls under 45 degrees at tt, ss, ff, sf or fs, -40 or 125 °C, 1.1 or 1.3 V, and where two candidates lie within 5 ppm/K of each other at tt, ss and ff it takes the one that drifts less at sf and fs.
+Each stage is run again at its level in the chain (Vref held at 0.605 V, the benches' value for tt, 27 °C), with its loop opened at FB by a Middlebrook probe (two AC runs) and its real load: the subtract follower where one follows and the next stage with its own loop closed (deck text from `benches/rk_blocks/decks.tcl`, the same as the `stage_loop` bench). The Miller cap is 0.25 pF in series with 1 nfet_01v8_lvt of 1.1/1.1 um, whose gate sits one replica Vgs above a copy of DA's level, fed by a pfet_01v8_lvt of 1.4/16 um from the bias line. The fit drops a candidate whose least phase margin over the four stages falls under 45 degrees at tt, ss, ff, sf or fs, -40 or 125 °C, 1.1 or 1.3 V, and where two candidates lie within 5 ppm/K of each other at tt, ss and ff it takes the one that drifts less at sf and fs.
 
 | candidate | least phase margin (deg) | where (corner, V, °C, stage) | least gain margin (dB) | where | worst drift at sf and fs (ppm/K) |
 |---|---|---|---|---|---|
-| n28_k2_l4_after1-2 | 77.9 | fs, 1.1, 125, 4 | 15.6 | sf, 1.3, 125, 3 | 91.8 |
+| n28_k2_l4_after1-2 | 69.0 | sf, 1.1, -40, 3 | 11.8 | sf, 1.3, 125, 1 | 89.8 |
 
 The chosen chain, n28_k2_l4_after1-2, at each point (least over the four stages):
 
 | corner | VDD (V) | temperature (°C) | phase margin (deg) | gain margin (dB) | crossover (kHz) | DC loop gain (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1.1 | -40 | 101.3 (stage 3) | 16.2 (stage 3) | 729 | 77.4 |
-| tt | 1.1 | 125 | 81.7 (stage 3) | 15.7 (stage 3) | 870 | 77.5 |
-| tt | 1.3 | -40 | 101.1 (stage 3) | 16.4 (stage 3) | 711 | 77.5 |
-| tt | 1.3 | 125 | 81.6 (stage 3) | 15.7 (stage 3) | 883 | 77.9 |
-| ss | 1.1 | -40 | 100.2 (stage 3) | 15.7 (stage 3) | 756 | 77.2 |
-| ss | 1.1 | 125 | 82.0 (stage 4) | 15.8 (stage 3) | 869 | 79.6 |
-| ss | 1.3 | -40 | 100.3 (stage 3) | 16.1 (stage 3) | 726 | 77.3 |
-| ss | 1.3 | 125 | 81.9 (stage 3) | 15.8 (stage 3) | 892 | 80.0 |
-| ff | 1.1 | -40 | 101.8 (stage 3) | 16.5 (stage 3) | 709 | 75.2 |
-| ff | 1.1 | 125 | 81.5 (stage 3) | 15.9 (stage 1) | 864 | 73.7 |
-| ff | 1.3 | -40 | 101.6 (stage 3) | 16.6 (stage 3) | 700 | 75.3 |
-| ff | 1.3 | 125 | 81.4 (stage 3) | 15.9 (stage 4) | 875 | 74.2 |
-| sf | 1.1 | -40 | 98.9 (stage 3) | 16.6 (stage 3) | 854 | 78.3 |
-| sf | 1.1 | 125 | 84.9 (stage 4) | 15.7 (stage 3) | 894 | 79.0 |
-| sf | 1.3 | -40 | 99.4 (stage 3) | 16.5 (stage 3) | 992 | 78.4 |
-| sf | 1.3 | 125 | 86.2 (stage 3) | 15.6 (stage 3) | 949 | 79.4 |
-| fs | 1.1 | -40 | 99.1 (stage 2) | 17.0 (stage 1) | 627 | 56.7 |
-| fs | 1.1 | 125 | 77.9 (stage 4) | 16.0 (stage 4) | 826 | 62.9 |
-| fs | 1.3 | -40 | 95.7 (stage 1) | 17.5 (stage 1) | 561 | 56.8 |
-| fs | 1.3 | 125 | 78.2 (stage 4) | 15.9 (stage 4) | 827 | 63.6 |
+| tt | 1.1 | -40 | 112.3 (stage 3) | 13.8 (stage 4) | 763 | 77.4 |
+| tt | 1.1 | 125 | 87.1 (stage 4) | 13.3 (stage 4) | 692 | 77.4 |
+| tt | 1.3 | -40 | 116.3 (stage 3) | 13.8 (stage 4) | 704 | 77.5 |
+| tt | 1.3 | 125 | 87.9 (stage 4) | 13.2 (stage 4) | 703 | 77.9 |
+| ss | 1.1 | -40 | 98.8 (stage 3) | 13.4 (stage 3) | 1446 | 77.2 |
+| ss | 1.1 | 125 | 87.0 (stage 4) | 13.6 (stage 4) | 689 | 79.6 |
+| ss | 1.3 | -40 | 104.7 (stage 3) | 13.4 (stage 3) | 1359 | 77.2 |
+| ss | 1.3 | 125 | 88.6 (stage 4) | 13.3 (stage 4) | 710 | 80.0 |
+| ff | 1.1 | -40 | 118.2 (stage 2) | 13.7 (stage 4) | 601 | 75.1 |
+| ff | 1.1 | 125 | 86.4 (stage 4) | 13.1 (stage 4) | 688 | 73.6 |
+| ff | 1.3 | -40 | 117.5 (stage 2) | 13.7 (stage 4) | 596 | 75.2 |
+| ff | 1.3 | 125 | 87.1 (stage 4) | 13.0 (stage 4) | 697 | 74.1 |
+| sf | 1.1 | -40 | 69.0 (stage 3) | 13.2 (stage 3) | 2314 | 78.3 |
+| sf | 1.1 | 125 | 95.6 (stage 4) | 11.9 (stage 1) | 745 | 79.0 |
+| sf | 1.3 | -40 | 69.4 (stage 3) | 13.0 (stage 3) | 2358 | 78.4 |
+| sf | 1.3 | 125 | 100.1 (stage 4) | 11.8 (stage 1) | 806 | 79.3 |
+| fs | 1.1 | -40 | 99.1 (stage 2) | 14.0 (stage 4) | 421 | 56.6 |
+| fs | 1.1 | 125 | 77.6 (stage 4) | 13.8 (stage 4) | 646 | 62.7 |
+| fs | 1.3 | -40 | 94.5 (stage 2) | 14.2 (stage 4) | 402 | 56.7 |
+| fs | 1.3 | 125 | 78.2 (stage 4) | 13.7 (stage 4) | 651 | 63.4 |
 
 Drift of the chosen chain at the skewed corners, which the specification's drift row does not bind:
 
 | VDD | drift sf (ppm/K) | drift fs (ppm/K) |
 |---|---|---|
-| 1.1 V | 45.5 | 90.6 |
-| 1.3 V | 45.4 | 91.8 |
+| 1.1 V | 47.5 | 88.7 |
+| 1.3 V | 47.4 | 89.8 |
 
 Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/loop/*.sp`). The compensations tried before this one, with their margins and their recovery after a supply ramp, are in `studies/stage_loop/attempts.md`. Not run here: the large-step benches (`stage_step`, `chain_step`), which run in signoff on the schematic, and mismatch.
 
@@ -154,163 +154,163 @@ Made by `tclsh sizing/run.tcl` (decks `build/sizing/chain/loop/*.sp`). The compe
 
 The chosen chain runs at tt, ss, ff, sf and fs at 1.1 and 1.3 V, from -40 to 125 °C in 5 °C steps, with the same ideal core and averaging as the fit. For each saturated device the table gives the least margin over the sweep, Vds less 3 kT/q in mV, and the temperature where it falls. Tail and load are the pfet current sources, pair A and B the two sides from the common source to their drains, mirror out the mirror's output (its drain is DA), amplifier the second stage's nfet (drain X) and cascode the native from OUT to X. A sink, a follower and the follower's native cascode (from VDD to the follower's drain) of the add/subtract path follow each subtraction.
 
-The least margin of all is 7 mV (stage3.cascode at sf, 1.1 V, 60.0 °C).
+The least margin of all is 7 mV (stage3.cascode at sf, 1.1 V, 65.0 °C).
 
 | device | tt/1.1 | ss/1.1 | ff/1.1 | sf/1.1 | fs/1.1 | tt/1.3 | ss/1.3 | ff/1.3 | sf/1.3 | fs/1.3 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| stage1.tail | 170 (-40) | 89 (-40) | 250 (-40) | 39 (-40) | 306 (-40) | 369 (-40) | 287 (-40) | 450 (-40) | 236 (-40) | 505 (-40) |
-| stage1.pair_a | 248 (125) | 303 (125) | 193 (125) | 409 (125) | 89 (125) | 248 (125) | 304 (125) | 193 (125) | 410 (125) | 90 (125) |
-| stage1.pair_b | 247 (125) | 304 (125) | 191 (125) | 407 (125) | 90 (125) | 248 (125) | 305 (125) | 192 (125) | 408 (125) | 91 (125) |
+| stage1.tail | 170 (-40) | 89 (-40) | 251 (-40) | 39 (-40) | 306 (-40) | 369 (-40) | 288 (-40) | 450 (-40) | 236 (-40) | 505 (-40) |
+| stage1.pair_a | 247 (125) | 303 (125) | 193 (125) | 409 (125) | 89 (125) | 248 (125) | 304 (125) | 193 (125) | 409 (125) | 89 (125) |
+| stage1.pair_b | 247 (125) | 304 (125) | 191 (125) | 407 (125) | 90 (125) | 247 (125) | 304 (125) | 191 (125) | 408 (125) | 90 (125) |
 | stage1.mirror_out | 184 (125) | 208 (125) | 161 (125) | 152 (125) | 218 (125) | 185 (125) | 208 (125) | 161 (125) | 152 (125) | 218 (125) |
-| stage1.amplifier | 82 (-40) | 49 (-40) | 115 (-40) | 133 (-40) | 30 (-40) | 81 (-40) | 48 (-40) | 115 (-40) | 133 (-40) | 30 (-40) |
-| stage1.cascode | 142 (125) | 173 (125) | 111 (125) | 83 (125) | 210 (125) | 143 (125) | 174 (125) | 112 (125) | 83 (125) | 211 (125) |
-| stage1.load | 436 (125) | 441 (125) | 430 (125) | 445 (125) | 418 (125) | 635 (125) | 640 (125) | 629 (125) | 644 (125) | 618 (125) |
-| subtract1.sink | 126 (-40) | 124 (-40) | 127 (-40) | 123 (-40) | 128 (-40) | 126 (-40) | 124 (-40) | 128 (-40) | 123 (-40) | 129 (-40) |
-| subtract1.follower | 435 (-40) | 417 (-40) | 454 (-40) | 465 (-40) | 406 (-40) | 444 (-40) | 425 (-40) | 463 (-40) | 474 (-40) | 414 (-40) |
-| subtract1.cascode | 139 (125) | 163 (125) | 114 (125) | 113 (125) | 162 (125) | 322 (125) | 348 (125) | 296 (125) | 295 (125) | 346 (125) |
-| stage2.tail | 286 (-40) | 205 (-40) | 366 (-40) | 153 (-40) | 422 (-40) | 485 (-40) | 404 (-40) | 565 (-40) | 352 (-40) | 622 (-40) |
-| stage2.pair_a | 207 (125) | 262 (125) | 153 (125) | 368 (125) | 52 (125) | 207 (125) | 263 (125) | 154 (125) | 368 (125) | 52 (125) |
-| stage2.pair_b | 207 (125) | 263 (125) | 152 (125) | 366 (125) | 53 (125) | 207 (125) | 263 (125) | 152 (125) | 367 (125) | 53 (125) |
+| stage1.amplifier | 81 (-40) | 49 (-40) | 115 (-40) | 133 (-40) | 30 (-40) | 81 (-40) | 48 (-40) | 115 (-40) | 133 (-40) | 30 (-40) |
+| stage1.cascode | 142 (125) | 173 (125) | 111 (125) | 82 (125) | 210 (125) | 142 (125) | 174 (125) | 112 (125) | 83 (125) | 210 (125) |
+| stage1.load | 436 (125) | 441 (125) | 430 (125) | 445 (125) | 418 (125) | 635 (125) | 640 (125) | 629 (125) | 645 (125) | 618 (125) |
+| subtract1.sink | 125 (-40) | 123 (-40) | 127 (-40) | 122 (-40) | 128 (-40) | 125 (-40) | 124 (-40) | 127 (-40) | 123 (-40) | 128 (-40) |
+| subtract1.follower | 387 (-40) | 369 (-40) | 405 (-40) | 417 (-40) | 358 (-40) | 395 (-40) | 377 (-40) | 413 (-40) | 425 (-40) | 365 (-40) |
+| subtract1.cascode | 222 (125) | 245 (125) | 199 (125) | 196 (125) | 244 (125) | 407 (125) | 430 (125) | 382 (125) | 380 (125) | 430 (125) |
+| stage2.tail | 286 (-40) | 205 (-40) | 366 (-40) | 154 (-40) | 423 (-40) | 485 (-40) | 404 (-40) | 566 (-40) | 352 (-40) | 622 (-40) |
+| stage2.pair_a | 206 (125) | 261 (125) | 152 (125) | 367 (125) | 51 (125) | 207 (125) | 262 (125) | 153 (125) | 368 (125) | 51 (125) |
+| stage2.pair_b | 206 (125) | 262 (125) | 151 (125) | 366 (125) | 52 (125) | 206 (125) | 263 (125) | 151 (125) | 366 (125) | 52 (125) |
 | stage2.mirror_out | 185 (125) | 208 (125) | 161 (125) | 152 (125) | 218 (125) | 185 (125) | 208 (125) | 162 (125) | 152 (125) | 218 (125) |
-| stage2.amplifier | 74 (-40) | 41 (-40) | 106 (-40) | 124 (-40) | 23 (-40) | 73 (-40) | 41 (-40) | 106 (-40) | 124 (-40) | 22 (-40) |
-| stage2.cascode | 106 (125) | 136 (125) | 76 (125) | 46 (125) | 175 (125) | 106 (125) | 136 (125) | 77 (125) | 47 (125) | 176 (125) |
-| stage2.load | 476 (125) | 482 (125) | 470 (125) | 486 (125) | 456 (125) | 676 (125) | 682 (125) | 669 (125) | 686 (125) | 656 (125) |
-| subtract2.sink | 10 (-40) | 8 (-40) | 13 (-40) | 8 (-40) | 13 (-40) | 11 (-40) | 8 (-40) | 13 (-40) | 8 (-40) | 13 (-40) |
-| subtract2.follower | 452 (-40) | 434 (-40) | 471 (-40) | 482 (-40) | 423 (-40) | 460 (-40) | 441 (-40) | 479 (-40) | 490 (-40) | 430 (-40) |
-| subtract2.cascode | 172 (125) | 196 (125) | 146 (125) | 145 (125) | 193 (125) | 356 (125) | 382 (125) | 329 (125) | 329 (125) | 378 (125) |
-| stage3.tail | 400 (-40) | 319 (-40) | 479 (-40) | 267 (-40) | 528 (-40) | 599 (-40) | 519 (-40) | 678 (-40) | 466 (-40) | 728 (-40) |
-| stage3.pair_a | 162 (55) | 217 (60) | 108 (45) | 324 (70) | 7 (10) | 163 (55) | 218 (60) | 108 (45) | 325 (70) | 8 (10) |
-| stage3.pair_b | 164 (70) | 220 (80) | 109 (60) | 324 (85) | 12 (35) | 165 (70) | 221 (80) | 109 (60) | 325 (85) | 13 (35) |
+| stage2.amplifier | 73 (-40) | 41 (-40) | 106 (-40) | 124 (-40) | 23 (-40) | 73 (-40) | 41 (-40) | 106 (-40) | 124 (-40) | 22 (-40) |
+| stage2.cascode | 105 (125) | 135 (125) | 75 (125) | 46 (125) | 175 (125) | 105 (125) | 136 (125) | 76 (125) | 46 (125) | 175 (125) |
+| stage2.load | 477 (125) | 483 (125) | 470 (125) | 487 (125) | 457 (125) | 677 (125) | 682 (125) | 670 (125) | 687 (125) | 657 (125) |
+| subtract2.sink | 10 (-40) | 7 (-40) | 12 (-40) | 7 (-40) | 12 (-40) | 10 (-40) | 8 (-40) | 12 (-40) | 8 (-40) | 12 (-40) |
+| subtract2.follower | 404 (-40) | 386 (-40) | 422 (-40) | 434 (-40) | 375 (-40) | 411 (-40) | 393 (-40) | 429 (-40) | 441 (-40) | 381 (-40) |
+| subtract2.cascode | 255 (125) | 278 (125) | 231 (125) | 230 (125) | 276 (125) | 441 (125) | 465 (125) | 415 (125) | 414 (125) | 462 (125) |
+| stage3.tail | 400 (-40) | 320 (-40) | 480 (-40) | 268 (-40) | 529 (-40) | 599 (-40) | 519 (-40) | 679 (-40) | 466 (-40) | 728 (-40) |
+| stage3.pair_a | 161 (55) | 216 (65) | 107 (45) | 323 (70) | 7 (10) | 162 (55) | 217 (65) | 107 (45) | 324 (70) | 7 (10) |
+| stage3.pair_b | 163 (75) | 219 (80) | 108 (65) | 323 (85) | 11 (35) | 164 (75) | 220 (80) | 108 (65) | 324 (90) | 12 (35) |
 | stage3.mirror_out | 185 (125) | 208 (125) | 161 (125) | 152 (125) | 218 (125) | 185 (125) | 208 (125) | 162 (125) | 152 (125) | 218 (125) |
 | stage3.amplifier | 63 (-40) | 32 (-40) | 94 (-40) | 111 (-40) | 14 (-40) | 63 (-40) | 32 (-40) | 94 (-40) | 111 (-40) | 14 (-40) |
-| stage3.cascode | 64 (45) | 92 (40) | 37 (55) | 7 (60) | 130 (-40) | 65 (45) | 92 (40) | 38 (55) | 8 (65) | 131 (-40) |
-| stage3.load | 517 (125) | 523 (125) | 509 (125) | 527 (125) | 489 (125) | 716 (125) | 723 (125) | 708 (125) | 727 (125) | 689 (125) |
-| stage4.tail | 183 (125) | 109 (125) | 256 (125) | 62 (125) | 292 (125) | 382 (125) | 307 (125) | 455 (125) | 259 (125) | 491 (125) |
-| stage4.pair_a | 352 (-40) | 408 (-40) | 297 (-40) | 514 (-40) | 191 (-40) | 353 (-40) | 409 (-40) | 298 (-40) | 516 (-40) | 191 (-40) |
-| stage4.pair_b | 358 (-40) | 414 (-40) | 301 (-40) | 519 (-40) | 198 (-40) | 358 (-40) | 415 (-40) | 302 (-40) | 520 (-40) | 198 (-40) |
+| stage3.cascode | 64 (50) | 91 (40) | 37 (55) | 7 (65) | 130 (-40) | 64 (50) | 92 (40) | 37 (55) | 7 (65) | 130 (-40) |
+| stage3.load | 518 (125) | 524 (125) | 510 (125) | 528 (125) | 490 (125) | 717 (125) | 724 (125) | 709 (125) | 728 (125) | 690 (125) |
+| stage4.tail | 185 (125) | 110 (125) | 257 (125) | 64 (125) | 293 (125) | 383 (125) | 308 (125) | 456 (125) | 260 (125) | 492 (125) |
+| stage4.pair_a | 352 (-40) | 407 (-40) | 296 (-40) | 514 (-40) | 190 (-40) | 352 (-40) | 408 (-40) | 297 (-40) | 515 (-40) | 191 (-40) |
+| stage4.pair_b | 357 (-40) | 414 (-40) | 301 (-40) | 518 (-40) | 197 (-40) | 358 (-40) | 415 (-40) | 301 (-40) | 519 (-40) | 198 (-40) |
 | stage4.mirror_out | 184 (125) | 207 (125) | 160 (125) | 151 (125) | 217 (125) | 184 (125) | 208 (125) | 161 (125) | 152 (125) | 218 (125) |
 | stage4.amplifier | 78 (-40) | 46 (-40) | 112 (-40) | 129 (-40) | 27 (-40) | 78 (-40) | 45 (-40) | 111 (-40) | 129 (-40) | 27 (-40) |
-| stage4.cascode | 238 (-40) | 265 (-40) | 210 (-40) | 178 (-40) | 304 (-40) | 238 (-40) | 266 (-40) | 211 (-40) | 179 (-40) | 304 (-40) |
-| stage4.load | 258 (125) | 267 (125) | 247 (125) | 274 (125) | 224 (125) | 457 (125) | 466 (125) | 446 (125) | 473 (125) | 423 (125) |
+| stage4.cascode | 237 (-40) | 264 (-40) | 210 (-40) | 178 (-40) | 303 (-40) | 238 (-40) | 265 (-40) | 210 (-40) | 179 (-40) | 304 (-40) |
+| stage4.load | 259 (125) | 269 (125) | 248 (125) | 275 (125) | 225 (125) | 458 (125) | 468 (125) | 447 (125) | 474 (125) | 424 (125) |
 
 Node voltages in volts (27 °C lies between sweep points and is interpolated):
 
 | node at 1.1 V | tt -40 / 27 / 125 °C | ss -40 / 27 / 125 °C | ff -40 / 27 / 125 °C | sf -40 / 27 / 125 °C | fs -40 / 27 / 125 °C |
 |---|---|---|---|---|---|
-| vref | 0.606 / 0.604 / 0.606 | 0.603 / 0.601 / 0.601 | 0.609 / 0.609 / 0.611 | 0.601 / 0.597 / 0.597 | 0.614 / 0.616 / 0.623 |
+| vref | 0.606 / 0.604 / 0.605 | 0.603 / 0.600 / 0.601 | 0.608 / 0.608 / 0.611 | 0.600 / 0.597 / 0.596 | 0.614 / 0.616 / 0.623 |
 | e | 0.775 / 0.656 / 0.472 | 0.776 / 0.656 / 0.473 | 0.775 / 0.655 / 0.472 | 0.773 / 0.654 / 0.471 | 0.776 / 0.656 / 0.473 |
-| half | 0.303 / 0.302 / 0.303 | 0.302 / 0.300 / 0.301 | 0.304 / 0.304 / 0.306 | 0.300 / 0.299 / 0.298 | 0.307 / 0.308 / 0.312 |
+| half | 0.303 / 0.302 / 0.303 | 0.302 / 0.300 / 0.300 | 0.304 / 0.304 / 0.305 | 0.300 / 0.298 / 0.298 | 0.307 / 0.308 / 0.311 |
 | bias | 0.520 / 0.622 / 0.755 | 0.437 / 0.540 / 0.674 | 0.602 / 0.704 / 0.836 | 0.383 / 0.486 / 0.622 | 0.661 / 0.762 / 0.892 |
-| i1 | 0.303 / 0.302 / 0.303 | 0.302 / 0.300 / 0.301 | 0.304 / 0.304 / 0.306 | 0.300 / 0.299 / 0.298 | 0.307 / 0.308 / 0.312 |
-| xstage1.s | 0.870 / 0.769 / 0.638 | 0.951 / 0.849 / 0.717 | 0.789 / 0.689 / 0.560 | 1.001 / 0.900 / 0.767 | 0.734 / 0.636 / 0.513 |
+| i1 | 0.303 / 0.302 / 0.303 | 0.302 / 0.300 / 0.300 | 0.304 / 0.304 / 0.305 | 0.300 / 0.298 / 0.298 | 0.307 / 0.308 / 0.311 |
+| xstage1.s | 0.870 / 0.769 / 0.638 | 0.951 / 0.849 / 0.717 | 0.789 / 0.689 / 0.560 | 1.001 / 0.899 / 0.766 | 0.734 / 0.636 / 0.513 |
 | xstage1.da | 0.409 / 0.356 / 0.287 | 0.432 / 0.379 / 0.311 | 0.386 / 0.333 / 0.264 | 0.376 / 0.324 / 0.255 | 0.441 / 0.389 / 0.321 |
 | xstage1.db | 0.403 / 0.354 / 0.288 | 0.425 / 0.375 / 0.310 | 0.382 / 0.332 / 0.266 | 0.371 / 0.322 / 0.256 | 0.435 / 0.385 / 0.320 |
 | xstage1.x | 0.142 / 0.215 / 0.316 | 0.109 / 0.181 / 0.280 | 0.175 / 0.250 / 0.353 | 0.193 / 0.266 / 0.367 | 0.090 / 0.164 / 0.266 |
-| o1 | 0.486 / 0.514 / 0.562 | 0.483 / 0.510 / 0.556 | 0.489 / 0.519 / 0.568 | 0.480 / 0.506 / 0.552 | 0.493 / 0.525 / 0.579 |
-| i2 | 0.186 / 0.215 / 0.262 | 0.184 / 0.213 / 0.259 | 0.188 / 0.218 / 0.265 | 0.183 / 0.211 / 0.257 | 0.189 / 0.220 / 0.270 |
-| xstage2.s | 0.754 / 0.682 / 0.597 | 0.835 / 0.762 / 0.676 | 0.674 / 0.603 / 0.520 | 0.887 / 0.813 / 0.726 | 0.617 / 0.550 / 0.475 |
+| o1 | 0.486 / 0.514 / 0.561 | 0.483 / 0.510 / 0.556 | 0.489 / 0.518 / 0.567 | 0.480 / 0.506 / 0.552 | 0.493 / 0.525 / 0.579 |
+| i2 | 0.185 / 0.214 / 0.261 | 0.184 / 0.212 / 0.258 | 0.187 / 0.217 / 0.264 | 0.182 / 0.211 / 0.256 | 0.188 / 0.219 / 0.270 |
+| xstage2.s | 0.754 / 0.682 / 0.597 | 0.834 / 0.761 / 0.675 | 0.673 / 0.603 / 0.520 | 0.886 / 0.813 / 0.725 | 0.617 / 0.549 / 0.475 |
 | xstage2.da | 0.409 / 0.357 / 0.287 | 0.432 / 0.380 / 0.311 | 0.386 / 0.334 / 0.264 | 0.377 / 0.324 / 0.255 | 0.442 / 0.389 / 0.321 |
 | xstage2.db | 0.404 / 0.354 / 0.288 | 0.425 / 0.376 / 0.310 | 0.382 / 0.332 / 0.266 | 0.372 / 0.322 / 0.256 | 0.435 / 0.385 / 0.320 |
-| xstage2.x | 0.134 / 0.208 / 0.312 | 0.102 / 0.174 / 0.276 | 0.166 / 0.242 / 0.349 | 0.184 / 0.257 / 0.362 | 0.083 / 0.158 / 0.262 |
-| o2 | 0.369 / 0.427 / 0.521 | 0.365 / 0.422 / 0.515 | 0.372 / 0.432 / 0.527 | 0.363 / 0.419 / 0.511 | 0.375 / 0.438 / 0.541 |
-| i3 | 0.071 / 0.129 / 0.221 | 0.068 / 0.126 / 0.218 | 0.073 / 0.132 / 0.226 | 0.068 / 0.125 / 0.216 | 0.073 / 0.134 / 0.232 |
-| xstage3.s | 0.640 / 0.597 / 0.558 | 0.720 / 0.676 / 0.635 | 0.561 / 0.520 / 0.482 | 0.773 / 0.728 / 0.685 | 0.511 / 0.475 / 0.444 |
+| xstage2.x | 0.134 / 0.208 / 0.312 | 0.102 / 0.174 / 0.276 | 0.166 / 0.242 / 0.348 | 0.184 / 0.257 / 0.362 | 0.083 / 0.157 / 0.262 |
+| o2 | 0.368 / 0.426 / 0.520 | 0.365 / 0.422 / 0.514 | 0.372 / 0.432 / 0.527 | 0.363 / 0.418 / 0.510 | 0.375 / 0.438 / 0.540 |
+| i3 | 0.070 / 0.128 / 0.220 | 0.068 / 0.125 / 0.217 | 0.072 / 0.132 / 0.224 | 0.067 / 0.124 / 0.215 | 0.072 / 0.133 / 0.231 |
+| xstage3.s | 0.639 / 0.597 / 0.556 | 0.720 / 0.675 / 0.634 | 0.560 / 0.519 / 0.481 | 0.772 / 0.727 / 0.684 | 0.511 / 0.474 / 0.443 |
 | xstage3.da | 0.409 / 0.357 / 0.288 | 0.433 / 0.380 / 0.311 | 0.386 / 0.334 / 0.264 | 0.377 / 0.325 / 0.255 | 0.442 / 0.389 / 0.321 |
 | xstage3.db | 0.404 / 0.354 / 0.288 | 0.425 / 0.376 / 0.310 | 0.382 / 0.332 / 0.266 | 0.373 / 0.323 / 0.256 | 0.435 / 0.385 / 0.320 |
-| xstage3.x | 0.123 / 0.199 / 0.308 | 0.092 / 0.166 / 0.272 | 0.154 / 0.232 / 0.344 | 0.172 / 0.247 / 0.356 | 0.074 / 0.151 / 0.259 |
-| o3 | 0.254 / 0.341 / 0.481 | 0.250 / 0.336 / 0.474 | 0.258 / 0.348 / 0.489 | 0.248 / 0.333 / 0.470 | 0.265 / 0.360 / 0.508 |
-| i4 | 0.254 / 0.341 / 0.481 | 0.250 / 0.336 / 0.474 | 0.258 / 0.348 / 0.489 | 0.248 / 0.333 / 0.470 | 0.265 / 0.360 / 0.508 |
-| xstage4.s | 0.821 / 0.807 / 0.814 | 0.900 / 0.884 / 0.888 | 0.743 / 0.732 / 0.741 | 0.951 / 0.933 / 0.935 | 0.693 / 0.687 / 0.705 |
+| xstage3.x | 0.123 / 0.199 / 0.308 | 0.092 / 0.166 / 0.272 | 0.154 / 0.232 / 0.343 | 0.171 / 0.247 / 0.356 | 0.074 / 0.151 / 0.259 |
+| o3 | 0.253 / 0.340 / 0.479 | 0.249 / 0.335 / 0.473 | 0.257 / 0.347 / 0.487 | 0.247 / 0.332 / 0.469 | 0.265 / 0.359 / 0.507 |
+| i4 | 0.253 / 0.340 / 0.479 | 0.249 / 0.335 / 0.473 | 0.257 / 0.347 / 0.487 | 0.247 / 0.332 / 0.469 | 0.265 / 0.359 / 0.507 |
+| xstage4.s | 0.821 / 0.807 / 0.813 | 0.899 / 0.883 / 0.887 | 0.743 / 0.731 / 0.740 | 0.950 / 0.932 / 0.934 | 0.692 / 0.686 / 0.704 |
 | xstage4.da | 0.409 / 0.356 / 0.287 | 0.432 / 0.379 / 0.310 | 0.386 / 0.333 / 0.263 | 0.376 / 0.324 / 0.254 | 0.442 / 0.389 / 0.320 |
-| xstage4.db | 0.403 / 0.353 / 0.287 | 0.425 / 0.375 / 0.309 | 0.382 / 0.332 / 0.265 | 0.372 / 0.322 / 0.254 | 0.435 / 0.385 / 0.320 |
+| xstage4.db | 0.403 / 0.353 / 0.287 | 0.425 / 0.375 / 0.309 | 0.382 / 0.332 / 0.265 | 0.372 / 0.322 / 0.255 | 0.435 / 0.385 / 0.320 |
 | xstage4.x | 0.139 / 0.218 / 0.332 | 0.106 / 0.183 / 0.294 | 0.172 / 0.253 / 0.371 | 0.190 / 0.269 / 0.383 | 0.088 / 0.167 / 0.281 |
-| o4 | 0.437 / 0.553 / 0.739 | 0.431 / 0.545 / 0.730 | 0.443 / 0.562 / 0.750 | 0.428 / 0.541 / 0.723 | 0.451 / 0.577 / 0.773 |
+| o4 | 0.436 / 0.552 / 0.738 | 0.430 / 0.544 / 0.728 | 0.442 / 0.561 / 0.749 | 0.427 / 0.540 / 0.722 | 0.451 / 0.576 / 0.772 |
 
 | node at 1.3 V | tt -40 / 27 / 125 °C | ss -40 / 27 / 125 °C | ff -40 / 27 / 125 °C | sf -40 / 27 / 125 °C | fs -40 / 27 / 125 °C |
 |---|---|---|---|---|---|
-| vref | 0.606 / 0.605 / 0.606 | 0.604 / 0.601 / 0.602 | 0.609 / 0.609 / 0.611 | 0.601 / 0.598 / 0.598 | 0.614 / 0.617 / 0.623 |
+| vref | 0.606 / 0.604 / 0.605 | 0.603 / 0.601 / 0.601 | 0.609 / 0.608 / 0.611 | 0.601 / 0.597 / 0.597 | 0.614 / 0.616 / 0.623 |
 | e | 0.775 / 0.656 / 0.472 | 0.776 / 0.656 / 0.473 | 0.775 / 0.655 / 0.472 | 0.773 / 0.654 / 0.471 | 0.776 / 0.656 / 0.473 |
-| half | 0.303 / 0.302 / 0.303 | 0.302 / 0.300 / 0.301 | 0.304 / 0.304 / 0.306 | 0.301 / 0.299 / 0.299 | 0.307 / 0.308 / 0.312 |
+| half | 0.303 / 0.302 / 0.303 | 0.302 / 0.300 / 0.301 | 0.304 / 0.304 / 0.305 | 0.300 / 0.299 / 0.299 | 0.307 / 0.308 / 0.311 |
 | bias | 0.720 / 0.822 / 0.955 | 0.637 / 0.740 / 0.874 | 0.802 / 0.904 / 1.036 | 0.583 / 0.686 / 0.822 | 0.861 / 0.962 / 1.092 |
-| i1 | 0.303 / 0.302 / 0.303 | 0.302 / 0.300 / 0.301 | 0.304 / 0.304 / 0.306 | 0.301 / 0.299 / 0.299 | 0.307 / 0.308 / 0.312 |
-| xstage1.s | 0.871 / 0.769 / 0.638 | 0.952 / 0.850 / 0.718 | 0.790 / 0.690 / 0.561 | 1.004 / 0.901 / 0.768 | 0.734 / 0.637 / 0.514 |
+| i1 | 0.303 / 0.302 / 0.303 | 0.302 / 0.300 / 0.301 | 0.304 / 0.304 / 0.305 | 0.300 / 0.299 / 0.299 | 0.307 / 0.308 / 0.311 |
+| xstage1.s | 0.871 / 0.769 / 0.638 | 0.952 / 0.850 / 0.717 | 0.790 / 0.689 / 0.560 | 1.004 / 0.901 / 0.767 | 0.734 / 0.636 / 0.513 |
 | xstage1.da | 0.409 / 0.357 / 0.288 | 0.432 / 0.380 / 0.311 | 0.386 / 0.334 / 0.264 | 0.376 / 0.324 / 0.255 | 0.442 / 0.389 / 0.321 |
 | xstage1.db | 0.404 / 0.354 / 0.288 | 0.425 / 0.376 / 0.310 | 0.382 / 0.332 / 0.266 | 0.372 / 0.323 / 0.257 | 0.435 / 0.385 / 0.320 |
 | xstage1.x | 0.142 / 0.215 / 0.316 | 0.109 / 0.181 / 0.280 | 0.175 / 0.250 / 0.353 | 0.193 / 0.266 / 0.366 | 0.090 / 0.164 / 0.266 |
-| o1 | 0.486 / 0.514 / 0.562 | 0.483 / 0.510 / 0.557 | 0.489 / 0.519 / 0.568 | 0.481 / 0.507 / 0.553 | 0.493 / 0.526 / 0.579 |
-| i2 | 0.186 / 0.215 / 0.262 | 0.184 / 0.213 / 0.259 | 0.188 / 0.218 / 0.265 | 0.184 / 0.212 / 0.257 | 0.189 / 0.220 / 0.271 |
-| xstage2.s | 0.755 / 0.683 / 0.598 | 0.836 / 0.763 / 0.677 | 0.674 / 0.604 / 0.521 | 0.888 / 0.814 / 0.726 | 0.618 / 0.551 / 0.476 |
+| o1 | 0.486 / 0.514 / 0.562 | 0.483 / 0.510 / 0.557 | 0.489 / 0.519 / 0.568 | 0.481 / 0.507 / 0.552 | 0.493 / 0.525 / 0.579 |
+| i2 | 0.186 / 0.215 / 0.261 | 0.184 / 0.212 / 0.259 | 0.188 / 0.217 / 0.265 | 0.183 / 0.211 / 0.257 | 0.189 / 0.220 / 0.270 |
+| xstage2.s | 0.754 / 0.683 / 0.597 | 0.835 / 0.762 / 0.676 | 0.674 / 0.603 / 0.520 | 0.888 / 0.814 / 0.726 | 0.618 / 0.550 / 0.475 |
 | xstage2.da | 0.409 / 0.357 / 0.288 | 0.432 / 0.380 / 0.311 | 0.386 / 0.334 / 0.264 | 0.377 / 0.325 / 0.255 | 0.442 / 0.389 / 0.321 |
 | xstage2.db | 0.404 / 0.354 / 0.288 | 0.426 / 0.376 / 0.310 | 0.382 / 0.332 / 0.266 | 0.373 / 0.323 / 0.257 | 0.435 / 0.385 / 0.320 |
-| xstage2.x | 0.134 / 0.208 / 0.312 | 0.101 / 0.174 / 0.276 | 0.166 / 0.242 / 0.348 | 0.184 / 0.257 / 0.361 | 0.083 / 0.157 / 0.262 |
-| o2 | 0.369 / 0.427 / 0.521 | 0.366 / 0.423 / 0.515 | 0.373 / 0.433 / 0.528 | 0.364 / 0.420 / 0.511 | 0.376 / 0.438 / 0.541 |
-| i3 | 0.071 / 0.129 / 0.222 | 0.069 / 0.126 / 0.218 | 0.073 / 0.133 / 0.226 | 0.069 / 0.126 / 0.216 | 0.073 / 0.134 / 0.233 |
-| xstage3.s | 0.641 / 0.598 / 0.558 | 0.721 / 0.677 / 0.636 | 0.561 / 0.520 / 0.483 | 0.774 / 0.729 / 0.686 | 0.512 / 0.475 / 0.445 |
+| xstage2.x | 0.134 / 0.207 / 0.312 | 0.101 / 0.174 / 0.276 | 0.166 / 0.242 / 0.348 | 0.184 / 0.257 / 0.361 | 0.083 / 0.157 / 0.262 |
+| o2 | 0.369 / 0.427 / 0.520 | 0.365 / 0.422 / 0.515 | 0.372 / 0.432 / 0.527 | 0.363 / 0.419 / 0.511 | 0.375 / 0.438 / 0.540 |
+| i3 | 0.070 / 0.129 / 0.221 | 0.068 / 0.126 / 0.217 | 0.073 / 0.132 / 0.225 | 0.068 / 0.125 / 0.215 | 0.072 / 0.133 / 0.232 |
+| xstage3.s | 0.640 / 0.597 / 0.557 | 0.721 / 0.676 / 0.635 | 0.561 / 0.520 / 0.481 | 0.773 / 0.728 / 0.685 | 0.511 / 0.475 / 0.444 |
 | xstage3.da | 0.410 / 0.357 / 0.288 | 0.433 / 0.380 / 0.311 | 0.387 / 0.334 / 0.265 | 0.377 / 0.325 / 0.255 | 0.443 / 0.390 / 0.321 |
 | xstage3.db | 0.404 / 0.354 / 0.288 | 0.426 / 0.376 / 0.310 | 0.382 / 0.332 / 0.266 | 0.373 / 0.323 / 0.257 | 0.435 / 0.385 / 0.320 |
-| xstage3.x | 0.123 / 0.199 / 0.308 | 0.092 / 0.166 / 0.272 | 0.154 / 0.232 / 0.344 | 0.171 / 0.247 / 0.356 | 0.074 / 0.151 / 0.259 |
-| o3 | 0.254 / 0.342 / 0.481 | 0.250 / 0.336 / 0.475 | 0.258 / 0.348 / 0.489 | 0.249 / 0.334 / 0.470 | 0.266 / 0.360 / 0.508 |
-| i4 | 0.254 / 0.342 / 0.481 | 0.250 / 0.336 / 0.475 | 0.258 / 0.348 / 0.489 | 0.249 / 0.334 / 0.470 | 0.266 / 0.360 / 0.508 |
-| xstage4.s | 0.822 / 0.809 / 0.815 | 0.901 / 0.885 / 0.890 | 0.744 / 0.733 / 0.742 | 0.953 / 0.935 / 0.938 | 0.693 / 0.688 / 0.706 |
+| xstage3.x | 0.123 / 0.199 / 0.307 | 0.092 / 0.166 / 0.272 | 0.154 / 0.232 / 0.343 | 0.171 / 0.247 / 0.356 | 0.074 / 0.151 / 0.259 |
+| o3 | 0.253 / 0.341 / 0.480 | 0.250 / 0.335 / 0.473 | 0.258 / 0.347 / 0.488 | 0.248 / 0.333 / 0.469 | 0.265 / 0.359 / 0.507 |
+| i4 | 0.253 / 0.341 / 0.480 | 0.250 / 0.335 / 0.473 | 0.258 / 0.347 / 0.488 | 0.248 / 0.333 / 0.469 | 0.265 / 0.359 / 0.507 |
+| xstage4.s | 0.822 / 0.808 / 0.814 | 0.901 / 0.884 / 0.889 | 0.743 / 0.732 / 0.741 | 0.952 / 0.935 / 0.937 | 0.693 / 0.687 / 0.705 |
 | xstage4.da | 0.409 / 0.357 / 0.287 | 0.432 / 0.380 / 0.311 | 0.386 / 0.333 / 0.264 | 0.377 / 0.324 / 0.255 | 0.442 / 0.389 / 0.320 |
 | xstage4.db | 0.404 / 0.354 / 0.288 | 0.425 / 0.376 / 0.310 | 0.382 / 0.332 / 0.266 | 0.373 / 0.323 / 0.256 | 0.435 / 0.385 / 0.320 |
 | xstage4.x | 0.138 / 0.218 / 0.332 | 0.106 / 0.183 / 0.294 | 0.172 / 0.253 / 0.370 | 0.190 / 0.269 / 0.383 | 0.087 / 0.167 / 0.281 |
-| o4 | 0.437 / 0.554 / 0.740 | 0.432 / 0.546 / 0.731 | 0.443 / 0.563 / 0.751 | 0.429 / 0.542 / 0.724 | 0.452 / 0.577 / 0.774 |
+| o4 | 0.437 / 0.553 / 0.739 | 0.431 / 0.545 / 0.729 | 0.442 / 0.562 / 0.750 | 0.429 / 0.541 / 0.723 | 0.451 / 0.576 / 0.773 |
 
 Currents at ff, 125 °C, 1.3 V:
 
 | block | current (uA) | budget (uA) |
 |---|---|---|
-| stage 1 (tail and load) | 0.385 | |
-| stage 2 (tail and load) | 0.385 | |
-| stage 3 (tail and load) | 0.386 | |
-| stage 4 (tail and load) | 0.383 | |
-| four stages | 1.539 | 2.5 |
-| add/subtract (divider from VREF, followers from VDD) | 0.067 | 1.0 |
+| stage 1 (tail and load) | 0.379 | |
+| stage 2 (tail and load) | 0.379 | |
+| stage 3 (tail and load) | 0.380 | |
+| stage 4 (tail and load) | 0.377 | |
+| four stages | 1.516 | 2.5 |
+| add/subtract (divider from VREF, followers from VDD) | 0.892 | 1.0 |
 | bias diode of the stages (part of the core's budget) | 0.088 | |
 
-The divider's devices sit at a fixed Vgs of Vref/2, so the add/subtract path is far below threshold when cold: it draws 0.16 nA in all at ss, -40 °C, 1.1 V. Its settling and leakage at that current are not studied here.
+The divider's devices sit at a fixed Vgs of Vref/2, so the add/subtract path is far below threshold when cold: it draws 2.16 nA in all at ss, -40 °C, 1.1 V. Its settling and leakage at that current are not studied here.
 
 Made by `tclsh sizing/run.tcl` (decks `build/sizing/headroom/headroom_*.sp`). The core, the averaging OTAs and the buffer are ideal here, so their own nodes and currents are not in these tables.
 
 ## Supply rejection
 
-The chain alone, with the core and the averaging ideal as in the fit, and the bias diode and every copy real. Each path's share of Vref's line (its change from 1.1 to 1.3 V, in mV/V) at tt is found by holding that path's supply: its copies hang from a fixed 1.2 V, and the pfet copies' gates from a bias diode of their own there on the same ideal law. The tails are the pairs' current sources, the loads the second stages' pfets, the nulling copies the 2/16 um pfets that feed each nulling element, and the followers the subtract followers with their native cascodes. The bias diode carries the ideal current and its own Vds is its Vgs, so nothing in it follows VDD; the line with every copy held is the check that no other path is left.
+The chain alone, with the core and the averaging ideal as in the fit, and the bias diode and every copy real. Each path's share of Vref's line (its change from 1.1 to 1.3 V, in mV/V) at tt is found by holding that path's supply: its copies hang from a fixed 1.2 V, and the pfet copies' gates from a bias diode of their own there on the same ideal law. The tails are the pairs' current sources, the loads the second stages' pfets, the nulling copies the 1.4/16 um pfets that feed each nulling element, and the followers the subtract followers with their native cascodes. The bias diode carries the ideal current and its own Vds is its Vgs, so nothing in it follows VDD; the line with every copy held is the check that no other path is left.
 
 | path | -40 °C (mV/V) | 27 °C (mV/V) | 125 °C (mV/V) |
 |---|---|---|---|
-| whole chain | 1.31 | 1.66 | 1.95 |
-| tails | 0.99 | 1.22 | 1.33 |
+| whole chain | 1.30 | 1.64 | 1.92 |
+| tails | 0.99 | 1.22 | 1.32 |
 | second-stage loads | 0.07 | 0.06 | 0.07 |
 | nulling copies | 0.00 | 0.00 | 0.00 |
-| subtract followers | 0.26 | 0.38 | 0.55 |
+| subtract followers | 0.25 | 0.36 | 0.52 |
 | bias diode | none | none | none |
-| sum of the shares | 1.31 | 1.66 | 1.95 |
+| sum of the shares | 1.30 | 1.64 | 1.92 |
 | every copy held | 0.00 | 0.00 | 0.00 |
 
 The tails' share by hand: each tail unit copies the bias diode with its drain held at its stage's source level (from the chain at 1.1 V), so d(ln I)/dVDD from 1.1 to 1.3 V is its gds/Id. Each stage's offset moves by its mV per e-fold of tail current (the tails stepped by 5 % in the chain, tt, 1.2 V), and a stage offset reaches Vref at 1/2.5 for s = 2. The estimate is the sum over the four stages of gds/Id times mV per e-fold over 2.5:
 
 | stage | gds/Id at -40 °C (1/V) | gds/Id at 27 °C (1/V) | gds/Id at 125 °C (1/V) | mV per e-fold at -40 °C | mV per e-fold at 27 °C | mV per e-fold at 125 °C |
 |---|---|---|---|---|---|---|
-| 1 | 0.0794 | 0.0473 | 0.0288 | 10.0 | 17.5 | 24.8 |
-| 2 | 0.0577 | 0.0400 | 0.0271 | 9.9 | 17.4 | 24.7 |
-| 3 | 0.0516 | 0.0367 | 0.0258 | 9.6 | 17.2 | 24.5 |
-| 4 | 0.0664 | 0.0536 | 0.0548 | 10.0 | 17.5 | 24.8 |
+| 1 | 0.0793 | 0.0472 | 0.0288 | 10.0 | 17.5 | 24.8 |
+| 2 | 0.0577 | 0.0400 | 0.0270 | 9.9 | 17.4 | 24.7 |
+| 3 | 0.0515 | 0.0367 | 0.0258 | 9.6 | 17.1 | 24.5 |
+| 4 | 0.0663 | 0.0534 | 0.0544 | 10.0 | 17.5 | 24.8 |
 
 | tails' share | -40 °C (mV/V) | 27 °C (mV/V) | 125 °C (mV/V) |
 |---|---|---|---|
-| simulated (held) | 0.99 | 1.22 | 1.33 |
-| by hand | 1.01 | 1.24 | 1.35 |
+| simulated (held) | 0.99 | 1.22 | 1.32 |
+| by hand | 1.01 | 1.23 | 1.35 |
 | ratio | 1.02 | 1.01 | 1.02 |
 
-The attempts, each at the chosen N K over tt, ss, ff, sf and fs and -40, 27 and 125 °C, with the tail and bias-diode unit changed and the rest as chosen. The line is Vref's change from 1.1 to 1.3 V; the DC rejection at each supply end is from the slope there, by the one-sided difference over the points 5 and 10 mV inside it. The copies' area is every tail, load and the bias diode; the current is the four stages and the followers at ff, 125 °C, 1.3 V. Each load keeps its 4/8 um unit, and the nulling element's bias copy its 2/16 um.
+The attempts, each at the chosen N K over tt, ss, ff, sf and fs and -40, 27 and 125 °C, with the tail and bias-diode unit changed and the rest as chosen. The line is Vref's change from 1.1 to 1.3 V; the DC rejection at each supply end is from the slope there, by the one-sided difference over the points 5 and 10 mV inside it. The copies' area is every tail, load and the bias diode; the current is the four stages and the followers at ff, 125 °C, 1.3 V. Each load keeps its 4/8 um unit, and the nulling element's bias copy its 1.4/16 um.
 
 | form | worst line (mV/V) | where | least DC rejection (dB) | where | copies' area (um²) | cascodes' area (um²) | current (uA) |
 |---|---|---|---|---|---|---|---|
-| 4/4 um tail unit, bare followers | 9.99 | sf, 125 °C | 36.8 | sf, -40 °C, 1.1 V | 336 | 0.0 | 1.359 |
-| 4/4 um tail unit, native cascode on each follower | 4.21 | sf, 125 °C | 41.2 | sf, -40 °C, 1.1 V | 336 | 3.5 | 1.359 |
-| 8/8 um tail unit, native cascode on each follower | 2.44 | sf, 125 °C | 46.3 | sf, -40 °C, 1.1 V | 960 | 3.5 | 1.400 |
-| 4/8 um tail unit, native cascode on each follower (chosen) | 3.25 | sf, 125 °C | 42.3 | sf, 125 °C, 1.1 V | 544 | 3.5 | 1.584 |
+| 4/4 um tail unit, bare followers | 9.99 | sf, 125 °C | 36.8 | sf, -40 °C, 1.1 V | 336 | 0.0 | 1.756 |
+| 4/4 um tail unit, native cascode on each follower | 4.15 | sf, 125 °C | 41.2 | sf, -40 °C, 1.1 V | 336 | 3.5 | 1.742 |
+| 8/8 um tail unit, native cascode on each follower | 2.39 | sf, 125 °C | 46.3 | sf, -40 °C, 1.1 V | 960 | 3.5 | 1.778 |
+| 4/8 um tail unit, native cascode on each follower (chosen) | 3.19 | sf, 125 °C | 42.5 | sf, 125 °C, 1.1 V | 544 | 3.5 | 1.959 |
 
 The rows ask at most 4.0 mV/V of line and at least 48.0 dB of rejection at DC and 1 kHz, at 1.1 and 1.3 V. The fit drops a candidate whose line exceeds 4.0 mV/V at any of the five corners and three temperatures, and reports its least DC rejection beside it (section "N K, s and the subtraction points"). At sf and 1.1 V the rejection stays under 48.0 dB: stage 1's tail when cold, and stage 4's when hot, sit a few thermal voltages from the edge of saturation, where the drain term of the weak-inversion current moves whatever the length. A replica of the tail's Vds at a bias diode of each stage, less bias current, a 4/2 um pair unit and wider mirror units were run and are in `studies/chain_line/attempts.md`; less current reaches the rows, and sizing part 2 sets the stage current. The 8/8 um tail unit moves Vref less than the chosen one, but its gates load the bias line, and in the `chain_step` bench the chain then moved 4.8 mV from 80 to 100 us after the supply ramp at ss, -40 °C (the same study).
 
@@ -382,16 +382,16 @@ Fault 4 puts every add/subtract device in its own well with its body on its sour
 
 | corner | drift (ppm/K) | Vref at 27 °C (V) |
 |---|---|---|
-| tt | 156.9 | 0.5917 |
-| ss | 181.0 | 0.5881 |
-| ff | 121.2 | 0.5959 |
+| tt | 159.2 | 0.5914 |
+| ss | 183.4 | 0.5878 |
+| ff | 123.2 | 0.5956 |
 
 The law of the stage bias was fixed at T^2 for the fit. With the same K, pair unit and placement, N refitted from 10 to 40 for a constant bias and for a PTAT bias (the PNP on the same law) gives, at 1.2 V, the least worst-corner drift with Vref at 27 °C inside its window:
 
 | law | N | worst drift (ppm/K) | Vref at 27 °C, tt / ss / ff (V) | least margin at 1.2 V (mV) |
 |---|---|---|---|---|
-| T^0 | 40 | 329.4 | 0.630 / 0.626 / 0.634 | 25 |
-| T^1 | 40 | 134.0 | 0.630 / 0.626 / 0.634 | 27 |
+| T^0 | 40 | 332.2 | 0.629 / 0.625 / 0.634 | 25 |
+| T^1 | 40 | 136.7 | 0.629 / 0.625 / 0.634 | 26 |
 
 These two were not screened at 1.1 and 1.3 V or at sf and fs.
 
@@ -403,16 +403,16 @@ The kit's combined models split each MOS device into bins of W and L, and a size
 
 | device | W/L (um) | instances | bin W range (um) | bin L range (um) | on an edge | largest W step (%) | largest L step (%) | within 1.0 % |
 |---|---|---|---|---|---|---|---|---|
-| nfet_01v8_lvt | 1.1/1 | 4 in chain | 1 to 3 | 0.5 to 1, 1 to 2 | L 1 | no edge | 0.81 (ff, -40 °C, chain Xstage1.xnlevel) | yes |
+| nfet_01v8_lvt | 0.77/1 | 4 in chain | 0.42 to 1 | 0.5 to 1, 1 to 2 | L 1 | no edge | 0.62 (ff, 125 °C, chain Xstage1.xnlevel) | yes |
 | nfet_01v8_lvt | 1.1/1.1 | 8 in chain, 1 in ctat | 1 to 3 | 1 to 2 | none | no edge | no edge | yes |
-| nfet_01v8_lvt | 1.1/4 | 6 in chain, 19 in ctat | 1 to 3 | 2 to 4, 4 to 8 | L 4 | no edge | 0.09 (ff, -40 °C, chain Xsubtract2.xsink) | yes |
+| nfet_01v8_lvt | 1.1/4 | 80 in chain, 19 in ctat | 1 to 3 | 2 to 4, 4 to 8 | L 4 | no edge | 0.09 (ff, -40 °C, chain Xsubtract2.xsink_1) | yes |
 | nfet_01v8_lvt | 4/1 | 16 in chain | 3 to 5 | 0.5 to 1, 1 to 2 | L 1 | no edge | 0.19 (ff, -40 °C, chain Xstage3.xamp1) | yes |
 | nfet_01v8_lvt | 4/2 | 2 in ctat | 3 to 5 | 1 to 2, 2 to 4 | L 2 | no edge | 0.50 (ff, -40 °C, ctat Xctat.xmpa1) | yes |
 | nfet_03v3_nvt | 0.42/0.5 | 18 in ctat | 0.42 to 0.7 | 0.5 to 0.6 | none | no edge | no edge | yes |
 | nfet_03v3_nvt | 3/0.59 | 10 in chain | 1 to 4 | 0.5 to 0.6 | none | no edge | no edge | yes |
 | pfet_01v8_lvt | 0.42/8 | 32 in ctat | 0.42 to 0.55 | 4 to 8, 8 to 20.2 | L 8 | no edge | 0.04 (ss, -40 °C, ctat Xstartup.xmu32) | yes |
+| pfet_01v8_lvt | 1.4/16 | 4 in chain | 1 to 3 | 8 to 20.2 | none | no edge | no edge | yes |
 | pfet_01v8_lvt | 12/6 | 33 in ctat | 7 to 1010 | 4 to 8 | none | no edge | no edge | yes |
-| pfet_01v8_lvt | 2/16 | 4 in chain | 1 to 3 | 8 to 20.2 | none | no edge | no edge | yes |
 | pfet_01v8_lvt | 4/0.35 | 4 in ctat | 3 to 5 | 0.35 to 0.5 | none | no edge | no edge | yes |
 | pfet_01v8_lvt | 4/4 | 116 in chain | 3 to 5 | 2 to 4, 4 to 8 | L 4 | no edge | 0.18 (ff, -40 °C, chain Xstage3.xpb1_1) | yes |
 | pfet_01v8_lvt | 4/8 | 17 in chain | 3 to 5 | 4 to 8, 8 to 20.2 | L 8 | no edge | 0.05 (ff, -40 °C, chain Xstage3.xload1) | yes |
@@ -421,26 +421,26 @@ Drain currents at 27 °C of the instance with the largest step at each corner (n
 
 | device W/L (um) | corner | instance | drawn | W - 0.005 | W + 0.005 | L - 0.005 | L + 0.005 |
 |---|---|---|---|---|---|---|---|
-| nfet_01v8_lvt 1.1/1 | tt | Xstage1.xnlevel | 14.12 | 14.04 | 14.21 | 14.14 | 14.14 |
-| nfet_01v8_lvt 1.1/1 | ss | Xstage1.xnlevel | 13.67 | 13.58 | 13.76 | 13.61 | 13.69 |
-| nfet_01v8_lvt 1.1/1 | ff | Xstage1.xnlevel | 14.57 | 14.49 | 14.65 | 14.67 | 14.58 |
-| nfet_01v8_lvt 1.1/1 | sf | Xstage1.xnlevel | 13.65 | 13.57 | 13.73 | 13.68 | 13.66 |
-| nfet_01v8_lvt 1.1/1 | fs | Xstage1.xnlevel | 14.56 | 14.47 | 14.66 | 14.57 | 14.59 |
-| nfet_01v8_lvt 1.1/1.1 | tt | Xstage1.xnz1 | 4.745 | 4.715 | 4.774 | 4.741 | 4.749 |
-| nfet_01v8_lvt 1.1/1.1 | ss | Xstage1.xnz1 | 4.737 | 4.704 | 4.769 | 4.731 | 4.743 |
-| nfet_01v8_lvt 1.1/1.1 | ff | Xstage1.xnz1 | 4.748 | 4.722 | 4.774 | 4.746 | 4.75 |
-| nfet_01v8_lvt 1.1/1.1 | sf | Xstage1.xnz1 | 4.309 | 4.284 | 4.333 | 4.307 | 4.31 |
-| nfet_01v8_lvt 1.1/1.1 | fs | Xstage1.xnz1 | 5.167 | 5.132 | 5.202 | 5.16 | 5.174 |
-| nfet_01v8_lvt 1.1/4 | tt | Xsubtract2.xsink | 1.552 | 1.543 | 1.561 | 1.553 | 1.551 |
-| nfet_01v8_lvt 1.1/4 | ss | Xsubtract2.xsink | 0.7654 | 0.7608 | 0.77 | 0.766 | 0.7648 |
+| nfet_01v8_lvt 0.77/1 | tt | Xstage1.xnlevel | 10.85 | 10.81 | 10.88 | 10.86 | 10.85 |
+| nfet_01v8_lvt 0.77/1 | ss | Xstage1.xnlevel | 10.33 | 10.29 | 10.37 | 10.31 | 10.33 |
+| nfet_01v8_lvt 0.77/1 | ff | Xstage1.xnlevel | 11.37 | 11.34 | 11.4 | 11.44 | 11.37 |
+| nfet_01v8_lvt 0.77/1 | sf | Xstage1.xnlevel | 10.26 | 10.24 | 10.29 | 10.29 | 10.26 |
+| nfet_01v8_lvt 0.77/1 | fs | Xstage1.xnlevel | 11.4 | 11.35 | 11.45 | 11.41 | 11.41 |
+| nfet_01v8_lvt 1.1/1.1 | tt | Xstage1.xnz1 | 3.776 | 3.752 | 3.799 | 3.773 | 3.779 |
+| nfet_01v8_lvt 1.1/1.1 | ss | Xstage1.xnz1 | 3.713 | 3.687 | 3.738 | 3.708 | 3.717 |
+| nfet_01v8_lvt 1.1/1.1 | ff | Xstage1.xnz1 | 3.832 | 3.811 | 3.853 | 3.83 | 3.833 |
+| nfet_01v8_lvt 1.1/1.1 | sf | Xstage1.xnz1 | 3.072 | 3.055 | 3.09 | 3.071 | 3.073 |
+| nfet_01v8_lvt 1.1/1.1 | fs | Xstage1.xnz1 | 4.56 | 4.529 | 4.59 | 4.553 | 4.566 |
+| nfet_01v8_lvt 1.1/4 | tt | Xsubtract2.xsink_1 | 1.542 | 1.533 | 1.55 | 1.543 | 1.541 |
+| nfet_01v8_lvt 1.1/4 | ss | Xsubtract2.xsink_1 | 0.7603 | 0.7558 | 0.7649 | 0.761 | 0.7597 |
 | nfet_01v8_lvt 1.1/4 | ff | Xstartup.xmsm1 | 2.298 | 2.287 | 2.31 | 2.3 | 2.296 |
 | nfet_01v8_lvt 1.1/4 | sf | Xstartup.xmsm1 | 2.3 | 2.288 | 2.312 | 2.302 | 2.298 |
-| nfet_01v8_lvt 1.1/4 | fs | Xsubtract2.xsink | 0.7845 | 0.7799 | 0.7891 | 0.785 | 0.7839 |
-| nfet_01v8_lvt 4/1 | tt | Xstage2.xmo1 | 50.1 | 50.03 | 50.18 | 50.13 | 50.07 |
-| nfet_01v8_lvt 4/1 | ss | Xstage3.xamp1 | 50.56 | 50.48 | 50.63 | 50.54 | 50.56 |
+| nfet_01v8_lvt 1.1/4 | fs | Xsubtract2.xsink_1 | 0.7801 | 0.7756 | 0.7847 | 0.7806 | 0.7796 |
+| nfet_01v8_lvt 4/1 | tt | Xstage3.xmo1 | 50.26 | 50.19 | 50.34 | 50.29 | 50.23 |
+| nfet_01v8_lvt 4/1 | ss | Xstage3.xamp1 | 50.56 | 50.48 | 50.64 | 50.54 | 50.56 |
 | nfet_01v8_lvt 4/1 | ff | Xstage3.xmo1 | 50.56 | 50.49 | 50.63 | 50.6 | 50.51 |
-| nfet_01v8_lvt 4/1 | sf | Xstage3.xamp1 | 50.47 | 50.39 | 50.54 | 50.53 | 50.42 |
-| nfet_01v8_lvt 4/1 | fs | Xstage3.xmo1 | 50.8 | 50.72 | 50.87 | 50.79 | 50.79 |
+| nfet_01v8_lvt 4/1 | sf | Xstage3.xamp1 | 50.47 | 50.4 | 50.54 | 50.53 | 50.42 |
+| nfet_01v8_lvt 4/1 | fs | Xstage3.xmo1 | 50.8 | 50.72 | 50.88 | 50.79 | 50.79 |
 | nfet_01v8_lvt 4/2 | tt | Xctat.xmpb1 | 49.78 | 49.72 | 49.84 | 49.84 | 49.77 |
 | nfet_01v8_lvt 4/2 | ss | Xctat.xmpa1 | 35.97 | 35.92 | 36.02 | 35.92 | 35.97 |
 | nfet_01v8_lvt 4/2 | ff | Xctat.xmpb1 | 69.93 | 69.85 | 70.02 | 70.21 | 69.92 |
@@ -451,9 +451,9 @@ Drain currents at 27 °C of the instance with the largest step at each corner (n
 | nfet_03v3_nvt 0.42/0.5 | ff | Xctat.xmn1 | 568.1 | - | 573.2 | - | 543.3 |
 | nfet_03v3_nvt 0.42/0.5 | sf | Xctat.xmn1 | 586.9 | - | 592.3 | - | 563.8 |
 | nfet_03v3_nvt 0.42/0.5 | fs | Xctat.xmn1 | 312.9 | - | 317.2 | - | 296 |
-| nfet_03v3_nvt 3/0.59 | tt | Xstage1.xnc1 | 25.2 | 25.15 | 25.24 | 29.54 | 21.51 |
+| nfet_03v3_nvt 3/0.59 | tt | Xstage1.xnc1 | 25.2 | 25.15 | 25.24 | 29.54 | 21.52 |
 | nfet_03v3_nvt 3/0.59 | ss | Xstage1.xnc1 | 25.12 | 25.08 | 25.17 | 29.25 | 21.6 |
-| nfet_03v3_nvt 3/0.59 | ff | Xstage1.xnc1 | 25.27 | 25.23 | 25.31 | 29.85 | 21.42 |
+| nfet_03v3_nvt 3/0.59 | ff | Xstage1.xnc1 | 25.27 | 25.23 | 25.31 | 29.85 | 21.43 |
 | nfet_03v3_nvt 3/0.59 | sf | Xstage1.xnc1 | 25.08 | 25.04 | 25.11 | 29.45 | 21.38 |
 | nfet_03v3_nvt 3/0.59 | fs | Xstage1.xnc1 | 25.34 | 25.29 | 25.39 | 29.66 | 21.68 |
 | pfet_01v8_lvt 0.42/8 | tt | Xstartup.xmu32 | 21.63 | - | 21.88 | 21.64 | 21.61 |
@@ -461,30 +461,30 @@ Drain currents at 27 °C of the instance with the largest step at each corner (n
 | pfet_01v8_lvt 0.42/8 | ff | Xstartup.xmu32 | 28.51 | - | 28.76 | 28.53 | 28.49 |
 | pfet_01v8_lvt 0.42/8 | sf | Xstartup.xmu32 | 14.87 | - | 15.1 | 14.88 | 14.86 |
 | pfet_01v8_lvt 0.42/8 | fs | Xstartup.xmu32 | 28.3 | - | 28.54 | 28.32 | 28.28 |
+| pfet_01v8_lvt 1.4/16 | tt | Xstage1.xnsource | 10.85 | 10.82 | 10.87 | 10.85 | 10.84 |
+| pfet_01v8_lvt 1.4/16 | ss | Xstage1.xnsource | 10.33 | 10.3 | 10.36 | 10.33 | 10.33 |
+| pfet_01v8_lvt 1.4/16 | ff | Xstage1.xnsource | 11.37 | 11.34 | 11.4 | 11.37 | 11.37 |
+| pfet_01v8_lvt 1.4/16 | sf | Xstage1.xnsource | 10.26 | 10.24 | 10.29 | 10.27 | 10.26 |
+| pfet_01v8_lvt 1.4/16 | fs | Xstage1.xnsource | 11.4 | 11.38 | 11.43 | 11.4 | 11.4 |
 | pfet_01v8_lvt 12/6 | tt | Xctat.xma1 | 50.67 | 50.65 | 50.69 | 50.73 | 50.62 |
 | pfet_01v8_lvt 12/6 | ss | Xctat.xma1 | 36.79 | 36.77 | 36.8 | 36.83 | 36.75 |
 | pfet_01v8_lvt 12/6 | ff | Xctat.xma1 | 70.88 | 70.85 | 70.91 | 70.96 | 70.8 |
 | pfet_01v8_lvt 12/6 | sf | Xctat.xma1 | 69.36 | 69.33 | 69.39 | 69.44 | 69.29 |
 | pfet_01v8_lvt 12/6 | fs | Xctat.xma1 | 39.12 | 39.1 | 39.13 | 39.16 | 39.07 |
-| pfet_01v8_lvt 2/16 | tt | Xstage1.xnsource | 14.12 | 14.1 | 14.15 | 14.13 | 14.12 |
-| pfet_01v8_lvt 2/16 | ss | Xstage1.xnsource | 13.67 | 13.64 | 13.7 | 13.67 | 13.66 |
-| pfet_01v8_lvt 2/16 | ff | Xstage1.xnsource | 14.57 | 14.54 | 14.6 | 14.58 | 14.57 |
-| pfet_01v8_lvt 2/16 | sf | Xstage1.xnsource | 13.65 | 13.62 | 13.68 | 13.65 | 13.64 |
-| pfet_01v8_lvt 2/16 | fs | Xstage1.xnsource | 14.56 | 14.54 | 14.59 | 14.57 | 14.56 |
 | pfet_01v8_lvt 4/0.35 | tt | Xctat.xmp1 | 1237 | 1235 | 1238 | - | 1201 |
 | pfet_01v8_lvt 4/0.35 | ss | Xctat.xmp1 | 682.7 | 681.9 | 683.4 | - | 657.8 |
 | pfet_01v8_lvt 4/0.35 | ff | Xctat.xmp1 | 1807 | 1805 | 1810 | - | 1761 |
 | pfet_01v8_lvt 4/0.35 | sf | Xctat.xmp1 | 547.8 | 547.3 | 548.4 | - | 523.7 |
 | pfet_01v8_lvt 4/0.35 | fs | Xctat.xmp1 | 1860 | 1858 | 1863 | - | 1818 |
-| pfet_01v8_lvt 4/4 | tt | Xstage3.xpb1_1 | 1.793 | 1.792 | 1.794 | 1.795 | 1.79 |
-| pfet_01v8_lvt 4/4 | ss | Xstage3.xpb1_1 | 1.781 | 1.78 | 1.782 | 1.786 | 1.778 |
+| pfet_01v8_lvt 4/4 | tt | Xstage3.xpb1_1 | 1.793 | 1.792 | 1.794 | 1.796 | 1.79 |
+| pfet_01v8_lvt 4/4 | ss | Xstage3.xpb1_1 | 1.781 | 1.78 | 1.783 | 1.786 | 1.778 |
 | pfet_01v8_lvt 4/4 | ff | Xstage3.xpb1_1 | 1.804 | 1.803 | 1.805 | 1.805 | 1.801 |
-| pfet_01v8_lvt 4/4 | sf | Xstage3.xpb1_1 | 1.775 | 1.773 | 1.776 | 1.777 | 1.771 |
-| pfet_01v8_lvt 4/4 | fs | Xstage2.xpb1_1 | 1.807 | 1.805 | 1.808 | 1.809 | 1.803 |
-| pfet_01v8_lvt 4/8 | tt | Xstage3.xload1 | 50.69 | 50.64 | 50.74 | 50.72 | 50.66 |
+| pfet_01v8_lvt 4/4 | sf | Xstage3.xpb1_1 | 1.775 | 1.774 | 1.776 | 1.777 | 1.771 |
+| pfet_01v8_lvt 4/4 | fs | Xstage2.xpb1_1 | 1.807 | 1.806 | 1.808 | 1.809 | 1.803 |
+| pfet_01v8_lvt 4/8 | tt | Xstage3.xload1 | 50.69 | 50.64 | 50.74 | 50.73 | 50.66 |
 | pfet_01v8_lvt 4/8 | ss | Xstage3.xload1 | 50.56 | 50.5 | 50.61 | 50.58 | 50.53 |
 | pfet_01v8_lvt 4/8 | ff | Xstage3.xload1 | 50.83 | 50.78 | 50.88 | 50.88 | 50.8 |
-| pfet_01v8_lvt 4/8 | sf | Xstage3.xload1 | 50.47 | 50.41 | 50.52 | 50.51 | 50.44 |
+| pfet_01v8_lvt 4/8 | sf | Xstage3.xload1 | 50.47 | 50.41 | 50.53 | 50.51 | 50.44 |
 | pfet_01v8_lvt 4/8 | fs | Xstage3.xload1 | 50.95 | 50.9 | 51 | 50.99 | 50.92 |
 
 Made by `tclsh sizing/bins.tcl` or `tclsh sizing/run.tcl` (decks `build/sizing/bins/*.sp`).
@@ -497,6 +497,6 @@ Each check is a numpy script in `sizing/recheck/` run on the raw sweep of its st
 |---|---|---|---|
 | PNP slope at 27 °C, 400n_t2 | -1.823 mV/K (numpy fit) | -1.886 mV/K (thesis section 1.3.1, eta 4, Vg0 1.17 V) | 0.063 mV/K |
 | stage offset at 27 °C | 0.2120 V | 0.2081 V, n(T) (kT/q) ln(56) | largest over the sweep 13.3 mV |
-| box drift of the chosen chain | 19.42 ppm/K (Tcl) | 19.42 ppm/K (numpy) | -0.000 ppm/K |
+| box drift of the chosen chain | 21.19 ppm/K (Tcl) | 21.19 ppm/K (numpy) | -0.000 ppm/K |
 
 The thesis expression is steeper than the kit by a few percent because its constants (eta 4, Vg0 1.17 V) are not the kit's (xti 5, eg 1.125 eV). The stage offset sits above n VT ln(N K) because side A runs in moderate inversion, where the local n of the single device is not the whole story; a factor of 2 or a swapped sign would still stand out in both.
