@@ -254,28 +254,28 @@ proc decks::all {sizes {netlist ""}} {
     lassign [circuit::op_recovery] recovery_options recovery
     set result {}
 
-    foreach {suffix stage includes body laid} $variants {
+    # The plain stage; stage_loop, stage_step and the supply benches have no twin
+    lassign [lrange $variants 1 2] stage includes
+    set lines [list "stage_loop: loop gain of each PTAT stage at its chain level, broken at FB" {*}$includes]
+    lappend lines $note $options "Vdd vdd 0 {vdd}" {*}[stage_loop $stage $sizes] {*}[stage_loop_control] .end
+    dict set result stage_loop [join $lines \n]\n
+
+    set lines [list "stage_step: stage 1 as a follower from input steps of +0.2 V and -0.2 V" {*}$includes]
+    lappend lines $note $options "Vdd vdd 0 {vdd}" {*}[stage_step $stage $sizes] ".options method=gear"
+    lappend lines {*}[settling {op "let up_op = v(toutup)" "let down_op = v(toutdown)"} \
+        {up toutup op1.up_op down toutdown op1.down_op}]
+    dict set result stage_step [join $lines \n]\n
+
+    foreach {suffix twin twin_includes body laid} $variants {
         set top [expr {$suffix eq "" ? [list $note] : $body}]
 
-        if {$suffix eq ""} {
-            set lines [list "stage_loop: loop gain of each PTAT stage at its chain level, broken at FB" {*}$includes]
-            lappend lines {*}$top $options "Vdd vdd 0 {vdd}" {*}[stage_loop $stage $sizes] {*}[stage_loop_control] .end
-            dict set result stage_loop [join $lines \n]\n
-
-            set lines [list "stage_step: stage 1 as a follower from input steps of +0.2 V and -0.2 V" {*}$includes]
-            lappend lines {*}$top $options "Vdd vdd 0 {vdd}" {*}[stage_step $stage $sizes] ".options method=gear"
-            lappend lines {*}[settling {op "let up_op = v(toutup)" "let down_op = v(toutdown)"} \
-                {up toutup op1.up_op down toutdown op1.down_op}]
-            dict set result stage_step [join $lines \n]\n
-        }
-
-        set lines [list "chain_loop$suffix: loop gain of each PTAT stage in the chain, broken at its FB$laid" {*}$includes]
-        lappend lines {*}$top $options "Vdd vdd 0 {vdd}" {*}[chain $stage $sizes 1 "" 1] \
+        set lines [list "chain_loop$suffix: loop gain of each PTAT stage in the chain, broken at its FB$laid" {*}$twin_includes]
+        lappend lines {*}$top $options "Vdd vdd 0 {vdd}" {*}[chain $twin $sizes 1 "" 1] \
             {*}[stage_loop_control "" o fb] .end
         dict set result chain_loop$suffix [join $lines \n]\n
 
-        set lines [list "chain_step$suffix: the four stages and the add/subtract path from a 10 us supply ramp$laid" {*}$includes]
-        lappend lines {*}$top $supply_options "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})" {*}[chain_step $stage $sizes] $recovery_options
+        set lines [list "chain_step$suffix: the four stages and the add/subtract path from a 10 us supply ramp$laid" {*}$twin_includes]
+        lappend lines {*}$top $supply_options "Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})" {*}[chain_step $twin $sizes] $recovery_options
         # The transient op takes the sources at time zero, where the ramps start from nothing, so the
         # ramps are held at their end for the reference op and put back for the transient
         lappend lines {*}[settling [list "let vsupply = @vdd\[dc\]" \
@@ -286,7 +286,6 @@ proc decks::all {sizes {netlist ""}} {
         dict set result chain_step$suffix [join $lines \n]\n
     }
 
-    lassign [lrange $variants 1 2] stage includes
     set lines [list "chain_line: Vref of the closed chain at 1.1 and 1.3 V, core and averaging ideal" {*}$includes]
     lappend lines $note $supply_options $recovery_options "Vdd vdd 0 {vdd}" {*}[chain $stage $sizes]
     lappend lines {*}[line_control $recovery]

@@ -49,8 +49,7 @@ proc deck {bench fet cap temp vdd} {
     if {![string match *_laid $bench]} {
         return [string map [list ".include cells/" ".include $root/cells/"] $text]
     }
-    foreach cell [regexp -all -inline -line {^\.include cells/(\S+)\.spice$} $text] {
-        if {[string match .include* $cell]} continue
+    foreach {line cell} [regexp -all -inline -line {^\.include cells/(\S+)\.spice$} $text] {
         set extracted [file join $root build extracted $cell.spice]
         if {![file isfile $extracted]} {
             error "no extracted netlist $extracted (run signoff extract signoff/rk_blocks.toml $cell)"
