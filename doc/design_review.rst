@@ -452,7 +452,9 @@ The chain of sizing part 1 was run on the built core, and the blocks' benches we
 outside the kit's simulator mode. Issue 22 entered fault 25, which the simulator-mode repair
 covers. Faults 24 and 26 to 30 come with the chain's fit on the real core (issue 23). Figures
 are from ``signoff run signoff/rk_blocks.toml`` on the schematics at the sizes of issue 22, 30
-points a row unless a row names fewer.
+points a row unless a row names fewer. The rows named by an issue are faults that the project's
+own runs found after the review; they carry no review number, and their figures are in the
+stage's document (doc ptat_stage, section "Compensation").
 
 .. list-table::
    :header-rows: 1
@@ -484,9 +486,15 @@ points a row unless a row names fewer.
        1.3 V), ``chain_line`` 3.25 mV/V (sf, 125 °C), ``chain_started`` 0.51 mV (ss, -40 °C,
        1.3 V); ``chain_ripple`` misses at one point (2.99 mV at ss, -40 °C, 1.3 V) and the
        rejection rows at four, as before.
-   * - 26
+   * - issue 29
      - With the pair, mirror and Miller cap as laid out, the PTAT chain oscillated after the
        ramp (269 mV at tt, 27 °C).
      - ``chain_ripple``
      - 0.3 pF on the mirror's diode; add/subtract units 10 and 20.
      - ``chain_loop_laid``, ``chain_step_laid``
+   * - issue 35
+     - Under mismatch the laid chain oscillated at tt, 125 °C (1 of 10 samples).
+     - ``chain_ripple``
+     - Doubled second stage, four-unit level copy and nulling element, 0.3 pF Miller cap,
+       0.1 pF on each follower's source.
+     - ``chain_*_laid_mc``, 30 samples

@@ -30,7 +30,7 @@ apply {{path} {
     foreach {cell spec} {
         rk_stage_pair   {diffpair -device {pair model} -w {pair w} -l {pair l} -ma {pair ma} -sa {pair sa} -mb {pair mb} -sb {pair sb}}
         rk_stage_mirror {mirror -device {mirror model} -w {mirror w} -l {mirror l} -a {mirror a} -b {mirror b}}
-        rk_stage_miller {mimcap -c {miller c} -aspect 1}
+        rk_stage_miller {mimcap -c {miller c} -unit {miller unit} -aspect 1}
         rk_stage_mirror_cap {mimcap -c {mirror_cap c} -unit {mirror_cap unit} -aspect 1}
     } {
         set arguments [lindex $spec 0]

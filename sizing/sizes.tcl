@@ -3,15 +3,15 @@ set sizes {
     stage {
         pair {model pfet_01v8_lvt w 4 l 4 ma 1 sa 1 mb 28 sb 1}
         tail {model pfet_01v8_lvt w 4 l 8 units 3}
-        load {units 1 w 4 l 8}
+        load {units 1 w 4 l 4}
         mirror {model nfet_01v8_lvt w 4 l 1 a 2 b 1}
         mirror_cap {c 0.3 unit 12.09}
-        amplifier {model nfet_01v8_lvt w 4 l 1 units 1}
-        cascode {model nfet_03v3_nvt w 3 l 0.59 units 2}
-        miller {c 0.25}
-        nulling {model nfet_01v8_lvt w 1.1 l 1.1 units 1 replica 1 source_w 1.4 source_l 16 level_w 0.77}
+        amplifier {model nfet_01v8_lvt w 4 l 1 units 2}
+        cascode {model nfet_03v3_nvt w 3 l 0.59 units 4}
+        miller {c 0.3 unit 12.09}
+        nulling {model nfet_01v8_lvt w 1.1 l 1.1 units 4 replica 2 source_w 1.4 source_l 16 level_w 0.77 level_units 2 level_series 2}
     }
-    addsub {model nfet_01v8_lvt w 1.1 l 4 units 10 divider_units 20 cascode {model nfet_03v3_nvt w 3 l 0.59}}
+    addsub {model nfet_01v8_lvt w 1.1 l 4 units 10 divider_units 20 cap 0.1 cascode {model nfet_03v3_nvt w 3 l 0.59}}
     chain {stages 4 subtract_after {1 2}}
     bias {current 50e-9 law 2}
     pnp {current 400e-9 law 2}

@@ -95,6 +95,22 @@ test "decks: each laid twin places the exported stage's lines under its own name
     }
 }
 
+test "decks: each chain deck holds a cap on each subtract follower's source, and none without addsub.cap" {
+    set sizes [stage_loop_sizes]
+    dict set sizes addsub cap 0.1
+    dict set sizes chain subtract_after {1 2}
+    set decks [decks::all $sizes]
+    foreach name {chain_step chain_loop chain_line chain_psrr} {
+        set text [dict get $decks $name]
+        expect_equal [regexp -all -line {^Xs1cap i2 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07$} $text] 1 "$name stage 2's cap"
+        expect_equal [regexp -all -line {^Xs2cap i3 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07$} $text] 1 "$name stage 3's cap"
+        expect_equal [regexp -all -line {^X\S*cap } $text] 2 "$name caps"
+    }
+    dict unset sizes addsub cap
+    set decks [decks::all $sizes]
+    expect_equal [regexp -all -line {^X\S*cap } [dict get $decks chain_step]] 0 "caps without addsub.cap"
+}
+
 test "decks: without the stage netlist no laid twin is written" {
     set decks [decks::all [stage_loop_sizes]]
     expect_equal [lsort [dict keys $decks]] {chain_line chain_loop chain_psrr chain_step stage_loop stage_step}
@@ -160,9 +176,54 @@ test "decks: the writer stops on a missing sizes file and writes no deck" {
 
 test "circuit: the Miller cap sits behind the nulling element, whose gate is the replica's" {
     set text [circuit::stage s [dict get [stage_loop_sizes] stage]]
-    foreach line {"Xmiller mz out" "Xnz1 da ng mz vss" "Xnreplica1 ng ng y vss" "Xnlevel y y vss vss" "Xnsource ng bias vdd vdd"} {
+    foreach line {"Xmiller mz out" "Xnz1 da ng mz vss" "Xnreplica1 ng ng y vss" "Xnsource ng bias vdd vdd"} {
         if {[string first $line $text] < 0} {error "no \"$line\" in the stage"}
     }
+}
+
+test "circuit: DA's level copy is one device without level_units and level_series" {
+    set stage [dict get [stage_loop_sizes] stage]
+    dict unset stage nulling level_units
+    dict unset stage nulling level_series
+    set text [circuit::stage s $stage]
+    expect_equal [regexp -all -line {^Xnlevel y y vss vss } $text] 1 "single level device"
+    expect_equal [regexp -all -line {^Xnlevel} $text] 1 "level devices"
+}
+
+test "circuit: DA's level copy as strings runs from Y down to VSS, gates on Y" {
+    set stage [dict get [stage_loop_sizes] stage]
+    dict set stage nulling level_units 2
+    dict set stage nulling level_series 3
+    set text [circuit::stage s $stage]
+    expect_equal [regexp -all -line {^Xnlevel} $text] 6 "level units"
+    foreach string {1 2} {
+        foreach line [list "Xnlevel${string}_1 nlevel_${string}_1 y vss vss " \
+                "Xnlevel${string}_2 nlevel_${string}_2 y nlevel_${string}_1 vss " \
+                "Xnlevel${string}_3 y y nlevel_${string}_2 vss "] {
+            if {[string first $line $text] < 0} {error "no \"$line\" in the stage"}
+        }
+    }
+    dict set stage nulling level_series 0
+    expect_error "*nulling.level_series must be a whole number*" {circuit::stage s $stage}
+    dict set stage nulling level_series 1
+    dict set stage nulling level_units x
+    expect_error "*nulling.level_units must be a whole number*" {circuit::stage s $stage}
+}
+
+test "circuit: the subtract follower's source carries addsub.cap to VSS, and nothing without it" {
+    set sizes [stage_loop_sizes]
+    dict set sizes addsub cap 0.1
+    set lines [regexp -all -inline -line {^Xcap .*$} [circuit::subtract f $sizes]]
+    expect_equal $lines [list "Xcap out vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07"] "cap line"
+    dict set sizes addsub cap 0.4
+    expect_equal [regexp -all -inline -line {^Xcap .*$} [circuit::subtract f $sizes]] \
+        [list "Xcap out vss sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14"] "a larger cap"
+    dict unset sizes addsub cap
+    expect_equal [regexp -all -line {^Xcap } [circuit::subtract f $sizes]] 0 "cap lines without addsub.cap"
+    dict set sizes addsub cap -0.1
+    expect_error "*addsub.cap must be a positive length*" {circuit::subtract f $sizes}
+    dict set sizes addsub cap ""
+    expect_error "*addsub.cap must be a positive length*" {circuit::subtract f $sizes}
 }
 
 test "circuit: the mirror's node cap sits from DB to VSS" {

@@ -5,6 +5,8 @@ source sizing/lib/circuit.tcl
 namespace eval stage_test {
     variable cell rk_ptat_stage
     variable labels {s da db x mz ng y}
+    # the nets inside the level copy's strings, named as circuit::strings names them
+    variable string_nets {nlevel_*}
     variable mim sky130_fd_pr__cap_mim_m3_1
     variable terminals {d g s b}
 }
@@ -118,6 +120,7 @@ proc stage_test::flatten {subcircuits name {map {}} {prefix {}}} {
 # labelled nets keep their names, and a net inside a string is named by what it touches.
 proc stage_test::tally {subcircuits name names} {
     variable labels
+    variable string_nets
     variable mim
     variable terminals
     set ports [lindex [dict get $subcircuits $name] 0]
@@ -146,7 +149,11 @@ proc stage_test::tally {subcircuits name names} {
         }
     }
     dict for {net touched} $touches {
-        if {[string first / $net] < 0 && $name ne "circuit"} {
+        set in_string 0
+        foreach pattern $string_nets {
+            if {[string match $pattern $net]} {set in_string 1}
+        }
+        if {[string first / $net] < 0 && $name ne "circuit" && !$in_string} {
             error "stage: $name has a net $net that is neither a port nor one of [join $labels {, }]"
         }
         dict set map $net "internal([join [lsort $touched] +])"
@@ -222,18 +229,25 @@ test "stage: the committed netlists agree with circuit::stage" {
     foreach side {a b} {
         incr want [expr {[circuit::count $sizes [list pair m$side]] * [circuit::count $sizes [list pair s$side]]}]
     }
-    # nulling element, its replica, the bias copy and the level device
-    incr want [expr {[circuit::count $sizes {nulling units}] + [circuit::count $sizes {nulling replica}] + 2}]
+    # nulling element, its replica, the bias copy and the level copy's units
+    lassign [circuit::level_strings $sizes] strings series
+    incr want [expr {[circuit::count $sizes {nulling units}] + [circuit::count $sizes {nulling replica}] + 1 \
+        + $strings * $series}]
     expect_equal [stage_test::compare cells/rk_ptat_stage.spice [stage_test::cells]] $want "transistors"
 }
 
-foreach {case pattern} {
-    amplifier_missing "*nfet_01v8_lvt W=* L=* on x da vss vss: 0 in the netlist, 1 in circuit::stage*"
-    inputs_swapped    "*pfet_01v8_lvt W=* L=* on da fb s s: * in the netlist, 0 in circuit::stage*"
-    cascode_gate      "*nfet_03v3_nvt W=* L=* on out x x vss: 1 in the netlist, 0 in circuit::stage*"
-} {
+set amplifier_units [circuit::count [stage_test::sizes] {amplifier units}]
+foreach {case pattern} [list \
+    amplifier_missing "*nfet_01v8_lvt W=* L=* on x da vss vss: [expr {$amplifier_units - 1}] in the netlist, $amplifier_units in circuit::stage*" \
+    inputs_swapped    "*pfet_01v8_lvt W=* L=* on da fb s s: * in the netlist, 0 in circuit::stage*" \
+    cascode_gate      "*nfet_03v3_nvt W=* L=* on out x x vss: 1 in the netlist, 0 in circuit::stage*"] {
     test "stage: a netlist with $case fails" [list expect_error $pattern \
         [list stage_test::compare tests/cases/stage_$case.spice [stage_test::cells]]]
+}
+
+test "stage: a net outside the labels and the level strings' names fails" {
+    expect_error "*has a net levelmid that is neither a port nor one of*" \
+        {stage_test::compare tests/cases/stage_level_net_renamed.spice [stage_test::cells]}
 }
 
 test "stage: a missing netlist fails" {

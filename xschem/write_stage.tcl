@@ -30,12 +30,16 @@ proc stage::read_sizes {} {
     return $stage
 }
 
+# One unit of a kit device, named NAME
+proc stage::unit {name model w l pins} {
+    return [list $name sky130_fd_pr/$model.sym "L=$l W=$w nf=1 mult=1 model=$model spiceprefix=X" $pins]
+}
+
 # COUNT units of one kit device, each its own instance
 proc stage::units {prefix count model w l pins} {
-    set attributes "L=$l W=$w nf=1 mult=1 model=$model spiceprefix=X"
     set result {}
-    for {set unit 1} {$unit <= $count} {incr unit} {
-        lappend result [list $prefix$unit sky130_fd_pr/$model.sym $attributes $pins]
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend result [unit $prefix$index $model $w $l $pins]
     }
     return $result
 }
@@ -82,9 +86,24 @@ proc stage::nulling {sizes} {
         {D NG G BIAS S VDD B VDD}]
     lappend result {*}[units Mnreplica [circuit::count $sizes {nulling replica}] $model $w $l \
         {D NG G NG S Y B VSS}]
-    lappend result {*}[units Mnlevel 1 [circuit::require $sizes {amplifier model}] \
-        [circuit::length $sizes {nulling level_w}] [circuit::length $sizes {amplifier l}] \
-        {D Y G Y S VSS B VSS}]
+    set level_model [circuit::require $sizes {amplifier model}]
+    set level_w [circuit::length $sizes {nulling level_w}]
+    set level_l [circuit::length $sizes {amplifier l}]
+    lassign [circuit::level_strings $sizes] strings series
+    if {$strings == 1 && $series == 1} {
+        lappend result {*}[units Mnlevel 1 $level_model $level_w $level_l {D Y G Y S VSS B VSS}]
+        return $result
+    }
+    # strings of units from Y down to VSS, as circuit::strings names them
+    for {set string 1} {$string <= $strings} {incr string} {
+        set upper VSS
+        for {set unit 1} {$unit <= $series} {incr unit} {
+            set lower [expr {$unit == $series ? "Y" : "nlevel_${string}_$unit"}]
+            lappend result [unit Mnlevel${string}_$unit $level_model $level_w $level_l \
+                [list D $lower G Y S $upper B VSS]]
+            set upper $lower
+        }
+    }
     return $result
 }
 

@@ -16,8 +16,9 @@ proc decks::addsub {name drain gate source sizes key} {
 }
 
 # A subtract follower from OUT's level IN down to NEXT: its native cascode from VDD, gate on IN,
-# holds the follower's drain (node DRAIN) one native Vgs from IN, then the follower and its sink.
-# Sizes without addsub.cascode (the stage-loop sizing, for the studies) give a bare follower.
+# holds the follower's drain (node DRAIN) one native Vgs from IN, then the follower, its sink and,
+# where the sizes give addsub.cap, a MIM cap from NEXT to VSS. Sizes without addsub.cascode (the
+# stage-loop sizing, for the studies) give a bare follower.
 proc decks::subtract {name vdd in next drain half sizes} {
     set lines {}
     if {[dict exists $sizes addsub cascode]} {
@@ -27,6 +28,7 @@ proc decks::subtract {name vdd in next drain half sizes} {
     }
     lappend lines {*}[addsub ${name}follower $drain $in $next $sizes units]
     lappend lines {*}[addsub ${name}sink $next $half 0 $sizes units]
+    lappend lines {*}[circuit::addsub_cap ${name}cap $next 0 $sizes]
     return $lines
 }
 

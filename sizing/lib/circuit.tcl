@@ -149,7 +149,10 @@ proc circuit::load_unit {sizes} {
 # The Miller cap's nulling element: nfets from DA to the cap in weak inversion, whose gate sits
 # one replica Vgs above a copy of DA's level. A small copy of the bias line feeds the replica, so
 # the channel resistance at zero Vds, VT over the copied current, follows 1/gm of the amplifier.
-# The level device is the amplifier's unit scaled to the copy's current.
+# The level device is the amplifier's unit scaled to the copy's current: level_units strings of
+# level_series units each (one unit where the sizes give neither), so that its threshold
+# mismatch, which the resistance follows exponentially, shrinks with its area while its W/L and
+# its units' length stay the amplifier's.
 proc circuit::nulling {sizes {bias bias} {vdd vdd}} {
     set model [require $sizes {nulling model}]
     set w [length $sizes {nulling w}]
@@ -159,9 +162,25 @@ proc circuit::nulling {sizes {bias bias} {vdd vdd}} {
     lappend lines [mos nsource ng $bias $vdd $vdd [require $sizes {tail model}] \
         [length $sizes {nulling source_w}] [length $sizes {nulling source_l}]]
     lappend lines {*}[parallel nreplica ng ng y vss $model $w $l [count $sizes {nulling replica}]]
-    lappend lines [mos nlevel y y vss vss [require $sizes {amplifier model}] \
-        [length $sizes {nulling level_w}] [length $sizes {amplifier l}]]
+    lassign [level_strings $sizes] strings series
+    set level_model [require $sizes {amplifier model}]
+    set level_w [length $sizes {nulling level_w}]
+    set level_l [length $sizes {amplifier l}]
+    if {$strings == 1 && $series == 1} {
+        lappend lines [mos nlevel y y vss vss $level_model $level_w $level_l]
+    } else {
+        lappend lines {*}[strings nlevel vss y y vss $level_model $level_w $level_l $strings $series]
+    }
     return $lines
+}
+
+# Strings and units a string of DA's level copy
+proc circuit::level_strings {sizes} {
+    set result {}
+    foreach key {level_units level_series} {
+        lappend result [expr {[dict exists $sizes nulling $key] ? [count $sizes [list nulling $key]] : 1}]
+    }
+    return $result
 }
 
 # Where the native cascode sits: on the amplifier (the design) or on the mirror's output
@@ -222,11 +241,23 @@ proc circuit::divider {name sizes} {
 # drain one native Vgs from IN (node FD), so that the follower's Vds does not follow VDD.
 proc circuit::subtract {name sizes} {
     set units [addsub_units $sizes units]
+    set extra [addsub_cap cap out vss $sizes]
     if {![dict exists $sizes addsub cascode]} {
-        return [addsub_pair $name "vdd in out half vss" {follower vdd in out} {sink out half vss} $sizes $units]
+        return [addsub_pair $name "vdd in out half vss" {follower vdd in out} {sink out half vss} $sizes $units \
+            $extra]
     }
     return [addsub_pair $name "vdd in out half vss" {follower fd in out} {sink out half vss} $sizes $units \
-        [list [addsub_cascode cascode vdd in fd vss $sizes]]]
+        [concat [list [addsub_cascode cascode vdd in fd vss $sizes]] $extra]]
+}
+
+# The MIM cap from a subtract follower's source (the next stage's IN) to VSS, where the sizes
+# give addsub.cap (in pF); none otherwise
+proc circuit::addsub_cap {name node vss sizes} {
+    if {![dict exists $sizes addsub cap]} {
+        return {}
+    }
+    set side [mim_side [length $sizes {addsub cap}]]
+    return [list "X$name $node $vss [model cap_mim_m3_1] w=$side l=$side"]
 }
 
 # The subtract follower's native cascode, its body on the substrate node BODY

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Writes the three broken copies of cells/rk_ptat_stage.spice that tests/t_stage_schematic.tcl refuses
+# Writes the four broken copies of cells/rk_ptat_stage.spice that tests/t_stage_schematic.tcl refuses
 set -e
 cd "$(dirname "$0")/../.."
 source=cells/rk_ptat_stage.spice
@@ -19,3 +19,4 @@ write() {
 write amplifier_missing "its first amplifier unit removed" '/^XMamplifier1 /d'
 write inputs_swapped "IN and FB swapped on the pair" 's/^Xpair IN FB /Xpair FB IN /'
 write cascode_gate "the first cascode's gate on X instead of VSS" 's/^\(XMcascode1 OUT\) VSS X /\1 X X /'
+write level_net_renamed "the level copy's first string joined through a net outside the string names" 's/nlevel_1_1/levelmid/g'

@@ -102,5 +102,5 @@ from kit devices and the primitives' cells at the sizes of `sizing/ctat_sizes.tc
 their own rows on the schematic until they are laid out. `doc/ctat.md` describes the design and
 its results, and `studies/ctat` the attempts at the chain's bias law. The same configuration
 holds the PTAT stage to its loop, step and chain rows, on the primitives' schematics and, in the
-`_laid` twins, on their extracted layouts (`doc/ptat_stage.md`, and the compensations tried in
-`studies/stage_loop`).
+`_laid` twins, on their extracted layouts, the twins also over 30 mismatch samples at tt
+(`doc/ptat_stage.md`, and the compensations tried in `studies/stage_loop`).

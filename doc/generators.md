@@ -165,13 +165,13 @@ the commit that added the geometric checker (figure `CELL.area_um2`).
 | rk_ring_dnw | nfet_01v8_lvt 2/1 | 1 in a deep n-well ring | 38.2 |
 | rk_stage_pair | pfet_01v8_lvt 4/4 | A 1, B 28 | 986.3 |
 | rk_stage_mirror | nfet_01v8_lvt 4/1 | 2 out, 1 in | 58.0 |
-| rk_stage_miller | cap_mim_m3_1 11.03 x 11.03 um | 1 plate | 127.9 |
+| rk_stage_miller | cap_mim_m3_1 12.09 x 12.09 um | 1 plate | 153.0 |
 | rk_stage_mirror_cap | cap_mim_m3_1 12.09 x 12.09 um | 1 plate | 153.0 |
 
 The four `rk_stage_*` cells are the PTAT stage's own, at the sizes in `sizing/sizes.tcl`
-(the pair's, mirror's and Miller cap's areas are from the sign-off runs of `.ci/run` on commit
-ecf33ed, after the stage loop's resizing to N = 28, K = 2 and a 0.25 pF Miller cap, and the
-mirror cap's from issue 29's `signoff run signoff/rk_blocks.toml`, which gives the same three
+(the pair's and mirror's areas are from the sign-off runs of `.ci/run` on commit ecf33ed,
+after the stage loop's resizing to N = 28, K = 2, the mirror cap's from issue 29's `signoff run
+signoff/rk_blocks.toml`, and the 0.3 pF Miller cap's from issue 35's, which gives the same three
 other areas). The
 narrow pair, the short mirror and the ring cells take the generators through their least W,
 their gate-above-row routing and their rings in DRC and LVS. They have no bench. The 200 kohm

@@ -23,7 +23,7 @@ report, section "The native's place, the add/subtract bodies and the bias law").
 | IN | input | the pair's side A |
 | FB | input | the pair's side B; the top ties it to OUT |
 | OUT | output | IN plus the stage's offset |
-| BIAS | input | gate line of the tail and load pfets (one unit is 4/8 um) |
+| BIAS | input | gate line of the tail and load pfets (one bias unit is 4/8 um) |
 
 OUT and FB are separate ports so that the loop-gain bench can open the loop between them. The
 pair's well is its common source (port B of `rk_stage_pair` on S), which keeps the offset off
@@ -42,14 +42,14 @@ holds the exported stage netlist, with its cells, equal to the netlist the study
 | pair | `rk_stage_pair` | 1 unit against 28 units, 4/4 um |
 | mirror | `rk_stage_mirror` | 2 units against a 1-unit diode, nfet_01v8_lvt 4/1 um |
 | tail | pfet_01v8_lvt | 3 units of 4/8 um |
-| amplifier | nfet_01v8_lvt | 1 unit of 4/1 um |
-| cascode | nfet_03v3_nvt | 2 units of 3/0.59 um, gates at VSS |
-| load | pfet_01v8_lvt | 1 unit of 4/8 um |
+| amplifier | nfet_01v8_lvt | 2 units of 4/1 um |
+| cascode | nfet_03v3_nvt | 4 units of 3/0.59 um, gates at VSS |
+| load | pfet_01v8_lvt | 1 unit of 4/4 um, two bias units of current |
 | mirror cap | `rk_stage_mirror_cap` | 0.3 pF from DB to VSS, one plate of 12.09 um |
-| Miller cap | `rk_stage_miller` | 0.25 pF |
-| nulling element | nfet_01v8_lvt | 1 unit of 1.1/1.1 um from DA to the cap, gate on NG |
-| its replica | nfet_01v8_lvt | 1 unit of 1.1/1.1 um from NG to Y, diode connected |
-| DA's level copy | nfet_01v8_lvt | 0.77/1 um from Y to VSS, diode connected |
+| Miller cap | `rk_stage_miller` | 0.3 pF, one plate of 12.09 um |
+| nulling element | nfet_01v8_lvt | 4 units of 1.1/1.1 um from DA to the cap, gate on NG |
+| its replica | nfet_01v8_lvt | 2 units of 1.1/1.1 um from NG to Y, diode connected |
+| DA's level copy | nfet_01v8_lvt | 2 strings of 2 units of 0.77/1 um from Y to VSS, gates on Y |
 | bias copy | pfet_01v8_lvt | 1.4/16 um from VDD to NG, gate on BIAS |
 
 Every size sits inside one of the kit's model bins, or on an edge where the two bins agree within
@@ -57,35 +57,44 @@ Every size sits inside one of the kit's model bins, or on an edge where the two 
 because at 0.6 um the kit's mode takes the upper bin, where the native carries a third less
 current, and in that bin the amplifier runs out of drain voltage when cold (`studies/native_bin`).
 
-The bias is 50 nA a unit at 27 °C and must rise as T², so one stage draws 200 nA at 27 °C, and
-the nulling element's bias copy 10.8 nA more (ngspice op of `stage_loop` at tt, 1.2 V). The tail unit is also the load's and the bias
-diode's, so the diode that feeds BIAS must be a 4/8 um pfet_01v8_lvt (the core's present BIAS
+The bias is 50 nA a unit at 27 °C and must rise as T², so one stage draws 250 nA at 27 °C (three
+tail units and a load of two), and the nulling element's bias copy 10.9 nA more (the op of the
+next section, at 27 °C). The tail unit is also the bias diode's, and the load is half its
+length, so the diode that feeds BIAS must be a 4/8 um pfet_01v8_lvt (the core's present BIAS
 device is a 12/6 um unit, which the bandgap's assembly has to reconcile). The stage has no
 layout yet.
 
 ## Compensation
 
-A plain Miller cap cannot hold this stage. The second stage runs on one 50 nA unit, so its gm
-(about 1.4 uS) puts the right-half-plane zero below the crossover, and the stage of sizing part 1
-had -50 to -61 degrees of phase margin. The cap therefore sits behind a nulling resistance,
-2.4 Mohm at tt, 1.2 V, 27 °C (3.6 Mohm at -40 °C and 1.6 Mohm at 125 °C; ngspice op of
-`stage_loop` at this issue's sizes). That resistance is the channel of an nfet in weak inversion at zero Vds,
-VT over its forward current. Its gate (NG) sits one Vgs above Y, which a level device holds at
-DA's voltage, and a small pfet copy of the bias line feeds both. The forward current therefore
-follows the bias as T², and the resistance falls with temperature, the way 1/gm of the
-amplifier does.
+A plain Miller cap cannot hold this stage. In the stage of sizing part 1 the second stage's gm,
+on one 50 nA unit, put the right-half-plane zero below the crossover, and the phase margin was
+-50 to -61 degrees. The cap therefore sits behind a nulling resistance, 1.44 Mohm at tt, 1.2 V, 27 °C (2.29 Mohm at -40 °C and 0.93 Mohm at
+125 °C; ngspice op of stage 3 in issue 35's `chain_loop` deck, as signoff wrote it, at 1.2 V).
+That resistance is the channel of four nfets in weak inversion at zero Vds, VT over their forward
+current. Their gate (NG) sits one replica Vgs above Y, which a level copy holds at DA's voltage,
+and a small pfet copy of the bias line feeds both. The forward current therefore follows the bias
+as T², and the resistance falls with temperature, the way 1/gm of the amplifier does.
+
+The resistance must sit between two ends. Below about 1/gm of the second stage the zero moves
+back toward the crossover and the phase margin falls; above a few times 1/gm the element, DA's
+capacitance, OUT's capacitance and the amplifier form a loop of their own whose resonance takes
+the gain and phase margins. Both ends scale with 1/gm, so the second stage's two units lower the
+resistance the stage needs by half. The resistance is set in weak inversion by four thresholds
+(the element's, the replica's, the level copy's and the amplifier's), so under mismatch it
+spreads exponentially, and more when cold, where VT is smaller. The level copy is therefore two
+strings of two 0.77/1 um units, four times the area at the same W/L and unit length, and the
+element is four units against a two-unit replica, which puts the resistance between the two ends
+over the spread: the loop rows under mismatch hold at -40, 27 and 125 °C (results below).
 
 The cap is small on purpose. After a supply ramp every stage swings to a rail, and each time DA
 crosses its range the cap moves OUT. With 1 pF and 1 Mohm the margins were wide, yet the closed
-chain kept relaxing between the rails (`studies/stage_loop/attempts.md`). With 0.25 pF and
-2 Mohm it settles in the study deck at every corner. The bias copy's current sets the
-resistance, and with the earlier N = 15, K = 4 stage the margins peaked sharply near it, so it
-must not be changed without rerunning `stage_loop`. The copy was 2/7 um under a 4/4 um bias
-diode. Under the 4/8 um diode of the supply fix (section "Supply rejection") a 2/7 um copy
-carries 2.4 times as much, and under an 8/8 um diode 1.5 times, which cost the stage loop 25 to
-30 degrees (`studies/chain_line/attempts.md`). The copy is now 1.4/16 um and the level device
-0.77/1 um, which raise the resistance to hold the in-chain phase margin with the mirror cap
-below.
+chain kept relaxing between the rails (`studies/stage_loop/attempts.md`). With 0.3 pF (one plate
+of 12.09 um, as the mirror cap's) the chain settles after the ramp at every corner, on the
+schematics and as laid out (results below). The second stage's load is one 4/4 um pfet rather
+than two 4/8 um units, so that the bias line, which the ramp bench's 30 nA at -40 °C must slew,
+carries no more gate area than before. The bias copy's current sets the resistance, so it must
+not be changed without rerunning the loop benches. The copy is 1.4/16 um under the 4/8 um bias
+diode of the supply fix (section "Supply rejection").
 
 The sizing fit now screens every candidate on the `stage_loop` deck and, of two within 5 ppm/K,
 takes the one that drifts less at sf and fs. That moved the stage from N = 15, K = 4 with 4/2 um
@@ -100,9 +109,13 @@ to VSS puts the mirror's pole under the crossover, so that above it side A alone
 add/subtract path feeds stages 2 and 3 from a subtract follower's source, and stage 1 from the
 divider's middle. With one unit each these carried tens of picoamperes when cold and left those
 inputs floating at the crossover, where side A's gate couples them to the stage's own S. Each
-follower and sink is therefore 10 units and each divider device 20; the add/subtract path then
-draws 0.892 uA at ff, 125 °C, 1.3 V against its budget of 1.0 uA (sizing report, section
-"Headroom").
+follower and sink is therefore 10 units and each divider device 20; the sizing report's section
+"Headroom" gives the add/subtract path's current at ff, 125 °C, 1.3 V against its budget of
+1.0 uA. When hot, the follower's source and the previous stage's output, whose impedance
+rises with frequency, still take the gain margin of stages 2 and 3 once the nulling resistance
+sits at the high end of its spread. A 0.1 pF MIM cap from each follower's source to VSS holds
+those inputs at the crossover. It is small because the follower carries under 1 nA at ss,
+-40 °C, where a larger cap slows that node's recovery after the ramp.
 
 | bench | what it runs | rows |
 |---|---|---|
@@ -113,6 +126,7 @@ draws 0.892 uA at ff, 125 °C, 1.3 V against its budget of 1.0 uA (sizing report
 | `chain_line` | the same closed chain at 1.1 and 1.3 V, an operating point at each | `chain_line` (at most 4 mV/V) |
 | `chain_psrr` | the same closed chain, AC of 1 V on VDD about its operating point | `chain_psrr_dc` and `chain_psrr_1k` (at least 48 dB at 0.1 Hz and 1 kHz) |
 | `chain_loop_laid`, `chain_step_laid` | the same decks on `rk_ptat_stage_laid`, a copy of the stage's exported netlist inside the deck, so that signoff gives its pair, mirror and caps the netlists extracted from their layouts | the rows above with `_laid` |
+| the same two, under mismatch | 30 samples with fixed seeds at tt, 1.2 V: the step at 125 °C, the loop at -40, 27 and 125 °C | `chain_ripple_laid_mc`, `chain_started_laid_mc`, `chain_pm_laid_mc`, `chain_gm_laid_mc`, every sample held to the row's limit |
 
 `stage_loop`'s margins hold only under its ideal drive. In the chain a subtract follower's
 source drives stages 2 and 3, and the divider's middle stage 1, and their impedance near the
@@ -120,24 +134,33 @@ crossover takes gain margin away, which `chain_loop` measures; the layout's capa
 the primitives' schematics lack, is in the `_laid` twins only.
 
 The decks are written by `benches/rk_blocks/write_decks.tcl` from `sizing/sizes.tcl`, and the
-laid twins also from the exported stage netlist. In issue 29's run (`signoff run
+laid twins also from the exported stage netlist. Every chain deck carries the follower sources'
+0.1 pF caps as kit MIM devices, as it carries the followers. In issue 35's run (`signoff run
 signoff/rk_blocks.toml`, in the kit's mode, 30 points each), on the schematics:
 
-- `stage_loop`: least phase margin 69.2 degrees (sf, -40 °C, 1.1 V), least gain margin 11.8 dB
+- `stage_loop`: least phase margin 51.4 degrees (sf, -40 °C, 1.3 V), least gain margin 12.4 dB
   (sf, 125 °C, 1.3 V);
-- `chain_loop`: least phase margin 56.7 degrees (sf, -40 °C, 1.3 V); the gain margin misses 10 dB
-  at 12 points, least 3.94 dB (sf, 125 °C, 1.3 V);
-- `stage_step`: stage 1 settles to within 0.09 uV after the ±0.2 V steps;
-- `chain_step`: Vref ripple from 80 to 100 us at most 1.09 mV and error at most 0.05 mV (both at
-  ss, -40 °C, 1.3 V).
+- `chain_loop`: least phase margin 51.1 degrees (sf, -40 °C, 1.3 V), least gain margin 12.4 dB
+  (sf, 125 °C, 1.3 V);
+- `stage_step`: stage 1 settles to within 1.0 uV after the ±0.2 V steps;
+- `chain_step`: Vref ripple from 80 to 100 us at most 1.70 mV and error at most 0.19 mV (both at
+  ss, -40 °C, 1.1 V).
 
 With the pair, mirror and caps as laid out:
 
-- `chain_loop_laid`: at least 47.0 degrees (fs, 27 °C, 1.3 V) and 12.2 dB (sf, 27 °C, 1.3 V);
-- `chain_step_laid`: error at most 0.45 mV; the ripple misses 2 mV at ss, -40 °C, 4.23 mV at
-  1.1 V and 2.46 mV at 1.3 V, and holds at the other 28 points.
+- `chain_loop_laid`: at least 56.0 degrees (fs, 125 °C, 1.1 V) and 23.1 dB (sf, 125 °C, 1.3 V);
+- `chain_step_laid`: ripple at most 1.99 mV and error at most 0.26 mV (both at ss, -40 °C, 1.3 V),
+  so the row holds at all 30 points, with 0.01 mV to spare at that one;
+- under mismatch, 30 samples each: the step at 125 °C settles on every sample (ripple at most
+  0.5 nV, error at most 0.05 uV), and the loop keeps at least 49.5 degrees (27 °C, sample 5) and
+  19.9 dB (125 °C, sample 16).
 
-No row runs these benches under mismatch yet.
+At ss, -40 °C the closed chain sits near its state with every stage off until about 25 us, while
+the ramp bench's 30 nA slews the bias line and the divider's middle charges on nanoamperes. It
+then swings between the rails twice before it settles, and the ripple from 80 to 100 us is the
+tail of that recovery at stage 3's input, the follower's source, which the follower charges on
+under a nanoampere (issue 35's `chain_step_laid` deck at ss, -40 °C, 1.3 V, rerun with its nodes
+written out). The chain's own start-up (review fault 30) is not built.
 
 ### Operating points in the kit's mode
 
@@ -176,7 +199,7 @@ followers carrying about 70 % of it and the tails the rest. Two changes bring th
 - each subtract follower's drain sits under a native nfet_03v3_nvt of 3/0.59 um from VDD, whose
   gate is the follower's own gate, so the follower's Vds is its Vgs less the native's and no
   longer follows VDD;
-- the tail, load and bias-diode unit is 4/8 um instead of 4/4 um, which halves the tails'
+- the tail and bias-diode unit is 4/8 um instead of 4/4 um, which halves the tails'
   channel-length modulation. An 8/8 um unit halves it again, but its gates load the bias line
   so much that the ramp bench's 30 nA at -40 °C slews it for about 100 us.
 
@@ -209,3 +232,11 @@ both ends, as a margin that dips between them would. Side A of the same stage's 
 the next least, 7 mV at 10 °C, against 8.7 mV at -40 °C (0.511 - 0.442 V) and 7.4 mV at 27 °C
 (0.474 - 0.389 V) from the same table. The sizing of issue 17, in ngspice's own mode with a
 4/0.6 um native, had its least margin, 8 mV, at that side A.
+
+The nulling resistance of the op above (1.44 Mohm at tt, 1.2 V, 27 °C) can be estimated by
+hand from weak-inversion currents that scale with W/L. The element's forward current is the
+copy's current times the element's W/L over the replica's, times the copy's current over the
+amplifier's and the amplifier's W/L over the level copy's: 10.9 nA x (4 / 2) x (10.9 / 100) x
+(8 / 0.77) = 24.7 nA, so VT over it is 25.9 mV / 24.7 nA = 1.05 Mohm. The op gives 1.37 times
+that; the earlier stage's op gave 1.13 times the same estimate (2.4 against 2.13 Mohm). A factor
+of 2 or a swapped ratio would stand out.

@@ -85,10 +85,14 @@ holds. With the earlier stage (N = 15, K = 4) the same script read 2085 against 
 
 ## Crossings
 
-`crossings.tcl` runs `stage_loop` and `chain_step` at ss, -40 °C and ff, 125 °C, 1.1 V, each
-with the MIM cap at its low and high corner (`results/crossings.txt`, the chosen stage at issue
-22's sizes, in the kit's mode). The least phase margin is 77.9 degrees (ff, 125 °C, MIM low,
-stage 3), every gain margin is 15.6 dB or more, and the chain settles at all four crossings
-(ripple at most 1.73 mV at ss, -40 °C, MIM low, error at most 0.23 mV). The run of issue 16, in
-ngspice's own mode, gave 67.6 degrees and a ripple of at most 0.34 mV. With the earlier stage
-(N = 15, K = 4) the chain relaxed at ss, -40 °C with the MIM cap low (252 mV).
+`crossings.tcl` runs `stage_loop`, `chain_loop`, `chain_step` and the laid twins
+`chain_loop_laid` and `chain_step_laid` at ss, -40 °C and ff, 125 °C, 1.1 V, each with the MIM
+cap at its low and high corner (`results/crossings.txt`, the stage at issue 35's sizes, in the
+kit's mode, the twins on the primitives that `signoff extract` wrote). The least phase margin
+is 60.9 degrees (ff, 125 °C, MIM low, `chain_loop_laid`, stage 2) and the least gain margin
+12.5 dB (ff, 125 °C, MIM high, `stage_loop`). The laid chain settles at all four crossings
+(ripple at most 1.01 mV). On the schematics the chain misses the 2 mV ripple at one crossing:
+2.18 mV at ss, -40 °C with the MIM cap high (1.32 mV with it low). At issue 22's sizes the
+same script, without the laid twins, gave at least 77.9 degrees and a ripple of at most
+1.73 mV; with the earlier stage (N = 15, K = 4) the chain relaxed at ss, -40 °C with the MIM cap
+low (252 mV).
