@@ -35,7 +35,11 @@ The sizes come from the sizing study and live in `sizing/sizes.tcl`, which `sizi
 writes. The cell table (`renkit/cells.tcl`) makes the stage's four primitive cells from it, and
 `xschem/write_stage.tcl` writes `xschem/rk_ptat_stage.sch` from it, so a new sizing run flows
 into the layouts and the schematic with `make views`. The test `tests/t_stage_schematic.tcl`
-holds the exported stage netlist, with its cells, equal to the netlist the study simulated.
+holds the exported stage netlist, with its cells, equal to the netlist the study simulated. At issue 35's sizes `sizing/sizes.tcl` was edited by hand to the
+values that `sizing/design.tcl` gives the held candidate, and the sizing rerun did not finish, so
+the sizing report that this document cites (headroom, model bins, supply shares, currents) is
+still issue 29's and does not yet cover the doubled second stage, the four-unit nulling element
+and level copy or the follower caps.
 
 | part | cell or device | size |
 |---|---|---|
