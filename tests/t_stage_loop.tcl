@@ -186,7 +186,7 @@ test "circuit: DA's level copy is one device without level_units and level_serie
     dict unset stage nulling level_units
     dict unset stage nulling level_series
     set text [circuit::stage s $stage]
-    expect_equal [regexp -all -line {^Xnlevel y y vss vss } $text] 1 "single level device"
+    expect_equal [regexp -all -line {^Xnlevel1_1 y y vss vss } $text] 1 "single level device"
     expect_equal [regexp -all -line {^Xnlevel} $text] 1 "level devices"
 }
 

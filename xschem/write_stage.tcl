@@ -89,20 +89,9 @@ proc stage::nulling {sizes} {
     set level_model [circuit::require $sizes {amplifier model}]
     set level_w [circuit::length $sizes {nulling level_w}]
     set level_l [circuit::length $sizes {amplifier l}]
-    lassign [circuit::level_strings $sizes] strings series
-    if {$strings == 1 && $series == 1} {
-        lappend result {*}[units Mnlevel 1 $level_model $level_w $level_l {D Y G Y S VSS B VSS}]
-        return $result
-    }
-    # strings of units from Y down to VSS, as circuit::strings names them
-    for {set string 1} {$string <= $strings} {incr string} {
-        set upper VSS
-        for {set unit 1} {$unit <= $series} {incr unit} {
-            set lower [expr {$unit == $series ? "Y" : "nlevel_${string}_$unit"}]
-            lappend result [unit Mnlevel${string}_$unit $level_model $level_w $level_l \
-                [list D $lower G Y S $upper B VSS]]
-            set upper $lower
-        }
+    foreach unit [circuit::string_units nlevel VSS Y {*}[circuit::level_strings $sizes]] {
+        lassign $unit suffix lower upper
+        lappend result [unit Mnlevel$suffix $level_model $level_w $level_l [list D $lower G Y S $upper B VSS]]
     }
     return $result
 }

@@ -46,16 +46,28 @@ proc circuit::mos {name drain gate source body device w l} {
     return "X$name $drain $gate $source $body [model $device] w=$w l=$l"
 }
 
-# COUNT strings of SERIES units from TOP to BOTTOM, each unit its own instance
-proc circuit::strings {prefix top bottom gate body device w l count series} {
-    set lines {}
+# The units of COUNT strings of SERIES units from TOP to BOTTOM, as {suffix lower upper}: a unit's
+# name is PREFIX and SUFFIX, and the nets between units are PREFIX_STRING_UNIT
+proc circuit::string_units {prefix top bottom count series} {
+    set units {}
     for {set string 1} {$string <= $count} {incr string} {
         set upper $top
         for {set unit 1} {$unit <= $series} {incr unit} {
             set lower [expr {$unit == $series ? $bottom : "${prefix}_${string}_$unit"}]
-            lappend lines [mos ${prefix}${string}_$unit $lower $gate $upper $body $device $w $l]
+            lappend units [list ${string}_$unit $lower $upper]
             set upper $lower
         }
+    }
+    return $units
+}
+
+# COUNT strings of SERIES units from TOP to BOTTOM, each unit its own instance with its drain on
+# the lower net
+proc circuit::strings {prefix top bottom gate body device w l count series} {
+    set lines {}
+    foreach unit [string_units $prefix $top $bottom $count $series] {
+        lassign $unit suffix lower upper
+        lappend lines [mos $prefix$suffix $lower $gate $upper $body $device $w $l]
     }
     return $lines
 }
@@ -162,15 +174,8 @@ proc circuit::nulling {sizes {bias bias} {vdd vdd}} {
     lappend lines [mos nsource ng $bias $vdd $vdd [require $sizes {tail model}] \
         [length $sizes {nulling source_w}] [length $sizes {nulling source_l}]]
     lappend lines {*}[parallel nreplica ng ng y vss $model $w $l [count $sizes {nulling replica}]]
-    lassign [level_strings $sizes] strings series
-    set level_model [require $sizes {amplifier model}]
-    set level_w [length $sizes {nulling level_w}]
-    set level_l [length $sizes {amplifier l}]
-    if {$strings == 1 && $series == 1} {
-        lappend lines [mos nlevel y y vss vss $level_model $level_w $level_l]
-    } else {
-        lappend lines {*}[strings nlevel vss y y vss $level_model $level_w $level_l $strings $series]
-    }
+    lappend lines {*}[strings nlevel vss y y vss [require $sizes {amplifier model}] \
+        [length $sizes {nulling level_w}] [length $sizes {amplifier l}] {*}[level_strings $sizes]]
     return $lines
 }
 
