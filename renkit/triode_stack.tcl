@@ -4,12 +4,15 @@ namespace eval renkit {
     variable rule
     array set rule {
         difftap.15b 370
+        difftap.23  180
         hvi.5       700
     }
 
     # Magic makes the thick-oxide, native and LVTN layers of nfet_03v3_nvt when it writes GDS,
-    # with HVI reaching hvi_grow past the MV diffusion
+    # with HVI reaching hvi_grow past the MV diffusion, and widening an HVI narrower than
+    # hvi_least_width to that width, half on each side
     variable hvi_grow 185
+    variable hvi_least_width 840
 
     # The combined models take the native at these L only, in nm
     variable native_lmin 500
@@ -66,6 +69,18 @@ proc renkit::triode_units {prefix device w l count first inner last gate body} {
     return $units
 }
 
+# How far the HVI that Magic writes reaches past a native diffusion of this extent, in nm on
+# the 5 nm grid
+proc renkit::hvi_reach {extent} {
+    variable hvi_grow
+    variable hvi_least_width
+    set short [expr {$hvi_least_width - $extent - 2 * $hvi_grow}]
+    if {$short <= 0} {
+        return $hvi_grow
+    }
+    return [expr {$hvi_grow + ($short + 9) / 10 * 5}]
+}
+
 # Length of a string of count gates on one diffusion, with a contact column at each end only
 proc renkit::triode_string_length {l count} {
     variable sd_extension
@@ -118,20 +133,24 @@ proc renkit::triode_stack {args} {
     variable pad_top
     variable via1_size
     variable via1_end
-    variable hvi_grow
     set plan [renkit::triode_stack_plan $args]
     dict with plan {}
 
     # Native at the origin in a p-tap ring, the pfet to its right in an n-tap ring with its well.
-    # The well keeps hvi.5 from the HVI that Magic draws around the native's diffusion. Each ring
-    # ends 150 nm above its gate pad, which clears m1.2 to the pad and licon.14 to the contact.
+    # The p-tap ring keeps difftap.15b from the native's diffusion and difftap.23 from the HVI that
+    # Magic draws around it; the well keeps hvi.5 from that HVI. Each ring ends 150 nm above its
+    # gate pad, which clears m1.2 to the pad and licon.14 to the contact.
     set native_length [renkit::triode_string_length $ln $sn]
     set pfet_length [renkit::triode_string_length $lp $sp]
-    set native_ring [list -$rule(difftap.15b) -$rule(difftap.15b) \
-        [expr {$native_length + $rule(difftap.15b)}] [expr {$wn + $pad_top + 150}]]
+    set reach_x [renkit::hvi_reach $native_length]
+    set reach_y [renkit::hvi_reach $wn]
+    set gap_x [expr {max($rule(difftap.15b), $reach_x + $rule(difftap.23))}]
+    set gap_y [expr {max($rule(difftap.15b), $reach_y + $rule(difftap.23))}]
+    set native_ring [list -$gap_x -$gap_y [expr {$native_length + $gap_x}] \
+        [expr {$wn + max($pad_top + 150, $gap_y)}]]
     set well_edge [expr {$rule(difftap.3) + [renkit::ring_width ntap]}]
-    set origin [expr {$native_length + max($hvi_grow + $rule(hvi.5),
-        $rule(difftap.15b) + [renkit::ring_width ptap] + $rule(difftap.11)) + $well_edge}]
+    set origin [expr {$native_length + max($reach_x + $rule(hvi.5),
+        $gap_x + [renkit::ring_width ptap] + $rule(difftap.11)) + $well_edge}]
     set pfet_ring [list [expr {$origin - $rule(difftap.3)}] -$rule(difftap.3) \
         [expr {$origin + $pfet_length + $rule(difftap.3)}] [expr {$wp + $pad_top + 150}]]
     lassign [renkit::strap_offsets $ln] column

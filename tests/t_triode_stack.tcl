@@ -133,3 +133,92 @@ foreach cell {rk_triode_50k rk_triode_200k} {
         }
     }} $cell]
 }
+
+# HVI. Magic grows HVI 185 nm past the native's diffusion and widens an HVI narrower than 840 nm,
+# so the p-tap ring must keep the kit's diff/tap.23 (180 nm) from the HVI as written, not from
+# the diffusion grown by 185 nm.
+test "triode_stack: HVI's reach past a native diffusion" {
+    expect_equal [renkit::hvi_reach 470] 185 "extent 470 nm, HVI just 840 nm"
+    expect_equal [renkit::hvi_reach 465] 190 "extent 465 nm, HVI 5 nm short"
+    expect_equal [renkit::hvi_reach 445] 200 "extent 445 nm, HVI 25 nm short"
+    expect_equal [renkit::hvi_reach 420] 210 "extent 420 nm"
+    expect_equal [renkit::hvi_reach 2600] 185 "extent 2600 nm"
+}
+
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+
+# Least space in nm from HVI to diffusion or tap outside it, from tests/hvi_space.py
+proc hvi_space {gds} {
+    global python
+    if {[catch {exec $python tests/hvi_space.py $gds 2>@1} output]} {
+        error "hvi_space gave no figure: $output"
+    }
+    if {![regexp {^least ([0-9.]+)$} $output -> least]} {
+        error "hvi_space printed \"$output\""
+    }
+    return $least
+}
+
+proc expect_hvi_clear {gds} {
+    set least [hvi_space $gds]
+    if {$least < 180} {
+        error "HVI is $least nm from diffusion or tap outside it, under the 180 nm of diff/tap.23"
+    }
+    return $least
+}
+
+proc hvi_case {case} {
+    global python
+    set gds [file join [scratch hvi_space_$case] $case.gds]
+    exec $python tests/cases/hvi_space_cases.py $case $gds
+    return $gds
+}
+
+test "hvi_space: a tap 175 nm from HVI is refused, one 180 nm away passes" {
+    expect_error "*175 nm*under the 180 nm*" {expect_hvi_clear [hvi_case tap_175]}
+    expect_equal [expect_hvi_clear [hvi_case tap_180]] 180 "tap 180 nm away"
+}
+
+test "hvi_space: the nearer of a tap and a diffusion is read in either drawing order" {
+    expect_equal [hvi_space [hvi_case tap_175_diff_200]] 175 "tap drawn first"
+    expect_equal [hvi_space [hvi_case diff_200_tap_175]] 175 "diffusion drawn first"
+}
+
+test "hvi_space: no figure from a layout it cannot measure, a garbled file or no file" {
+    expect_error "*has no HVI*" {hvi_space [hvi_case no_hvi]}
+    expect_error "*no diffusion or tap outside HVI*" {hvi_space [hvi_case no_outside]}
+    expect_error "*2 top cells*" {hvi_space [hvi_case two_tops]}
+    expect_error "*has no HVI*" {hvi_space [hvi_case empty_top]}
+    set garbled [file join [scratch hvi_space_garbled] garbled.gds]
+    set handle [open $garbled w]
+    puts $handle "not a GDS"
+    close $handle
+    expect_error "*no figure*" {hvi_space $garbled}
+    expect_error "*no figure*" {hvi_space [file join [scratch hvi_space_missing] missing.gds]}
+}
+
+# Each layout is written to GDS by Magic, where HVI is made, and measured there
+proc triode_hvi {name call} {
+    lassign [run_generator $name $call] status message written
+    expect_equal $status ok "outcome ($message)"
+    set gds [file rootname [lindex $written 0]].gds
+    set ::env(RENKIT_MAG) [lindex $written 0]
+    set ::env(RENKIT_GDS) $gds
+    exec magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+        tests/magic_gds.tcl </dev/null 2>@1
+    return [expect_hvi_clear $gds]
+}
+
+test "triode_stack: the p-tap ring keeps 180 nm from HVI at native W of 0.42, 0.445 and 0.6 um" {
+    foreach w {0.42 0.445 0.6} {
+        triode_hvi triode-hvi-$w [with_option $triode -wn $w]
+    }
+}
+
+foreach cell {rk_triode_50k rk_triode_200k} {
+    test "triode_stack: $cell keeps 180 nm from HVI to its p-tap ring" [list apply {{cell} {
+        source renkit/cells.tcl
+        set spec [dict get $renkit_cells $cell]
+        triode_hvi $cell-hvi [concat $spec [list -name $cell]]
+    }} $cell]
+}

@@ -133,9 +133,12 @@ pfet string in its own n-well whose n-tap ring is tied to M, its source end. Eac
 diffusion with a contact column at each end only, and its gates share one poly bar with one
 contact (GN, GP). The combined models take the native only at L from 0.5 to 0.908 um, so a longer
 native is more units in series, and any other L is refused. The native's thick-oxide layers are
-made by Magic when it writes GDS, and the pfet's well keeps 0.7 um (hvi.5) from the HVI that Magic
-grows around the native. The stack is not a matched group, so it has no dummies. The finger
-generators refuse nfet_03v3_nvt, because they space diffusions for thin oxide.
+made by Magic when it writes GDS. Magic grows the HVI 0.185 um past the native's diffusion and
+widens it to 0.84 um where it would be narrower, as it is across a 0.42 um native. The p-tap ring
+keeps 0.37 um (difftap.15b) from the diffusion and 0.18 um (diff/tap.23) from that HVI, and the
+pfet's well keeps 0.7 um (hvi.5) from it. The tests write the stack to GDS with Magic and measure
+that 0.18 um there. The stack is not a matched group, so it has no dummies. The finger generators
+refuse nfet_03v3_nvt, because they space diffusions for thin oxide.
 
 The native's L is 0.55 um in both cells. At 0.9 um its VTH at ss, -40 °C with the source at 0.8 V
 is about 0.26 V, which leaves only 0.04 V of overdrive under a gate held at 1.1 V. The pfet's L is
@@ -144,7 +147,8 @@ its least, 0.35 um, which has the lowest |VTH| (0.51 V at ss, -40 °C).
 ## Cells and areas
 
 The cells are listed in `renkit/cells.tcl`. Areas are from `signoff run signoff/renkit.toml` on
-the commit that added the geometric checker (figure `CELL.area_um2`).
+the commit that added the geometric checker (figure `CELL.area_um2`), except rk_triode_200k's,
+which is from issue 38's run, after its p-tap ring moved 20 nm further from the native.
 
 | cell | device | units | area (um2) |
 |---|---|---|---|
@@ -157,7 +161,7 @@ the commit that added the geometric checker (figure `CELL.area_um2`).
 | rk_pnp_1x8 | pnp_05v5 W3p40L3p40 | D1 1, D2 8, 16 dummies | 1025.3 |
 | rk_pnp_1x8_small | pnp_05v5 W0p68L0p68 | D1 1, D2 8, 16 dummies | 339.3 |
 | rk_triode_50k | nfet_03v3_nvt 0.6/0.55, pfet_01v8_lvt 1.2/0.35 | 2 native, 1 pfet | 18.2 |
-| rk_triode_200k | nfet_03v3_nvt 0.42/0.55, pfet_01v8_lvt 0.42/0.35 | 3 native, 2 pfet | 16.7 |
+| rk_triode_200k | nfet_03v3_nvt 0.42/0.55, pfet_01v8_lvt 0.42/0.35 | 3 native, 2 pfet | 16.8 |
 | rk_mim_0p5 | cap_mim_m3_1 11.03 x 11.03 um | 2 plates | 262.2 |
 | rk_mim_1p0 | cap_mim_m3_1 11.03 x 11.03 um | 4 plates | 537.3 |
 | rk_ring_ptap | nfet_01v8_lvt 2/1 | 1 in a p-tap ring | 10.9 |
