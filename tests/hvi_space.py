@@ -1,8 +1,13 @@
 """Least space in nm from HVI to diffusion or tap outside it in a GDS: hvi_space.py FILE.gds"""
 
+import os
 import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "checks"))
+
+from layers import DRAWN  # noqa: E402
 
 
 def least_space(path):
@@ -13,18 +18,18 @@ def least_space(path):
         raise ValueError(f"{path} has {len(tops)} top cells, not one")
     top = tops[0]
 
-    def region(layer, datatype):
-        index = layout.find_layer(layer, datatype)
+    def region(name):
+        index = layout.find_layer(*DRAWN[name])
         if index is None:
             return db.Region()
         return db.Region(top.begin_shapes_rec(index)).merged()
 
-    hvi = region(75, 20)
+    hvi = region("hvi")
     if hvi.is_empty():
         raise ValueError(f"{path} has no HVI")
 
     # Diffusion that crosses HVI's edge is cut there, and the cut piece is not measured
-    outside = (region(65, 20) + region(65, 44)).merged() - hvi
+    outside = (region("diff") + region("tap")).merged() - hvi
     if outside.is_empty():
         raise ValueError(f"{path} has no diffusion or tap outside HVI")
     # pairs up to the cell's diagonal, so none is left out

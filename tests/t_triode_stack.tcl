@@ -209,10 +209,10 @@ proc triode_hvi {name call} {
     return [expect_hvi_clear $gds]
 }
 
-test "triode_stack: the p-tap ring keeps 180 nm from HVI at native W of 0.42, 0.445 and 0.6 um" {
-    foreach w {0.42 0.445 0.6} {
-        triode_hvi triode-hvi-$w [with_option $triode -wn $w]
-    }
+# The library cells' natives are 0.42 and 0.6 um wide. At 0.445 um the widening is 12.5 nm a side,
+# off the grid.
+test "triode_stack: the p-tap ring keeps 180 nm from HVI at native W of 0.445 um" {
+    triode_hvi triode-hvi-0.445 [with_option $triode -wn 0.445]
 }
 
 foreach cell {rk_triode_50k rk_triode_200k} {

@@ -8,41 +8,34 @@ HVI = (75, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 
+# a native's diffusion in its HVI, and shapes outside it
+NATIVE = [(DIFF, (0, 0, 2000, 420)), (HVI, (-210, -210, 2210, 630))]
+TAP_175 = (TAP, (-500, -675, 2500, -385))
+TAP_180 = (TAP, (-500, -680, 2500, -390))
+DIFF_200 = (DIFF, (-500, 830, 2500, 1130))
+
+CASES = {
+    "tap_175": NATIVE + [TAP_175],
+    "tap_180": NATIVE + [TAP_180],
+    "tap_175_diff_200": NATIVE + [TAP_175, DIFF_200],
+    "diff_200_tap_175": NATIVE + [DIFF_200, TAP_175],
+    "no_hvi": [NATIVE[0], TAP_180],
+    "no_outside": NATIVE,
+    "two_tops": NATIVE + [TAP_180],
+    "empty_top": [],
+}
+
 
 def draw(case, path):
+    if case not in CASES:
+        raise SystemExit(f"hvi_space_cases: no case {case}")
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(case)
-
-    def box(layer, left, bottom, right, top):
-        cell.shapes(layout.layer(*layer)).insert(db.Box(left, bottom, right, top))
-
-    if case == "empty_top":
-        pass
-    elif case != "no_hvi":
-        # a native's diffusion in its HVI
-        box(DIFF, 0, 0, 2000, 420)
-        box(HVI, -210, -210, 2210, 630)
-    if case == "tap_175":
-        box(TAP, -500, -675, 2500, -385)
-    elif case == "tap_180":
-        box(TAP, -500, -680, 2500, -390)
-    elif case in ("tap_175_diff_200", "diff_200_tap_175"):
-        # the nearer shape is drawn first in one case and last in the other
-        shapes = [(TAP, (-500, -675, 2500, -385)), (DIFF, (-500, 830, 2500, 1130))]
-        if case == "diff_200_tap_175":
-            shapes.reverse()
-        for layer, corners in shapes:
-            box(layer, *corners)
-    elif case == "no_hvi":
-        box(DIFF, 0, 0, 2000, 420)
-        box(TAP, -500, -680, 2500, -390)
-    elif case == "two_tops":
-        box(TAP, -500, -680, 2500, -390)
-        other = layout.create_cell("other")
-        other.shapes(layout.layer(*TAP)).insert(db.Box(0, 0, 300, 300))
-    elif case not in ("no_outside", "empty_top"):
-        raise SystemExit(f"hvi_space_cases: no case {case}")
+    for layer, corners in CASES[case]:
+        cell.shapes(layout.layer(*layer)).insert(db.Box(*corners))
+    if case == "two_tops":
+        layout.create_cell("other").shapes(layout.layer(*TAP)).insert(db.Box(0, 0, 300, 300))
     layout.write(path)
 
 
