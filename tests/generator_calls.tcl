@@ -1,11 +1,15 @@
 # Generator calls in Magic for the generator tests: a refusal must give its message and write no cell
 
+# Magic in batch with the kit's rc file, as the Makefile runs it
+proc magic_command {} {
+    return [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+}
+
 proc run_generator {name call} {
     set dir [scratch generators/$name]
-    set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
     set ::env(RENKIT_CALL) $call
     set ::env(RENKIT_DIR) $dir
-    set output [exec {*}$magic [file join $harness::root tests magic_call.tcl] </dev/null 2>@1]
+    set output [exec {*}[magic_command] [file join $harness::root tests magic_call.tcl] </dev/null 2>@1]
     if {![regexp -line {^RESULT (ok|error) (.*)$} $output -> status message]} {
         error "no RESULT line from Magic: [string range $output end-300 end]"
     }

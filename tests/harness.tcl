@@ -67,6 +67,14 @@ proc expect_near {got want tolerance {what value}} {
 }
 
 # A fresh scratch folder under build/tests
+# The Python that has numpy and the klayout module: PYTHON_EXE where it is set, else python3
+proc python_exe {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        return $::env(PYTHON_EXE)
+    }
+    return python3
+}
+
 proc scratch {name} {
     set dir [file join $harness::root build tests $name]
     file delete -force $dir

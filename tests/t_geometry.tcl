@@ -1,19 +1,15 @@
 # Geometric checker on small wired layouts from tests/cases/geometry_cases.py
 
-set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-
 # Builds a case's GDS and runs the checker on it; returns {status output}
 proc geometry_run {case args} {
-    global python
     set dir [scratch geometry_$case]
     set gds [file join $dir $case.gds]
-    exec $python tests/cases/geometry_cases.py $case $gds
+    exec [python_exe] tests/cases/geometry_cases.py $case $gds
     return [geometry_check {*}$args $gds]
 }
 
 proc geometry_check {args} {
-    global python
-    set status [catch {exec $python checks/geometry.py {*}$args 2>@1} output options]
+    set status [catch {exec [python_exe] checks/geometry.py {*}$args 2>@1} output options]
     set code 0
     if {$status} {
         set code [lindex [dict get $options -errorcode] end]
@@ -213,7 +209,6 @@ test library_cells_garbled_entry_fails {
 # has area 280000 nm2 and centroid (385.714, 185.714) nm; a 1000 nm square with a 300 nm hole at
 # (100, 100) has area 910000 nm2 and its x at (1e6 x 500 - 9e4 x 250) / 910000 = 524.725 nm
 proc area_centroid {boxes holes} {
-    global python
     set script {
 import sys
 sys.path.insert(0, "checks")
@@ -227,7 +222,7 @@ for box in eval(sys.argv[2]):
 area, cx, cy = extract.area_centroid(region.merged())
 print(f"{area:.0f} {cx:.3f} {cy:.3f}")
 }
-    return [exec $python -c $script $boxes $holes]
+    return [exec [python_exe] -c $script $boxes $holes]
 }
 
 test geometry_centroid_of_an_l_shape_against_hand_value {

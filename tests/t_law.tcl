@@ -330,17 +330,11 @@ test "ctat post: no SIGNOFF_DIR fails with no figures" {
 }
 
 # numpy re-check
-proc law_python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        return $::env(PYTHON_EXE)
-    }
-    return python3
-}
 
 test "recheck_law.py: numpy gives the Tcl exponents" {
     set path [file join [scratch law_recheck] ctat_law.txt]
     law_write $path {*}[law_sweep 2.04 1.91 0.03]
-    set output [exec [law_python] studies/ctat/recheck_law.py $path 2>@1]
+    set output [exec [python_exe] studies/ctat/recheck_law.py $path 2>@1]
     if {![regexp {^law_cold = (\S+)\nlaw_hot = (\S+)$} $output -> cold hot]} {
         error "unexpected output: $output"
     }
@@ -366,7 +360,7 @@ test "recheck_law.py: missing, garbled and off-grid tables fail" {
         [law_case missing_point]         "*lacks 60 degC*" \
         [law_case duplicate]             "*25 degC appears twice*" \
         [file join $dir off_grid.txt]    "*61 degC is off the grid*"] {
-        set code [catch {exec [law_python] studies/ctat/recheck_law.py $path 2>@1} output options]
+        set code [catch {exec [python_exe] studies/ctat/recheck_law.py $path 2>@1} output options]
         if {!$code || [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
             error "$path: no non-zero exit: $output"
         }

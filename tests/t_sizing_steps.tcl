@@ -3,16 +3,13 @@
 source sizing/pnp.tcl
 source sizing/slope_factor.tcl
 
-set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-
 proc sizing_case {name} {
     return [file join tests cases sizing_steps_$name.csv]
 }
 
 # Runs a re-check and returns {status output}, stderr included
 proc recheck {script args} {
-    global python
-    set code [catch {exec $python sizing/recheck/$script.py {*}$args 2>@1} output options]
+    set code [catch {exec [python_exe] sizing/recheck/$script.py {*}$args 2>@1} output options]
     set status 0
     if {$code} {
         if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {

@@ -145,12 +145,9 @@ test "triode_stack: HVI's reach past a native diffusion" {
     expect_equal [renkit::hvi_reach 2600] 185 "extent 2600 nm"
 }
 
-set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-
 # Least space in nm from HVI to diffusion or tap outside it, from tests/hvi_space.py
 proc hvi_space {gds} {
-    global python
-    if {[catch {exec $python tests/hvi_space.py $gds 2>@1} output]} {
+    if {[catch {exec [python_exe] tests/hvi_space.py $gds 2>@1} output]} {
         error "hvi_space gave no figure: $output"
     }
     if {![regexp {^least ([0-9.]+)$} $output -> least]} {
@@ -168,9 +165,8 @@ proc expect_hvi_clear {gds} {
 }
 
 proc hvi_case {case} {
-    global python
     set gds [file join [scratch hvi_space_$case] $case.gds]
-    exec $python tests/cases/hvi_space_cases.py $case $gds
+    exec [python_exe] tests/cases/hvi_space_cases.py $case $gds
     return $gds
 }
 
@@ -197,16 +193,36 @@ test "hvi_space: no figure from a layout it cannot measure, a garbled file or no
     expect_error "*no figure*" {hvi_space [file join [scratch hvi_space_missing] missing.gds]}
 }
 
-# Each layout is written to GDS by Magic, where HVI is made, and measured there
+# Each layout is written to GDS by the build's tools/write_gds.tcl, where Magic makes HVI, and
+# measured there
 proc triode_hvi {name call} {
     lassign [run_generator $name $call] status message written
     expect_equal $status ok "outcome ($message)"
-    set gds [file rootname [lindex $written 0]].gds
-    set ::env(RENKIT_MAG) [lindex $written 0]
-    set ::env(RENKIT_GDS) $gds
-    exec magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-        tests/magic_gds.tcl </dev/null 2>@1
-    return [expect_hvi_clear $gds]
+    set dir [file dirname [lindex $written 0]]
+    set cell [file rootname [file tail [lindex $written 0]]]
+    set ::env(RENKIT_MAG_DIR) $dir
+    set ::env(RENKIT_GDS_DIR) $dir
+    try {
+        exec {*}[magic_command] tools/write_gds.tcl $cell </dev/null 2>@1
+    } finally {
+        unset ::env(RENKIT_MAG_DIR) ::env(RENKIT_GDS_DIR)
+    }
+    return [expect_hvi_clear [file join $dir $cell.gds]]
+}
+
+test "write_gds: a missing layout or no cell named fails and writes no GDS" {
+    set dir [scratch write_gds_missing]
+    set ::env(RENKIT_MAG_DIR) $dir
+    set ::env(RENKIT_GDS_DIR) $dir
+    try {
+        expect_error "*no layout*nosuchcell.mag*" {
+            exec {*}[magic_command] tools/write_gds.tcl nosuchcell </dev/null 2>@1
+        }
+        expect_equal [file exists [file join $dir nosuchcell.gds]] 0 "GDS of the missing cell"
+        expect_error "*no cell named*" {exec {*}[magic_command] tools/write_gds.tcl </dev/null 2>@1}
+    } finally {
+        unset ::env(RENKIT_MAG_DIR) ::env(RENKIT_GDS_DIR)
+    }
 }
 
 # The library cells' natives are 0.42 and 0.6 um wide. At 0.445 um the widening is 12.5 nm a side,
